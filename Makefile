@@ -1,0 +1,42 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/sample_hold.toml
+
+.PHONY: all install netlist layout figures characterise test signoff clean
+
+all: figures
+
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e '.[test]'
+	touch $@
+
+netlist: install
+	$(PY) -m quiet_sampler.cli netlist
+
+layout: netlist
+	$(PY) -m quiet_sampler.cli layout
+
+# figures of miller_ota from the extracted layout at tt
+figures: layout
+	signoff sim $(CONFIG) ota_ac --corner tt
+
+characterise: netlist
+	$(PY) -m quiet_sampler.cli characterise --crossings
+
+# committed views must equal the ones just generated
+test: layout
+	git diff --exit-code --stat -- cells/
+	$(PY) -m pytest -q
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+signoff: layout
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of the sample-and-hold was read in two reviews. The first found thirteen faults, each fixed in the plan before any cell was drawn. The second added four cases against the benches. This table keeps each finding with its fix and the test or run that covers it. Most of those tests belong to cells and benches that are not built yet, and the table names the part in each such row. The rows of signoff/pending track the same parts.
+
+Only miller_ota, its ota_ac bench and the design-work decks (ota_op, ota_slew) exist so far.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 26
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Stress figure fails on ordinary logic edges
+     - A clock_gen inverter at exactly 3.3 V overshoots its rail by about 25 mV, so its NMOS sees 3.33 V with no boosting.
+     - high
+     - The row judges devices on nets that leave vss - 0.1 V to vdd + 0.1 V, on either plate of Cb, and the input switch. Every other device's largest pair is printed ungated.
+     - Not built yet: the stress command, clock_gen, boot_switch and sample_hold.
+   * - 2
+     - Bulk pairs of the boosted switch exceed 3.3 V
+     - At vin = 2.45 V the input switch gate is at 5.45 V over a p-substrate body, so VGB is 5.45 V.
+     - high, not adopted as judged
+     - Bulk pairs are printed with device and time and stated in the datasheet, not judged. The process specification rates VGS at 3.3 V and the junctions at 12 V, and an on channel screens the oxide.
+     - Not built yet: the stress command and boot_switch.
+   * - 3
+     - No margin to 3.3 V on the boosted path
+     - A protection NMOS with its gate at vdd under a 5.45 V node sees about 3.37 V at ss, -40 °C.
+     - high
+     - Every judged pair is sized for 3.2 V at the worst crossing. Cb charges slightly below vdd and protection gates sit below vdd where track allows.
+     - Not built yet: the sizing engine's closed-form VDS against an ngspice operating point at ss, -40 °C, and stress at that crossing.
+   * - 4
+     - Input switch sees about 4 V at the start of track
+     - With cs_bot still at 0.85 V and vin at 2.45 V, a 0.4 ns gate rise leaves cs_bot near 1.4 V when the gate reaches 5.45 V.
+     - high
+     - The gate rise is bounded so the switch conducts for at least 2·Ron·Cs before the gate tops out (slowed boost edge or pre-track gate). The engine predicts the peak VGD.
+     - Not built yet: stress on the 1.6 V step pair at all corners, and a patched copy without the bound.
+   * - 5
+     - Loop probe leaves half of the flip switch closed
+     - After extraction the transmission gate is split into fingers on separate pieces of vout, so a probe on one device leaves the loop closed through the rest.
+     - high
+     - The probe gathers every device between a piece of vout and a piece of cs_bot onto one net and probes there. It fails on no device, on a summed W more than 1% off, and on a return ratio more than 3 dB from ota_ac.gain_db + 20·log10(β).
+     - Not built yet: the hold_loop command (with make verify, which uses the same probe code).
+   * - 6
+     - Track loop is never sized or measured
+     - With p2 placed for 60° in hold, the track loop runs near 29°, and the ringing leaves up to 12 mV on the next sample.
+     - high
+     - The engine sizes for the worse of hold and track with the reset pole at least four times above crossover. track_loop is a project check at 60°. hold_step takes each polarity's final value after its own 500 ns track and hold.
+     - Not built yet: track_loop, hold_step and the reset_quarter_width fault.
+   * - 7
+     - A PMOS in triode cannot be Rz in this polarity
+     - The first-stage output sits about 0.87 V above vss, so a PMOS Rz with its well at vdd is off.
+     - medium
+     - Rz is an sg13_hv_nmos in triode with its gate at vdd. Rz·gm2 is held between 0.7 and 1.4 at every corner and crossing.
+     - Built in miller_ota (device mz). The first cut measures Rz·gm5 from 0.82 to 1.37 over the corners and crossings (runs/ota_first_cut.md). The engine's refusal of a PMOS Rz is not built yet.
+   * - 8
+     - Wake-up figure depends on the phase of pd
+     - A release 150 ns after a track edge gives 850 ns and one 151 ns after gives 1049 ns.
+     - medium
+     - clock_gen synchronises the release of pd to the next rising clk edge. The bench sweeps at least four phases in CI and sixteen outside and prints the worst.
+     - Not built yet: clock_gen and the wakeup bench.
+   * - 9
+     - CI does not fit its time
+     - About 1,600 clock periods on extracted netlists, some 133 core-minutes, plus 30 minutes of serial work.
+     - high
+     - Short bench forms, .noise runs for the noise row, coarse tables in CI, and a wall-time report under runs/ at every change of the bench set.
+     - Partly built: runs/signoff_miller_ota.md gives each check's wall time for the present bench set. The timed run with the whole bench set is not built yet.
+   * - 10
+     - Planted circuit faults may move their rows less than the design margin
+     - Cb at a third raises HD2 by about 4.7 dB, so sfdr fails only when the nominal lies between 60 and 64.7 dB.
+     - high
+     - No sizing target is set to catch a fault. Each fault runs at all three corners with its nominal figure beside it, and a fault whose row still passes is a listed miss with both figures.
+     - Not built yet: every fault of the architecture (signoff/pending, unbuilt:fault rows).
+   * - 11
+     - Simulator tolerance is coarser than the bands, and one polarity has no final value
+     - At reltol = 1e-3 a 2.45 V point is accepted within 2.45 mV, wider than the ±1.6 mV band.
+     - medium
+     - reltol = 1e-4 for every bench, a final value for each polarity, and a reltol = 1e-5 comparison outside CI.
+     - Built: signoff/sample_hold.toml sets reltol=1e-4 for every simulation. The hold_step and fft comparison at 1e-5 is not built yet.
+   * - 12
+     - Noise budget leaves the OTA out, and 128 samples cannot resolve it
+     - At 125 °C, β = 0.9 and Cc = 0.5 pF the OTA alone gives about 249 uV.
+     - medium
+     - The budget is split between sampling and the OTA, Cc gets a lower bound from the OTA share, and the row comes from .noise runs of both phases.
+     - Not built yet: the noise command and the sizing engine.
+   * - 13
+     - Corner picker's wording reads as "most margin"
+     - "The one with the most for a quantity with an upper limit" reads as the most margin.
+     - low
+     - The picker returns the least margin for every quantity and fails on a missing or NaN value.
+     - Not built yet: the corner picker and its tests.
+
+Second review
+-------------
+
+The four cases came from a reading of the plan. No simulation could be run for them because none of their parts exists yet, so each rule below is what the part must do when it is built. Each case has its own row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 40 34
+
+   * - #
+     - Case
+     - Rule for the part
+     - Status
+   * - 1
+     - The stress bench never wakes the block, so the input switch never sees a step larger than 1.6 V
+     - The stress command adds power-down entry and a wake-up from a long power-down, with vin at each end of the range. The gate delay or pre-track phase is sized for cs_bot starting at either rail, not 1.6 V away.
+     - Not built yet (stress, boot_switch, clock_gen); unbuilt:case:stress_wakeup.
+   * - 2
+     - Static track runs have no charge on Cb, so the input switch may be off and Cs drops out of the loop
+     - track_loop and the track .noise run drive the boosted gate from a bench source at its settled level from a clocked run, and fail when the switch's on-resistance differs from the clocked value.
+     - Not built yet (track_loop, noise); unbuilt:case:track_boosted_gate.
+   * - 3
+     - The PSRR bench cannot see supply ripple frozen into the sample
+     - psrr_db comes from a clocked run with constant vin and a small coherent 1 MHz sine on vdd, as the 1 MHz part of the held samples over the ripple.
+     - Not built yet (psrr); unbuilt:case:psrr_clocked.
+   * - 4
+     - The second simulation of noise takes its sources from the figure it checks
+     - Each noise share is compared at one point with a hand calculation from kT/Cs and from the OTA's gm, β and Cc, and the trnoise sources are sized from those equations, not from the .noise result.
+     - Not built yet (noise); unbuilt:case:noise_hand_check.

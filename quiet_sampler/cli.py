@@ -1,0 +1,61 @@
+"""The quiet-sampler command line."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import design, netlist, simulate
+
+
+def _netlist(args):
+    for path in netlist.write(args.design, args.cells):
+        print(f"wrote {path}")
+
+
+def _layout(args):
+    from .layout import miller_ota
+
+    path = Path(args.out) / "miller_ota.gds"
+    miller_ota.build(args.design, path)
+    print(f"wrote {path}")
+
+
+def _characterise(args):
+    from . import characterise
+
+    corners = simulate.load(crossings=args.crossings)
+    chosen = [corners[name] for name in args.corner] if args.corner else list(corners.values())
+    print(characterise.table(characterise.run(chosen, args.folder, args.cells)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="quiet-sampler")
+    parser.add_argument("--design", default=str(design.DEFAULT_DESIGN), help="design file")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("netlist", help="write the SPICE view of every cell")
+    command.add_argument("--cells", default=str(design.ROOT / "cells"))
+    command.set_defaults(run=_netlist)
+
+    command = commands.add_parser("layout", help="write the layout of miller_ota")
+    command.add_argument("--out", default=str(design.ROOT / "build" / "gds"))
+    command.set_defaults(run=_layout)
+
+    command = commands.add_parser("characterise", help="operating point, AC and slew of miller_ota on the schematic")
+    command.add_argument("--corner", action="append", help="a corner's name (default: all)")
+    command.add_argument("--crossings", action="store_true", help="add the crossings run outside CI")
+    command.add_argument("--cells", default=str(design.ROOT / "cells"))
+    command.add_argument("--folder", default=str(design.ROOT / "build" / "characterise"))
+    command.set_defaults(run=_characterise)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (design.DesignError, simulate.CornerError, simulate.SimulationError) as error:
+        print(f"quiet-sampler: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

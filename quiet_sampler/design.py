@@ -1,0 +1,124 @@
+"""Reading a design file: device sizes and connections of each cell."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_DESIGN = ROOT / "designs" / "miller_ota.toml"
+
+MOS_MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+MOS_KEYS = {"name", "type", "d", "g", "s", "b", "w", "l", "fingers"}
+CAP_KEYS = {"name", "plus", "minus", "w", "l"}
+
+# lengths for which the process specification rates VGS at 3.3 V
+MIN_L = {"nmos": 0.45, "pmos": 0.4}
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    type: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float  # one finger, um
+    l: float
+    fingers: int
+
+    @property
+    def total_w(self):
+        return self.w * self.fingers
+
+    @property
+    def model(self):
+        return MOS_MODELS[self.type]
+
+
+@dataclass(frozen=True)
+class Cap:
+    name: str
+    plus: str
+    minus: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    mos: tuple
+    caps: tuple
+
+    def device(self, name):
+        for item in self.mos + self.caps:
+            if item.name == name:
+                return item
+        raise DesignError(f"{self.name}: no device {name}")
+
+
+def _number(cell, entry, key, kind=float):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{cell}: {entry.get('name', '?')}.{key} is not a number: {value!r}")
+    if kind is int and value != int(value):
+        raise DesignError(f"{cell}: {entry['name']}.{key} must be a whole number: {value!r}")
+    if value <= 0:
+        raise DesignError(f"{cell}: {entry['name']}.{key} must be positive: {value!r}")
+    return kind(value)
+
+
+def _mos(cell, entry):
+    missing = MOS_KEYS - entry.keys()
+    unknown = entry.keys() - MOS_KEYS
+    if missing or unknown:
+        raise DesignError(f"{cell}: device {entry.get('name', '?')}: missing {sorted(missing)}, unknown {sorted(unknown)}")
+    if entry["type"] not in MOS_MODELS:
+        raise DesignError(f"{cell}: {entry['name']}: type must be nmos or pmos, not {entry['type']!r}")
+    length = _number(cell, entry, "l")
+    if length < MIN_L[entry["type"]]:
+        raise DesignError(f"{cell}: {entry['name']}: l = {length} um is below the {MIN_L[entry['type']]} um of a 3.3 V device")
+    return Mos(entry["name"], entry["type"], entry["d"], entry["g"], entry["s"], entry["b"],
+               _number(cell, entry, "w"), length, _number(cell, entry, "fingers", int))
+
+
+def _cap(cell, entry):
+    missing = CAP_KEYS - entry.keys()
+    unknown = entry.keys() - CAP_KEYS
+    if missing or unknown:
+        raise DesignError(f"{cell}: capacitor {entry.get('name', '?')}: missing {sorted(missing)}, unknown {sorted(unknown)}")
+    return Cap(entry["name"], entry["plus"], entry["minus"], _number(cell, entry, "w"), _number(cell, entry, "l"))
+
+
+def load(path=DEFAULT_DESIGN):
+    path = Path(path)
+    if not path.exists():
+        raise DesignError(f"{path}: no such design file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+    cells = {}
+    for name, body in data.items():
+        if not isinstance(body, dict) or "ports" not in body or "mos" not in body:
+            raise DesignError(f"{path}: [{name}] needs ports and mos")
+        mos = tuple(_mos(name, entry) for entry in body["mos"])
+        caps = tuple(_cap(name, entry) for entry in body.get("cap", []))
+        names = [item.name for item in mos + caps]
+        if len(names) != len(set(names)):
+            raise DesignError(f"{path}: [{name}] repeats a device name")
+        nets = {net for item in mos for net in (item.d, item.g, item.s, item.b)}
+        nets |= {net for item in caps for net in (item.plus, item.minus)}
+        absent = [port for port in body["ports"] if port not in nets]
+        if absent:
+            raise DesignError(f"{path}: [{name}] ports on no device: {absent}")
+        cells[name] = Cell(name, tuple(body["ports"]), mos, caps)
+    if not cells:
+        raise DesignError(f"{path}: no cell")
+    return cells

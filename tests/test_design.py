@@ -1,0 +1,59 @@
+import pytest
+
+from quiet_sampler import design, netlist
+
+GOOD = """
+[tiny]
+ports = ["a", "b", "vss"]
+mos = [{name = "m1", type = "nmos", d = "a", g = "b", s = "vss", b = "vss", w = 2.0, l = 0.6, fingers = 2}]
+cap = [{name = "c1", plus = "a", minus = "vss", w = 10.0, l = 10.0}]
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    return path
+
+
+def test_default_design_loads():
+    cell = design.load()["miller_ota"]
+    assert cell.ports == ("inp", "inn", "out", "ibias", "pd", "vdd", "vss")
+    assert cell.device("mz").type == "nmos" and cell.device("mz").g == "vdd"
+
+
+def test_small_design_netlist(tmp_path):
+    text = netlist.subcircuit(design.load(write(tmp_path, GOOD))["tiny"], "design.toml")
+    assert "Xm1 a b vss vss sg13_hv_nmos w=4u l=0.6u ng=2" in text
+    assert "Xc1 a vss cap_cmim w=10u l=10u" in text
+
+
+def test_committed_netlist_is_the_generated_one():
+    cell = design.load()["miller_ota"]
+    committed = (design.ROOT / "cells" / "miller_ota.spice").read_text()
+    assert committed == netlist.subcircuit(cell, "designs/miller_ota.toml")
+    assert " m=" not in committed
+
+
+@pytest.mark.parametrize("change, message", [
+    (("w = 2.0", "w = -2.0"), "positive"),
+    (("w = 2.0", 'w = "2"'), "not a number"),
+    (("fingers = 2", "fingers = 2.5"), "whole number"),
+    (("l = 0.6", "l = 0.44"), "below"),
+    (('type = "nmos"', 'type = "npn"'), "nmos or pmos"),
+    (('s = "vss",', 's = "vss", m = 2,'), "unknown"),
+    (('ports = ["a", "b", "vss"]', 'ports = ["a", "b", "vss", "z"]'), "ports on no device"),
+    (("w = 2.0, l = 0.6", "w = 2.0 l = 0.6"), "design.toml"),
+])
+def test_bad_design_fails(tmp_path, change, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(write(tmp_path, GOOD.replace(*change)))
+
+
+def test_length_just_at_the_minimum_passes(tmp_path):
+    assert design.load(write(tmp_path, GOOD.replace("l = 0.6", "l = 0.45")))["tiny"].device("m1").l == 0.45
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="no such design file"):
+        design.load(tmp_path / "absent.toml")
