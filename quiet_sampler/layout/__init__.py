@@ -1,0 +1,1 @@
+"""Layouts drawn with klayout.db on IHP SG13G2."""
