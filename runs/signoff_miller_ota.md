@@ -1,0 +1,30 @@
+# Sign-off of miller_ota
+
+Run: `signoff run signoff/sample_hold.toml -v` (signoff 1.6c) on 2026-12-25 at commit 0e89b25, after `make layout`, on a two-core machine. The verdict was SIGNOFF OPEN: lock, drc, lvs, pex and faults passed, and every item that spec failed is on signoff/pending. lef, rebuilt and goals had nothing to judge.
+
+## Checks
+
+| Check | Status | Seconds | What it saw |
+| --- | --- | --- | --- |
+| lock | pass | 0.0 | the limits file equals the locked one |
+| drc | pass | 7.5 | no violation in miller_ota (density rules run only on cells marked for them, antenna rules are not run) |
+| lvs | pass | 0.8 | 17 devices and 7 ports match, port order as configured |
+| pex | pass | 1.8 | 352.3 fF and 451 resistors of wiring |
+| spec | open | 3.0 | dc_gain met; the six other binding rows have no bench yet and are pending |
+| faults | pass | 2.2 | cc_open caught by lvs (the top plate of cc is a net of its own) |
+
+The layout measures 5629 um2 (figure miller_ota.area_um2 of the same run).
+
+## Extracted OTA at the three corners
+
+Bench ota_ac on the extracted netlist with parasitics = "rc". gain_db, gbw_mhz and pm_unity_deg are the lines that the bench prints in each corner's run.log of the same run.
+
+| Corner | gain_db | gbw_mhz | pm_unity_deg |
+| --- | --- | --- | --- |
+| tt | 81.18 | 46.33 | 63.34 |
+| ss_hot | 80.50 | 34.05 | 69.34 |
+| ff_cold | 81.42 | 60.14 | 56.66 |
+
+Against the schematic in runs/ota_first_cut.md, the wiring costs between 0.5 and 1.8 MHz of unity-gain frequency (1.6 to 2.9%) and between 2.7 and 2.8 degrees of unity-gain phase margin at each corner. The dc_gain row (at least 66 dB) is met with 14.5 dB to spare at its worst corner, ss_hot. The unity-gain margin with the bare 1 pF load is not a row. At ff_cold it is 56.7 degrees, so the hold loop's phase_margin row (at least 60 degrees) needs its own bench before this sizing can be trusted there. The row stays on signoff/pending until the hold_loop command is built.
+
+Mismatch was not simulated in this run (signoff notes it), and the stretch rows were not measured because their benches are not built.
