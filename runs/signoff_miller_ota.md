@@ -28,3 +28,7 @@ Bench ota_ac on the extracted netlist with parasitics = "rc". gain_db, gbw_mhz a
 Against the schematic in runs/ota_first_cut.md, the wiring costs between 0.5 and 1.8 MHz of unity-gain frequency (1.6 to 2.9%) and between 2.7 and 2.8 degrees of unity-gain phase margin at each corner. The dc_gain row (at least 66 dB) is met with 14.5 dB to spare at its worst corner, ss_hot. The unity-gain margin with the bare 1 pF load is not a row. At ff_cold it is 56.7 degrees, so the hold loop's phase_margin row (at least 60 degrees) needs its own bench before this sizing can be trusted there. The row stays on signoff/pending until the hold_loop command is built.
 
 Mismatch was not simulated in this run (signoff notes it), and the stretch rows were not measured because their benches are not built.
+
+## Time and memory of CI
+
+`bash .ci/run` on a clean clone (`git clone . /tmp/x`, empty HOME) at commit 0e89b25's successor, timed with `/usr/bin/time -v` on the same two-core machine, took 22 s of wall time with a peak resident set of 415 MB in its largest process. It printed SIGNOFF OPEN. In that clone lock was N/A because the clone has no ../shared/lock beside it. The bench set is one bench (ota_ac) at three corners, and the spec check took 3 s of it, so the two-core time is the measured one and eight cores would not shorten it much.
