@@ -31,4 +31,4 @@ Mismatch was not simulated in this run (signoff notes it), and the stretch rows 
 
 ## Time and memory of CI
 
-`bash .ci/run` on a clean clone (`git clone . /tmp/x`, empty HOME) at commit 0e89b25's successor, timed with `/usr/bin/time -v` on the same two-core machine, took 22 s of wall time with a peak resident set of 415 MB in its largest process. It printed SIGNOFF OPEN. In that clone lock was N/A because the clone has no ../shared/lock beside it. The bench set is one bench (ota_ac) at three corners, and the spec check took 3 s of it, so the two-core time is the measured one and eight cores would not shorten it much.
+`bash .ci/run` on a clean clone (`git clone . /tmp/x`, empty HOME) at commit 16dcc6c, timed with `/usr/bin/time -v` on the same two-core machine, took 22 s of wall time with a peak resident set of 415 MB in its largest process. It printed SIGNOFF OPEN. In that clone lock was N/A because the clone has no ../shared/lock beside it. The bench set is one bench (ota_ac) at three corners, and the spec check took 3 s of it, so the two-core time is the measured one and eight cores would not shorten it much.
