@@ -100,7 +100,7 @@ First review
 Second review
 -------------
 
-The four cases came from a reading of the plan. No simulation could be run for them because none of their parts exists yet, so each rule below is what the part must do when it is built. Each case has its own row in signoff/pending.
+The four cases came from a reading of the plan. None of the parts they concern exists yet, so each rule below is what the part must do when it is built, and each case has its own row in signoff/pending. Only case 2 could be shown on a built block. With miller_ota at tt, the unity-gain phase margin falls from 66.0 to 56.1 degrees when the 1 pF load becomes 2 pF (runs/second_review_case2.md), so losing Cs from a static track bench hides a margin below the 60 degree check. The kT/C figure of case 4 (234 uV for 0.1 pF at 125 °C) was recomputed by hand and holds.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ The four cases came from a reading of the plan. No simulation could be run for t
    * - 2
      - Static track runs have no charge on Cb, so the input switch may be off and Cs drops out of the loop
      - track_loop and the track .noise run drive the boosted gate from a bench source at its settled level from a clocked run, and fail when the switch's on-resistance differs from the clocked value.
-     - Not built yet (track_loop, noise); unbuilt:case:track_boosted_gate.
+     - Not built yet (track_loop, noise); unbuilt:case:track_boosted_gate. The OTA-only run above shows the margin the static bench would hide.
    * - 3
      - The PSRR bench cannot see supply ripple frozen into the sample
      - psrr_db comes from a clocked run with constant vin and a small coherent 1 MHz sine on vdd, as the 1 MHz part of the held samples over the ripple.
