@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from quiet_sampler import design
+from quiet_sampler import cli, design
 from quiet_sampler.layout import miller_ota, tech
 
 DESIGN = design.DEFAULT_DESIGN
@@ -99,6 +99,6 @@ def test_bad_design_draws_nothing(tmp_path, change, message):
 
 
 def test_missing_design_fails_on_the_command_line(tmp_path, capsys):
-    assert miller_ota.main([str(tmp_path / "absent.toml"), str(tmp_path / "out.gds")]) == 1
+    assert cli.main(["--design", str(tmp_path / "absent.toml"), "layout", "--out", str(tmp_path)]) == 1
     assert "no such design file" in capsys.readouterr().err
-    assert not (tmp_path / "out.gds").exists()
+    assert not (tmp_path / "miller_ota.gds").exists()

@@ -1,7 +1,5 @@
 """Layout of the two-stage Miller OTA, sized from its design file."""
 
-import argparse
-import sys
 from pathlib import Path
 
 from .. import design
@@ -113,21 +111,3 @@ def build(design_path=design.DEFAULT_DESIGN, gds_path=DEFAULT_GDS):
     canvas.write(gds_path)
     return canvas
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m quiet_sampler.layout.miller_ota", description="Write the layout of miller_ota.")
-    parser.add_argument("design", nargs="?", default=design.DEFAULT_DESIGN)
-    parser.add_argument("gds", nargs="?", default=DEFAULT_GDS)
-    arguments = parser.parse_args(argv)
-    try:
-        canvas = build(arguments.design, arguments.gds)
-    except design.DesignError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    box = canvas.cell.dbbox()
-    print(f"{arguments.gds}: {CELL}, {box.width():.2f} x {box.height():.2f} um")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -17,7 +17,7 @@ GATE_LINE_OFFSET = 1000  # first gate line above the tallest active
 BUS_LINE_OFFSET = 600  # first source and drain line below the actives
 VIA_REACH = tech.VIA_SIZE // 2 + tech.VIA_ENDCAP
 RING_CLEARANCE = 300  # thick oxide to tap active, TGO.b
-OXIDE_MARGIN = 340  # thick oxide beyond gates, TGO.c
+OXIDE_MARGIN = tech.OXIDE_OVER_GATE
 WELL_MARGIN = 400  # n-well beyond its tap ring, NW.e
 
 
