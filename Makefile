@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/sample_hold.toml
 
-.PHONY: all install netlist layout figures characterise test signoff clean
+.PHONY: all install netlist layout figures characterise tables tables-full test signoff clean
 
 all: figures
 
@@ -27,8 +27,15 @@ figures: layout
 characterise: netlist
 	$(PY) -m quiet_sampler.cli characterise --crossings
 
+# gm/ID tables into build/tables: the CI grid, and the full grid for design work
+tables: install
+	$(PY) -m quiet_sampler.cli tables --grid ci
+
+tables-full: install
+	$(PY) -m quiet_sampler.cli tables --grid full
+
 # committed views must equal the ones just generated
-test: layout
+test: layout tables
 	git diff --exit-code --stat -- cells/
 	$(PY) -m pytest -q
 	@echo "== signoff/pending"

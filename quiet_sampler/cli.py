@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, netlist, simulate
+from . import design, netlist, simulate, sweep
 
 
 def _netlist(args):
@@ -28,6 +28,13 @@ def _characterise(args):
     print(characterise.table(characterise.run(chosen, args.folder, args.cells)))
 
 
+def _tables(args):
+    from . import sweep
+
+    written = sweep.build(args.grid, args.folder, args.workers)
+    print(f"wrote {len(written)} tables into {written[0].parent}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quiet-sampler")
     parser.add_argument("--design", default=str(design.DEFAULT_DESIGN), help="design file")
@@ -48,10 +55,16 @@ def main(argv=None):
     command.add_argument("--folder", default=str(design.ROOT / "build" / "characterise"))
     command.set_defaults(run=_characterise)
 
+    command = commands.add_parser("tables", help="sweep the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos")
+    command.add_argument("--grid", default="ci", help="ci (coarse, for CI) or full (for design work)")
+    command.add_argument("--folder", help="where the tables go (default: build/tables/GRID)")
+    command.add_argument("--workers", type=int, help="runs at once (default: one a core)")
+    command.set_defaults(run=_tables)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (design.DesignError, simulate.CornerError, simulate.SimulationError) as error:
+    except (design.DesignError, simulate.CornerError, simulate.SimulationError, sweep.SweepError) as error:
         print(f"quiet-sampler: {error}", file=sys.stderr)
         return 1
     return 0

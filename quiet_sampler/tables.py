@@ -1,0 +1,184 @@
+"""Lookups in the gm/ID tables that `make tables` writes."""
+
+import json
+import zipfile
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
+
+from . import sweep
+from .sweep import KIT, QUANTITIES, TEMPERATURES, UNITS
+
+DEFAULT = sweep.TABLES / "ci"
+AXES = ("l", "vsb", "vds", "vgs")
+
+# interpolated on a log scale, since each spans decades over the grid
+LOGARITHMIC = {"id_w", "gds_w", "ft", "gm_gds"}
+METHOD = "cubic"
+
+# quantities that peak along vgs; an inverse lookup takes the branch above the peak
+PEAKED = {"gm_id", "ft", "gm_gds"}
+
+
+class TableError(ValueError):
+    pass
+
+
+def _window(axis, value, size=4):
+    below = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
+    start = int(np.clip(below - (size // 2 - 1), 0, len(axis) - size))
+    return slice(start, start + size)
+
+
+class Table:
+    def __init__(self, path, meta, axes, arrays):
+        self.path = Path(path)
+        self.meta = meta
+        self.axes = axes
+        self.arrays = arrays
+        self._transformed = {}
+        self._points = (np.log(axes["l"]), axes["vsb"], axes["vds"], axes["vgs"])
+
+    @property
+    def device(self):
+        return self.meta["device"]
+
+    @property
+    def process(self):
+        return self.meta["process"]
+
+    @property
+    def temp(self):
+        return self.meta["temp"]
+
+    def __repr__(self):
+        return f"Table({self.device}, {self.process}, {self.temp:g} C, {self.meta['grid']} grid)"
+
+    def _values(self, quantity):
+        if quantity not in QUANTITIES:
+            raise TableError(f"unknown quantity {quantity!r}; the tables hold {', '.join(QUANTITIES)}")
+        if quantity not in self._transformed:
+            values = self.arrays[quantity].astype(float)
+            self._transformed[quantity] = np.log(values) if quantity in LOGARITHMIC else values
+        return self._transformed[quantity]
+
+    def _interpolate(self, quantity, point):
+        """Cubic interpolation on the 4 x 4 x 4 x 4 grid points around a point."""
+        values = self._values(quantity)
+        windows = [_window(axis, value) for axis, value in zip(self._points, point)]
+        local = values[tuple(windows)]
+        if np.isnan(local).any():
+            return np.nan
+        scale = np.abs(local).max() or 1.0
+        interpolator = RegularGridInterpolator([axis[window] for axis, window in zip(self._points, windows)],
+                                               local / scale, method=METHOD)
+        return float(interpolator(np.array([point]))[0]) * scale
+
+    def _check(self, name, value):
+        axis = self.axes[name]
+        if not np.isfinite(value):
+            raise TableError(f"{self}: {name} = {value} is not a number")
+        if value < axis[0] - 1e-9 or value > axis[-1] + 1e-9:
+            raise TableError(f"{self}: {name} = {value:g} lies outside the grid ({axis[0]:g} to {axis[-1]:g}); "
+                             "the lookup does not extrapolate")
+        return min(max(value, axis[0]), axis[-1])
+
+    def lookup(self, quantity, l, vgs, vds, vsb=0.0):
+        """One quantity at (l in um, and the magnitudes of vgs, vds and vsb in V)."""
+        value = float(self.curve(quantity, l, np.array([vgs], dtype=float), vds, vsb)[0])
+        if np.isnan(value):
+            raise TableError(f"{self}: {quantity} is not defined at l = {l:g} um, vgs = {vgs:g} V, vds = {vds:g} V, "
+                             f"vsb = {vsb:g} V, because the device is off (gm <= 0) at a grid point beside it")
+        return value
+
+    def curve(self, quantity, l, vgs, vds, vsb=0.0):
+        """One quantity along an array of vgs at fixed l, vds and vsb; not a number where the device is off."""
+        l, vds, vsb = (self._check(name, float(value)) for name, value in (("l", l), ("vds", vds), ("vsb", vsb)))
+        vgs = np.array([self._check("vgs", float(value)) for value in np.atleast_1d(vgs)])
+        values = np.array([self._interpolate(quantity, (np.log(l), vsb, vds, value)) for value in vgs])
+        return np.exp(values) if quantity in LOGARITHMIC else values
+
+    def vgs_at(self, quantity, value, l, vds, vsb=0.0):
+        """The vgs magnitude at which a quantity takes a value, at fixed l, vds and vsb."""
+        grid = self.axes["vgs"]
+        samples = self.curve(quantity, l, grid, vds, vsb)
+        defined = ~np.isnan(samples)
+        if not defined.any():
+            raise TableError(f"{self}: {quantity} is not defined anywhere along vgs at l = {l:g} um, vds = {vds:g} V, "
+                             f"vsb = {vsb:g} V")
+        first = int(np.nanargmax(samples)) if quantity in PEAKED else 0
+        above = samples >= value
+        crossings = [index for index in range(first, len(grid) - 1)
+                     if defined[index] and defined[index + 1] and above[index] != above[index + 1]]
+        if not crossings:
+            low, high = np.nanmin(samples[first:]), np.nanmax(samples[first:])
+            raise TableError(f"{self}: {quantity} = {value:g} is not reached at l = {l:g} um, vds = {vds:g} V, "
+                             f"vsb = {vsb:g} V (it spans {low:.4g} to {high:.4g} {UNITS[quantity]})")
+        if len(crossings) > 1:
+            raise TableError(f"{self}: {quantity} = {value:g} is reached at more than one vgs")
+        index = crossings[0]
+        return float(brentq(lambda vgs: self.lookup(quantity, l, vgs, vds, vsb) - value, grid[index], grid[index + 1],
+                            xtol=1e-6))
+
+    def at(self, quantity, given, value, l, vds, vsb=0.0):
+        """One quantity where another takes a value, such as id_w at gm_id = 12."""
+        return self.lookup(quantity, l, self.vgs_at(given, value, l, vds, vsb), vds, vsb)
+
+
+# LOADING
+
+def path_of(device, process, temp, folder=DEFAULT):
+    return Path(folder) / f"{sweep.table_name(device, process, temp)}.npz"
+
+
+def _fail(path, why):
+    raise TableError(f"{path}: {why}; rebuild it with `make tables`")
+
+
+def load(device, process, temp, kit=KIT, folder=DEFAULT):
+    if kit != KIT:
+        raise TableError(f"unknown kit {kit!r}; the tables are of {KIT}")
+    if device not in sweep.MODELS:
+        raise TableError(f"unknown device {device!r}; the tables are of {', '.join(sweep.MODELS)}")
+    if process not in sweep.PROCESSES:
+        raise TableError(f"unknown process corner {process!r}; the tables are at {', '.join(sweep.PROCESSES)}")
+    if temp not in TEMPERATURES:
+        raise TableError(f"no table at {temp} C; the tables are at {', '.join(f'{value:g}' for value in TEMPERATURES)} C")
+    path = path_of(device, process, temp, folder)
+    if not path.exists():
+        raise TableError(f"{path}: no such table; run `make tables` first")
+    try:
+        with np.load(path, allow_pickle=False) as stored:
+            contents = {name: stored[name] for name in stored.files}
+        meta = json.loads(str(contents.pop("meta")))
+    except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile):
+        _fail(path, "garbled or truncated table")
+    expected = {"format": sweep.FORMAT, "kit": kit, "device": device, "process": process, "temp": temp}
+    wrong = [key for key, value in expected.items() if meta.get(key) != value]
+    if wrong:
+        _fail(path, f"it holds another {' and '.join(wrong)} than its name says")
+    missing = [name for name in AXES + QUANTITIES if name not in contents]
+    if missing:
+        _fail(path, f"no {', '.join(missing)}")
+    axes = {name: contents[name].astype(float) for name in AXES}
+    for name, axis in axes.items():
+        if axis.ndim != 1 or len(axis) < 4 or np.any(np.diff(axis) <= 0):
+            _fail(path, f"the {name} axis is not a rising list of four or more points")
+    shape = tuple(len(axes[name]) for name in AXES)
+    arrays = {name: contents[name] for name in QUANTITIES}
+    for name, array in arrays.items():
+        if array.shape != shape:
+            _fail(path, f"{name} does not fill the grid")
+    problem = sweep.validate(arrays)
+    if problem:
+        _fail(path, problem)
+    if sweep.digest(arrays) != meta.get("sha256"):
+        _fail(path, "its checksum does not match its contents")
+    return Table(path, meta, axes, arrays)
+
+
+def for_corner(device, corner, kit=KIT, folder=DEFAULT):
+    """The table of a corner of the specification (simulate.Corner); passive corners do not enter."""
+    return load(device, corner.process, corner.temp, kit, folder)

@@ -1,0 +1,227 @@
+import math
+import shutil
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from quiet_sampler import simulate, sweep, tables
+
+CASES = tomllib.loads((Path(__file__).parent / "cases" / "table_points.toml").read_text())
+COMPARED = [(device, process, temp, tuple(point)) for process, temp in CASES["corners"]
+            for device in sweep.MODELS for point in CASES[device]]
+
+# interpolation limits against a direct operating point
+LIMITS = {"id_w": 0.02, "gm_id": 0.02, "gm_gds": 0.05}
+OTHERS = 0.05
+
+
+@pytest.fixture(scope="module")
+def loaded():
+    cache = {}
+
+    def table(device, process="tt", temp=27):
+        key = (device, process, temp)
+        if key not in cache:
+            cache[key] = tables.load(device, process, temp)
+        return cache[key]
+
+    return table
+
+
+# LOOKUP AGAINST A DIRECT OPERATING POINT
+
+@pytest.mark.parametrize("device, process, temp, point", COMPARED, ids=lambda value: str(value))
+def test_lookup_against_an_operating_point(loaded, tmp_path, device, process, temp, point):
+    direct = sweep.operating_point(sweep.Run(device, process, temp), *point, folder=tmp_path)
+    table = loaded(device, process, temp)
+    errors = {name: table.lookup(name, *point) / direct[name] - 1 for name in sweep.QUANTITIES}
+    misses = {name: f"{100 * error:+.2f}%" for name, error in errors.items() if abs(error) > LIMITS.get(name, OTHERS)}
+    assert not misses, f"{device} {process} {temp} C at {point}: {misses}"
+
+
+# CAPACITANCES AND FT AGAINST AN AC RUN
+
+AC_DECK = """* {device} at l = {l} um, capacitances at 1 MHz
+Vg g 0 dc {vg} ac 1
+Vd d 0 dc {vd} ac 0
+Vb b 0 {vb}
+X1 d g 0 b sg13_hv_{device} w={width}u l={l}u ng={fingers}
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+let cgg_ac = -imag(i(vg))/(2*pi*1e6)
+let gm_ac = -real(i(vd))
+print cgg_ac gm_ac
+alter vg ac = 0
+alter vd ac = 1
+ac lin 1 1e6 1e6
+let cdd_ac = -imag(i(vd))/(2*pi*1e6)
+let cgd_ac = imag(i(vg))/(2*pi*1e6)
+print cdd_ac cgd_ac
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("device, point", [("nmos", (1.0, 1.2, 1.5, 0.3)), ("pmos", (1.0, 1.2, 1.5, 0.3))])
+def test_capacitances_and_ft_against_an_ac_run(loaded, tmp_path, device, point):
+    l, vgs, vds, vsb = point
+    sign = 1 if device == "nmos" else -1
+    deck = AC_DECK.format(device=device, l=l, vg=sign * vgs, vd=sign * vds, vb=-sign * vsb,
+                          width=sweep.WIDTH, fingers=sweep.FINGERS)
+    measured = simulate.run(deck, simulate.Corner("tt", "tt", 3.3, 27), tmp_path, ["cgg_ac", "gm_ac", "cdd_ac", "cgd_ac"])
+    table = loaded(device)
+    width = sweep.WIDTH
+    assert table.lookup("cgg_w", *point) * width == pytest.approx(measured["cgg_ac"], rel=0.1)
+    assert table.lookup("cgd_w", *point) * width == pytest.approx(measured["cgd_ac"], rel=0.1)
+    assert table.lookup("cdd_w", *point) * width == pytest.approx(measured["cdd_ac"], rel=0.1)
+    ft = measured["gm_ac"] / (2 * math.pi * measured["cgg_ac"])
+    assert table.lookup("ft", *point) == pytest.approx(ft, rel=0.1)
+
+
+# SENSE OF CORNERS, TEMPERATURES AND DEVICES
+
+def test_fast_corner_conducts_more_than_slow(loaded):
+    for device in sweep.MODELS:
+        assert loaded(device, "ff", 27).lookup("id_w", 1.0, 1.5, 1.5) > loaded(device, "ss", 27).lookup("id_w", 1.0, 1.5, 1.5)
+
+
+def test_threshold_falls_with_temperature_and_rises_with_body_bias(loaded):
+    for device in sweep.MODELS:
+        assert loaded(device, "tt", -40).lookup("vth", 1.0, 1.2, 1.0) > loaded(device, "tt", 125).lookup("vth", 1.0, 1.2, 1.0)
+        table = loaded(device)
+        assert table.lookup("vth", 1.0, 1.2, 1.0, 1.5) > table.lookup("vth", 1.0, 1.2, 1.0, 0.0)
+
+
+def test_nmos_carries_more_current_than_pmos(loaded):
+    assert loaded("nmos").lookup("id_w", 1.0, 1.5, 1.5) > 2 * loaded("pmos").lookup("id_w", 1.0, 1.5, 1.5)
+
+
+# INVERSE LOOKUPS
+
+@pytest.mark.parametrize("device", sweep.MODELS)
+def test_vgs_at_a_gm_id_against_an_operating_point(loaded, tmp_path, device):
+    table = loaded(device)
+    vgs = table.vgs_at("gm_id", 12.0, 1.0, 1.0)
+    assert table.lookup("gm_id", 1.0, vgs, 1.0) == pytest.approx(12.0, rel=1e-4)
+    direct = sweep.operating_point(sweep.Run(device, "tt", 27), 1.0, vgs, 1.0, 0.0, tmp_path)
+    assert direct["gm_id"] == pytest.approx(12.0, rel=0.02)
+    assert table.at("id_w", "gm_id", 12.0, 1.0, 1.0) == pytest.approx(direct["id_w"], rel=0.02)
+
+
+def test_inverse_of_current_density(loaded):
+    table = loaded("nmos")
+    target = table.lookup("id_w", 2.0, 1.1, 1.2, 0.4)
+    assert table.vgs_at("id_w", target, 2.0, 1.2, 0.4) == pytest.approx(1.1, abs=1e-4)
+
+
+def test_stronger_inversion_gives_lower_gm_id(loaded):
+    table = loaded("nmos")
+    assert table.vgs_at("gm_id", 8.0, 1.0, 1.0) > table.vgs_at("gm_id", 16.0, 1.0, 1.0)
+
+
+def test_gm_id_out_of_reach_fails(loaded):
+    with pytest.raises(tables.TableError, match="not reached"):
+        loaded("nmos").vgs_at("gm_id", 60.0, 1.0, 1.0)
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("point, axis", [
+    ((0.3, 1.0, 1.0, 0.0), "l"), ((12.0, 1.0, 1.0, 0.0), "l"), ((1.0, 3.4, 1.0, 0.0), "vgs"),
+    ((1.0, 1.0, 0.005, 0.0), "vds"), ((1.0, 1.0, 1.0, -0.1), "vsb"), ((1.0, 1.0, 1.0, 3.4), "vsb"),
+])
+def test_a_point_outside_the_grid_fails(loaded, point, axis):
+    with pytest.raises(tables.TableError, match=f"{axis} = .* outside the grid"):
+        loaded("nmos").lookup("gm_id", *point)
+
+
+def test_pmos_below_its_shortest_length_fails(loaded):
+    with pytest.raises(tables.TableError, match="outside the grid"):
+        loaded("pmos").lookup("id_w", 0.38, 1.2, 1.0)
+
+
+def test_a_point_that_is_not_a_number_fails(loaded):
+    with pytest.raises(tables.TableError, match="not a number"):
+        loaded("nmos").lookup("gm_id", 1.0, float("nan"), 1.0)
+
+
+def test_off_device_has_no_gm_id(loaded):
+    with pytest.raises(tables.TableError, match="off"):
+        loaded("pmos").lookup("gm_id", 0.4, 0.0, 3.3)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("nmos", "tt", 27, "nokit"), "unknown kit 'nokit'"),
+    (("nmos", "sf", 27), "unknown process corner 'sf'"),
+    (("npn", "tt", 27), "unknown device"),
+    (("nmos", "tt", 85), "no table at 85 C"),
+])
+def test_unknown_kit_corner_device_or_temperature_fails(arguments, message):
+    with pytest.raises(tables.TableError, match=message):
+        tables.load(*arguments)
+
+
+def test_unknown_quantity_fails(loaded):
+    with pytest.raises(tables.TableError, match="unknown quantity"):
+        loaded("nmos").lookup("gain", 1.0, 1.0, 1.0)
+
+
+def test_corner_of_the_specification_picks_its_table():
+    table = tables.for_corner("nmos", simulate.load()["ss_hot"])
+    assert (table.process, table.temp) == ("ss", 125)
+    with pytest.raises(tables.TableError, match="'sf'"):
+        tables.for_corner("nmos", simulate.CROSSINGS["sf"])
+
+
+def test_a_missing_table_names_make_tables(tmp_path):
+    with pytest.raises(tables.TableError, match="make tables"):
+        tables.load("nmos", "tt", 27, folder=tmp_path)
+
+
+@pytest.fixture
+def copied(tmp_path):
+    source = tables.path_of("nmos", "tt", 27)
+    if not source.exists():
+        pytest.fail(f"{source}: no table; run `make tables` first")
+    target = tmp_path / source.name
+    shutil.copy(source, target)
+    return target
+
+
+def test_a_garbled_table_fails(copied):
+    copied.write_bytes(bytes(range(256)) * 64)
+    with pytest.raises(tables.TableError, match="garbled or truncated"):
+        tables.load("nmos", "tt", 27, folder=copied.parent)
+
+
+def test_a_truncated_table_fails(copied):
+    data = copied.read_bytes()
+    copied.write_bytes(data[:len(data) // 2])
+    with pytest.raises(tables.TableError, match="garbled or truncated"):
+        tables.load("nmos", "tt", 27, folder=copied.parent)
+
+
+def test_a_changed_value_fails_the_checksum(copied):
+    with np.load(copied, allow_pickle=False) as stored:
+        contents = {name: stored[name] for name in stored.files}
+    contents["gm_id"][2, 3, 4, 30] *= 1.01
+    np.savez_compressed(copied, **contents)
+    with pytest.raises(tables.TableError, match="checksum"):
+        tables.load("nmos", "tt", 27, folder=copied.parent)
+
+
+def test_a_table_under_another_corner_name_fails(copied):
+    copied.rename(copied.with_name("nmos_ss_27.npz"))
+    with pytest.raises(tables.TableError, match="another process"):
+        tables.load("nmos", "ss", 27, folder=copied.parent)
+
+
+def test_a_table_without_a_quantity_fails(copied):
+    with np.load(copied, allow_pickle=False) as stored:
+        contents = {name: stored[name] for name in stored.files if name != "vdsat"}
+    np.savez_compressed(copied, **contents)
+    with pytest.raises(tables.TableError, match="no vdsat"):
+        tables.load("nmos", "tt", 27, folder=copied.parent)
