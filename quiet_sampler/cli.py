@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, netlist, simulate, sweep
+from . import design, netlist, simulate, sweep, tables
 
 
 def _netlist(args):
@@ -35,6 +35,37 @@ def _tables(args):
     print(f"wrote {len(written)} tables into {written[0].parent}")
 
 
+def _plot_tables(args):
+    from . import plots
+
+    for path in plots.write(args.folder, args.out, args.built_by):
+        print(f"wrote {path}")
+
+
+def _compare_tables(args):
+    import tomllib
+
+    cases = tomllib.loads(Path(args.cases).read_text())
+    print("| device | corner | l (um) | vgs (V) | vds (V) | vsb (V) | " + " | ".join(sweep.QUANTITIES) + " |")
+    print("|" + " --- |" * (6 + len(sweep.QUANTITIES)))
+    worst, missed = {}, 0
+    for process, temp in cases["corners"]:
+        for device in sweep.MODELS:
+            table = tables.load(device, process, temp, folder=args.folder)
+            for number, point in enumerate(cases[device]):
+                folder = Path(args.work) / f"{table.path.stem}_{number}"
+                errors = tables.compare(table, tuple(point), folder)
+                missed += len(tables.misses(errors))
+                for name, error in errors.items():
+                    worst[name] = max(worst.get(name, 0.0), abs(error))
+                cells = " | ".join(f"{100 * errors[name]:+.2f}%" for name in sweep.QUANTITIES)
+                print(f"| {device} | {process} {temp:g} C | " + " | ".join(f"{value:g}" for value in point) + f" | {cells} |")
+    print("| worst | | | | | | " + " | ".join(f"{100 * worst[name]:.2f}%" for name in sweep.QUANTITIES) + " |")
+    print(f"misses = {missed}")
+    if missed:
+        raise tables.TableError(f"{missed} lookups lie outside their tolerance")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quiet-sampler")
     parser.add_argument("--design", default=str(design.DEFAULT_DESIGN), help="design file")
@@ -61,10 +92,23 @@ def main(argv=None):
     command.add_argument("--workers", type=int, help="runs at once (default: one a core)")
     command.set_defaults(run=_tables)
 
+    command = commands.add_parser("compare-tables", help="table lookups against direct operating points")
+    command.add_argument("--cases", default=str(design.ROOT / "tests" / "cases" / "table_points.toml"))
+    command.add_argument("--folder", default=str(sweep.TABLES / "ci"), help="the tables")
+    command.add_argument("--work", default=str(design.ROOT / "build" / "compare"), help="run folders")
+    command.set_defaults(run=_compare_tables)
+
+    command = commands.add_parser("plot-tables", help="gm/gds and fT against gm/ID for a few lengths, as PNGs")
+    command.add_argument("--folder", default=str(sweep.TABLES / "full"), help="the tables")
+    command.add_argument("--out", default=str(design.ROOT / "doc"))
+    command.add_argument("--built-by", required=True, help="the run that built the tables, printed on each plot")
+    command.set_defaults(run=_plot_tables)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (design.DesignError, simulate.CornerError, simulate.SimulationError, sweep.SweepError) as error:
+    except (design.DesignError, simulate.CornerError, simulate.SimulationError, sweep.SweepError,
+            tables.TableError) as error:
         print(f"quiet-sampler: {error}", file=sys.stderr)
         return 1
     return 0

@@ -22,6 +22,11 @@ METHOD = "cubic"
 PEAKED = {"gm_id", "ft", "gm_gds"}
 
 
+# how far a lookup may lie from a direct operating point at an off-grid point
+TOLERANCE = {"id_w": 0.02, "gm_id": 0.02, "gm_gds": 0.05}
+OTHERS = 0.05
+
+
 class TableError(ValueError):
     pass
 
@@ -182,3 +187,15 @@ def load(device, process, temp, kit=KIT, folder=DEFAULT):
 def for_corner(device, corner, kit=KIT, folder=DEFAULT):
     """The table of a corner of the specification (simulate.Corner); passive corners do not enter."""
     return load(device, corner.process, corner.temp, kit, folder)
+
+
+# CHECKING AGAINST NGSPICE
+
+def compare(table, point, folder):
+    """The relative error of every quantity's lookup at (l, vgs, vds, vsb) against a direct operating point."""
+    direct = sweep.operating_point(sweep.Run(table.device, table.process, table.temp), *point, folder=folder)
+    return {name: table.lookup(name, *point) / direct[name] - 1 for name in QUANTITIES}
+
+
+def misses(errors):
+    return {name: error for name, error in errors.items() if abs(error) > TOLERANCE.get(name, OTHERS)}

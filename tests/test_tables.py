@@ -12,10 +12,6 @@ CASES = tomllib.loads((Path(__file__).parent / "cases" / "table_points.toml").re
 COMPARED = [(device, process, temp, tuple(point)) for process, temp in CASES["corners"]
             for device in sweep.MODELS for point in CASES[device]]
 
-# interpolation limits against a direct operating point
-LIMITS = {"id_w": 0.02, "gm_id": 0.02, "gm_gds": 0.05}
-OTHERS = 0.05
-
 
 @pytest.fixture(scope="module")
 def loaded():
@@ -34,11 +30,14 @@ def loaded():
 
 @pytest.mark.parametrize("device, process, temp, point", COMPARED, ids=lambda value: str(value))
 def test_lookup_against_an_operating_point(loaded, tmp_path, device, process, temp, point):
-    direct = sweep.operating_point(sweep.Run(device, process, temp), *point, folder=tmp_path)
-    table = loaded(device, process, temp)
-    errors = {name: table.lookup(name, *point) / direct[name] - 1 for name in sweep.QUANTITIES}
-    misses = {name: f"{100 * error:+.2f}%" for name, error in errors.items() if abs(error) > LIMITS.get(name, OTHERS)}
-    assert not misses, f"{device} {process} {temp} C at {point}: {misses}"
+    missed = tables.misses(tables.compare(loaded(device, process, temp), point, tmp_path))
+    assert not missed, f"{device} {process} {temp} C at {point}: {missed}"
+
+
+def test_misses_are_judged_just_past_each_limit():
+    assert tables.misses({"gm_id": 0.0199, "id_w": -0.0199, "gm_gds": 0.0499, "ft": -0.0499}) == {}
+    assert set(tables.misses({"gm_id": -0.0201, "id_w": 0.0201, "gm_gds": -0.0501, "ft": 0.0501})) == {
+        "gm_id", "id_w", "gm_gds", "ft"}
 
 
 # CAPACITANCES AND FT AGAINST AN AC RUN
