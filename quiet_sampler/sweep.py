@@ -17,7 +17,7 @@ from .design import ROOT
 from .simulate import PDK_ROOT
 
 KIT = "ihp-sg13g2"
-FORMAT = 1
+FORMAT = 2
 STORED = "<f4"
 TABLES = ROOT / "build" / "tables"
 
@@ -66,21 +66,24 @@ class Grid:
         return len(self.lengths[device]) * len(self.vgs) * len(self.vds) * len(self.vsb)
 
 
+# vds is dense where the device leaves triode in weak inversion; vsb is coarser where the body effect flattens
+VDS = (0.01, 0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25) + _steps(0.3, 3.3, 0.1)
+
 GRIDS = {
     "ci": Grid(
         "ci",
-        {"nmos": (0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
-         "pmos": (0.4, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)},
+        {"nmos": (0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
+         "pmos": (0.4, 0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)},
         _steps(0.0, 3.3, 0.05),
-        (0.01, 0.05) + _steps(0.1, 3.3, 0.1),
-        _steps(0.0, 3.3, 0.15),
+        VDS,
+        _steps(0.0, 1.5, 0.15) + _steps(1.8, 3.3, 0.3),
     ),
     "full": Grid(
         "full",
-        {"nmos": (0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0),
-         "pmos": (0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0)},
+        {"nmos": (0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0),
+         "pmos": (0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0)},
         _steps(0.0, 3.3, 0.025),
-        (0.01, 0.05) + _steps(0.1, 3.3, 0.1),
+        VDS,
         _steps(0.0, 3.3, 0.15),
     ),
 }
@@ -286,8 +289,14 @@ def validate(arrays):
     return None
 
 
-def digest(arrays):
+def digest(arrays, axes, meta):
+    """A checksum of a table's quantities, axes and description."""
     hasher = hashlib.sha256()
+    described = {key: value for key, value in meta.items() if key != "sha256"}
+    hasher.update(json.dumps(described, sort_keys=True).encode())
+    for name in ("l", "vsb", "vds", "vgs"):
+        hasher.update(name.encode())
+        hasher.update(np.ascontiguousarray(axes[name], dtype="<f8").tobytes())
     for name in QUANTITIES:
         hasher.update(name.encode())
         hasher.update(np.ascontiguousarray(arrays[name], dtype=STORED).tobytes())
@@ -297,9 +306,10 @@ def digest(arrays):
 def save(path, arrays, run, grid, kit=KIT):
     meta = {"format": FORMAT, "kit": kit, "device": run.device, "model": MODELS[run.device],
             "process": run.process, "temp": run.temp, "grid": grid.name, "width_um": WIDTH, "fingers": FINGERS,
-            "units": UNITS, "sha256": digest(arrays)}
-    axes = {"l": np.array(grid.lengths[run.device]), "vgs": np.array(grid.vgs),
-            "vds": np.array(grid.vds), "vsb": np.array(grid.vsb)}
+            "units": UNITS}
+    axes = {"l": np.array(grid.lengths[run.device]), "vsb": np.array(grid.vsb),
+            "vds": np.array(grid.vds), "vgs": np.array(grid.vgs)}
+    meta["sha256"] = digest(arrays, axes, meta)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".part.npz")

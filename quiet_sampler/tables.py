@@ -2,11 +2,12 @@
 
 import json
 import zipfile
+import zlib
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 from . import sweep
 from .sweep import KIT, QUANTITIES, TEMPERATURES, UNITS
@@ -18,9 +19,11 @@ AXES = ("l", "vsb", "vds", "vgs")
 LOGARITHMIC = {"id_w", "gds_w", "ft", "gm_gds"}
 METHOD = "cubic"
 
-# quantities that peak along vgs; an inverse lookup takes the branch above the peak
-PEAKED = {"gm_id", "ft", "gm_gds"}
+# l and vds are interpolated on a log scale too, because the current goes with 1/l and, in triode, with vds
+AXIS_SCALES = {"l": np.log, "vsb": np.asarray, "vds": np.log, "vgs": np.asarray}
 
+# quantities that peak along vgs, and the side of the peak that an inverse lookup takes
+BRANCHES = {"gm_id": "above", "gm_gds": "above", "ft": "below"}
 
 # how far a lookup may lie from a direct operating point at an off-grid point
 TOLERANCE = {"id_w": 0.02, "gm_id": 0.02, "gm_gds": 0.05}
@@ -44,7 +47,7 @@ class Table:
         self.axes = axes
         self.arrays = arrays
         self._transformed = {}
-        self._points = (np.log(axes["l"]), axes["vsb"], axes["vds"], axes["vgs"])
+        self._points = tuple(AXIS_SCALES[name](axes[name]) for name in AXES)
 
     @property
     def device(self):
@@ -102,30 +105,50 @@ class Table:
         """One quantity along an array of vgs at fixed l, vds and vsb; not a number where the device is off."""
         l, vds, vsb = (self._check(name, float(value)) for name, value in (("l", l), ("vds", vds), ("vsb", vsb)))
         vgs = np.array([self._check("vgs", float(value)) for value in np.atleast_1d(vgs)])
-        values = np.array([self._interpolate(quantity, (np.log(l), vsb, vds, value)) for value in vgs])
+        fixed = [float(AXIS_SCALES[name](value)) for name, value in (("l", l), ("vsb", vsb), ("vds", vds))]
+        values = np.array([self._interpolate(quantity, (*fixed, value)) for value in vgs])
         return np.exp(values) if quantity in LOGARITHMIC else values
+
+    def _peak(self, quantity, l, vds, vsb, samples):
+        """The vgs of a quantity's peak, refined between the grid points beside the highest sample."""
+        grid = self.axes["vgs"]
+        index = int(np.nanargmax(samples))
+
+        def falling(vgs):
+            value = self.curve(quantity, l, vgs, vds, vsb)[0]
+            return np.inf if np.isnan(value) else -value
+
+        found = minimize_scalar(falling, bounds=(grid[max(index - 1, 0)], grid[min(index + 1, len(grid) - 1)]),
+                                method="bounded", options={"xatol": 1e-6})
+        return found.x if -found.fun > samples[index] else grid[index]
 
     def vgs_at(self, quantity, value, l, vds, vsb=0.0):
         """The vgs magnitude at which a quantity takes a value, at fixed l, vds and vsb."""
         grid = self.axes["vgs"]
         samples = self.curve(quantity, l, grid, vds, vsb)
-        defined = ~np.isnan(samples)
-        if not defined.any():
+        if np.isnan(samples).all():
             raise TableError(f"{self}: {quantity} is not defined anywhere along vgs at l = {l:g} um, vds = {vds:g} V, "
                              f"vsb = {vsb:g} V")
-        first = int(np.nanargmax(samples)) if quantity in PEAKED else 0
+        if quantity in BRANCHES:
+            peak = self._peak(quantity, l, vds, vsb, samples)
+            side = grid > peak if BRANCHES[quantity] == "above" else grid < peak
+            points = np.sort(np.append(grid[side], peak))
+            samples = self.curve(quantity, l, points, vds, vsb)
+        else:
+            points = grid
+        defined = ~np.isnan(samples)
         above = samples >= value
-        crossings = [index for index in range(first, len(grid) - 1)
+        crossings = [index for index in range(len(points) - 1)
                      if defined[index] and defined[index + 1] and above[index] != above[index + 1]]
         if not crossings:
-            low, high = np.nanmin(samples[first:]), np.nanmax(samples[first:])
+            low, high = np.nanmin(samples), np.nanmax(samples)
             raise TableError(f"{self}: {quantity} = {value:g} is not reached at l = {l:g} um, vds = {vds:g} V, "
                              f"vsb = {vsb:g} V (it spans {low:.4g} to {high:.4g} {UNITS[quantity]})")
         if len(crossings) > 1:
             raise TableError(f"{self}: {quantity} = {value:g} is reached at more than one vgs")
         index = crossings[0]
-        return float(brentq(lambda vgs: self.lookup(quantity, l, vgs, vds, vsb) - value, grid[index], grid[index + 1],
-                            xtol=1e-6))
+        return float(brentq(lambda vgs: self.lookup(quantity, l, vgs, vds, vsb) - value, points[index],
+                            points[index + 1], xtol=1e-6))
 
     def at(self, quantity, given, value, l, vds, vsb=0.0):
         """One quantity where another takes a value, such as id_w at gm_id = 12."""
@@ -158,7 +181,9 @@ def load(device, process, temp, kit=KIT, folder=DEFAULT):
         with np.load(path, allow_pickle=False) as stored:
             contents = {name: stored[name] for name in stored.files}
         meta = json.loads(str(contents.pop("meta")))
-    except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile):
+    except (OSError, ValueError, EOFError, KeyError, TypeError, AttributeError, zipfile.BadZipFile, zlib.error):
+        _fail(path, "garbled or truncated table")
+    if not isinstance(meta, dict):
         _fail(path, "garbled or truncated table")
     expected = {"format": sweep.FORMAT, "kit": kit, "device": device, "process": process, "temp": temp}
     wrong = [key for key, value in expected.items() if meta.get(key) != value]
@@ -169,7 +194,7 @@ def load(device, process, temp, kit=KIT, folder=DEFAULT):
         _fail(path, f"no {', '.join(missing)}")
     axes = {name: contents[name].astype(float) for name in AXES}
     for name, axis in axes.items():
-        if axis.ndim != 1 or len(axis) < 4 or np.any(np.diff(axis) <= 0):
+        if axis.ndim != 1 or len(axis) < 4 or not np.all(np.isfinite(axis)) or not np.all(np.diff(axis) > 0):
             _fail(path, f"the {name} axis is not a rising list of four or more points")
     shape = tuple(len(axes[name]) for name in AXES)
     arrays = {name: contents[name] for name in QUANTITIES}
@@ -179,7 +204,7 @@ def load(device, process, temp, kit=KIT, folder=DEFAULT):
     problem = sweep.validate(arrays)
     if problem:
         _fail(path, problem)
-    if sweep.digest(arrays) != meta.get("sha256"):
+    if sweep.digest(arrays, axes, meta) != meta.get("sha256"):
         _fail(path, "its checksum does not match its contents")
     return Table(path, meta, axes, arrays)
 

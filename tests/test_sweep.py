@@ -21,7 +21,7 @@ def test_grids_cover_the_lengths_of_both_devices():
 
 def test_points_are_counted_not_timed():
     grid = sweep.GRIDS["ci"]
-    assert grid.points("nmos") == 9 * 67 * 35 * 23
+    assert grid.points("nmos") == 10 * 67 * 39 * 17
     full = sweep.GRIDS["full"]
     assert full.vgs_step < grid.vgs_step and len(full.lengths["pmos"]) > len(grid.lengths["pmos"])
     assert len(sweep.runs()) == 2 * 3 * 3

@@ -1,5 +1,4 @@
 import math
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -11,19 +10,6 @@ from quiet_sampler import simulate, sweep, tables
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "table_points.toml").read_text())
 COMPARED = [(device, process, temp, tuple(point)) for process, temp in CASES["corners"]
             for device in sweep.MODELS for point in CASES[device]]
-
-
-@pytest.fixture(scope="module")
-def loaded():
-    cache = {}
-
-    def table(device, process="tt", temp=27):
-        key = (device, process, temp)
-        if key not in cache:
-            cache[key] = tables.load(device, process, temp)
-        return cache[key]
-
-    return table
 
 
 # LOOKUP AGAINST A DIRECT OPERATING POINT
@@ -73,11 +59,14 @@ def test_capacitances_and_ft_against_an_ac_run(loaded, tmp_path, device, point):
     measured = simulate.run(deck, simulate.Corner("tt", "tt", 3.3, 27), tmp_path, ["cgg_ac", "gm_ac", "cdd_ac", "cgd_ac"])
     table = loaded(device)
     width = sweep.WIDTH
-    assert table.lookup("cgg_w", *point) * width == pytest.approx(measured["cgg_ac"], rel=0.1)
-    assert table.lookup("cgd_w", *point) * width == pytest.approx(measured["cgd_ac"], rel=0.1)
-    assert table.lookup("cdd_w", *point) * width == pytest.approx(measured["cdd_ac"], rel=0.1)
-    ft = measured["gm_ac"] / (2 * math.pi * measured["cgg_ac"])
-    assert table.lookup("ft", *point) == pytest.approx(ft, rel=0.1)
+    pairs = {"cgg": (table.lookup("cgg_w", *point) * width, measured["cgg_ac"]),
+             "cgd": (table.lookup("cgd_w", *point) * width, measured["cgd_ac"]),
+             "cdd": (table.lookup("cdd_w", *point) * width, measured["cdd_ac"]),
+             "ft": (table.lookup("ft", *point), measured["gm_ac"] / (2 * math.pi * measured["cgg_ac"]))}
+    for name, (looked_up, simulated) in pairs.items():
+        print(f"{device}_{name}_table = {looked_up:.4e}\n{device}_{name}_ac = {simulated:.4e}")
+    for name, (looked_up, simulated) in pairs.items():
+        assert looked_up == pytest.approx(simulated, rel=0.1), name
 
 
 # SENSE OF CORNERS, TEMPERATURES AND DEVICES
@@ -178,16 +167,6 @@ def test_corner_of_the_specification_picks_its_table():
 def test_a_missing_table_names_make_tables(tmp_path):
     with pytest.raises(tables.TableError, match="make tables"):
         tables.load("nmos", "tt", 27, folder=tmp_path)
-
-
-@pytest.fixture
-def copied(tmp_path):
-    source = tables.path_of("nmos", "tt", 27)
-    if not source.exists():
-        pytest.fail(f"{source}: no table; run `make tables` first")
-    target = tmp_path / source.name
-    shutil.copy(source, target)
-    return target
 
 
 def test_a_garbled_table_fails(copied):

@@ -10,14 +10,25 @@ On a fresh machine of the project's kind, from the repository's root:
 
 ```
 make          # installs the Python package into .venv, writes the netlist and the layout, prints miller_ota's figures at tt
-make test     # the same set-up, then the unit tests, the pending list and a whole sign-off run
+make test     # the same set-up and the CI tables, then the unit tests, the pending list and a whole sign-off run
 ```
 
 `make characterise` prints the operating point, open-loop AC and slew of miller_ota on the schematic at every corner and crossing.
 
+`make tables` sweeps sg13_hv_nmos and sg13_hv_pmos in batch ngspice at tt, ss and ff and at -40, 27 and 125 °C, and writes their gm/ID tables to build/tables/ci. The grid is the coarse one that CI uses (about 3 minutes on two cores). `make tables-full` writes the finer grid for design work to build/tables/full (about 3 minutes on eight cores and 1 GB on disk). Tables are never committed. quiet_sampler/tables.py looks up any stored quantity (ID/W, gm/ID, gm/gds, gds/W, fT, Cgg/W, Cgd/W, Cdd/W, VTH, VDSAT) at a length and bias, and the inverse lookups such as VGS at a given gm/ID:
+
+```
+from quiet_sampler import tables
+nmos = tables.load("nmos", "tt", 27)
+vgs = nmos.vgs_at("gm_id", 12, l=1.0, vds=1.0)
+current_density = nmos.at("id_w", "gm_id", 12, l=1.0, vds=1.0)  # A/um
+```
+
+`quiet-sampler compare-tables` compares lookups with direct operating points at the points of tests/cases/table_points.toml, and `quiet-sampler plot-tables` draws the gm/ID plots in doc/ (it needs the `plot` extra, `pip install -e '.[plot]'`). runs/device_tables.md reports a build of both grids.
+
 ## Tools
 
-The project needs these tools on PATH, as the machine provides them: `signoff` (the sign-off command), ngspice, KLayout, Magic and Netgen, with the IHP SG13G2 kit under `$PDK_ROOT`. Python 3.11 runs the package; pip installs its two packages (klayout and pytest) into `.venv`.
+The project needs these tools on PATH, as the machine provides them: `signoff` (the sign-off command), ngspice, KLayout, Magic and Netgen, with the IHP SG13G2 kit under `$PDK_ROOT`. Python 3.11 runs the package; pip installs its packages (klayout, numpy, scipy and pytest) into `.venv`.
 
 `signoff run signoff/sample_hold.toml` judges the block. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which is the case while cells and benches are still missing.
 
@@ -25,7 +36,7 @@ The project needs these tools on PATH, as the machine provides them: `signoff` (
 
 | Folder | Contents |
 | --- | --- |
-| quiet_sampler/ | the package: design files, netlists, layout generators, simulation runs |
+| quiet_sampler/ | the package: design files, netlists, layout generators, simulation runs, device tables |
 | designs/ | sizes and connections of each cell |
 | cells/ | SPICE views, generated from designs/ |
 | benches/ | ngspice decks |
