@@ -24,6 +24,8 @@ Each point stores ID/W, gm/ID, gm/gds, gds/W, fT, Cgg/W, Cgd/W, Cdd/W, VTH and V
 
 Wall and CPU time and peak resident memory were taken by `/usr/bin/time -v`. The two-core runs of both grids ran at the same time on separate cores. The CI grid therefore fits the 5-minute budget on two cores with 2:18 to spare. Tables are written to build/tables/ci and build/tables/full and are never committed.
 
+The whole of CI now builds the CI tables before the tests. `bash .ci/run` on a clean clone at commit 8ac7cab, with an empty HOME and pinned to two cores by `taskset -c 0,1`, took 4:21 of wall time with a peak resident set of 0.70 GB. It passed 167 tests and printed SIGNOFF OPEN.
+
 ## Lookup against direct operating points
 
 `quiet-sampler compare-tables` at commit 1b298ea looked up every quantity at 8 off-grid points a device (tests/cases/table_points.toml) at tt 27 °C and at ff -40 °C, and compared it with a direct ngspice operating point of the same device. The points have every coordinate off the grid and span gm/ID from 1.0 to 37 1/V, VSB up to 2.35 V and L from 0.52 to 7.3 um. The worst error of each quantity over the 32 comparisons:
