@@ -71,7 +71,7 @@ First review
      - About 1,600 clock periods on extracted netlists, some 133 core-minutes, plus 30 minutes of serial work.
      - high
      - Short bench forms, .noise runs for the noise row, coarse tables in CI, and a wall-time report under runs/ at every change of the bench set.
-     - Partly built: runs/signoff_miller_ota.md gives each check's wall time for the present bench set. The timed run with the whole bench set is not built yet.
+     - Partly built: runs/signoff_miller_ota.md gives each check's wall time for the present bench set, and runs/device_tables.md gives the CI tables' build time on two cores (2:42) and the whole CI run with them (4:21). The timed run with the whole bench set is not built yet.
    * - 10
      - Planted circuit faults may move their rows less than the design margin
      - Cb at a third raises HD2 by about 4.7 dB, so sfdr fails only when the nominal lies between 60 and 64.7 dB.
