@@ -29,8 +29,6 @@ def _characterise(args):
 
 
 def _tables(args):
-    from . import sweep
-
     written = sweep.build(args.grid, args.folder, args.workers)
     print(f"wrote {len(written)} tables into {written[0].parent}")
 

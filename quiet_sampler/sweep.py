@@ -5,7 +5,6 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -14,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from .design import ROOT
-from .simulate import PDK_ROOT
+from .simulate import PDK_ROOT, Corner, CornerError, SimulationError
+from .simulate import run as simulate_deck
 
 KIT = "ihp-sg13g2"
 FORMAT = 2
@@ -118,7 +118,6 @@ def check_kit(kit):
     models = PDK_ROOT / kit / "libs.tech" / "ngspice" / "models" / "cornerMOShv.lib"
     if not models.exists():
         raise SweepError(f"{models}: the kit's models are missing; is PDK_ROOT set?")
-    return PDK_ROOT / kit / "libs.tech" / "ngspice" / ".spiceinit"
 
 
 # DECKS
@@ -139,10 +138,7 @@ def deck(run, grid, kit=KIT):
     if run.process not in PROCESSES:
         raise SweepError(f"unknown process corner {run.process!r}")
     sign = 1 if run.device == "nmos" else -1
-    lines = [f"* {run.name}: {grid.name} grid of quiet-sampler tables",
-             f".lib cornerMOShv.lib mos_{run.process}",
-             f".temp {run.temp:g}",
-             "Vg g 0 0", "Vd d 0 0", "Vb b 0 0"]
+    lines = [f"* {run.name}: {grid.name} grid of quiet-sampler tables", "Vg g 0 0", "Vd d 0 0", "Vb b 0 0"]
     for index, length in enumerate(grid.lengths[run.device], 1):
         lines.append(f"X{index} d g 0 b {MODELS[run.device]} w={WIDTH:g}u l={length:g}u ng={FINGERS}")
     saved = ["v(g)", "v(d)", "v(b)"]
@@ -321,56 +317,41 @@ def save(path, arrays, run, grid, kit=KIT):
 
 # RUNNING
 
+def _ngspice(deck, run, folder, expect=()):
+    """Run a deck at the run's corner with the project's ngspice runner."""
+    corner = Corner(run.name, run.process, 3.3, run.temp)
+    try:
+        return simulate_deck(deck, corner, folder, expect)
+    except (CornerError, SimulationError) as error:
+        raise SweepError(f"{run.name}: {error}") from None
+
+
 def simulate(run, grid, folder, kit=KIT):
-    spiceinit = check_kit(kit)
-    if shutil.which("ngspice") is None:
-        raise SweepError("ngspice is not on PATH")
+    check_kit(kit)
     folder = Path(folder)
+
+    # the deck appends to sweep.raw, so nothing of an earlier run may stay
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck(run, grid, kit))
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, PDK=kit), timeout=3600)
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"{run.name}: ngspice did not finish within an hour") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise SweepError(f"{run.name}: ngspice exited {done.returncode}; see {folder / 'run.log'}")
-    for line in log.splitlines():
-        if re.match(r"^\s*(Error|ERROR)\b", line) or "fatal" in line.lower() or "too many iterations" in line.lower():
-            raise SweepError(f"{run.name}: ngspice: {line.strip()}")
-    if "sweep done" not in log:
-        raise SweepError(f"{run.name}: ngspice stopped before the end of the deck; see {folder / 'run.log'}")
+    _ngspice(deck(run, grid, kit), run, folder)
+    if "sweep done" not in (folder / "run.out").read_text():
+        raise SweepError(f"{run.name}: ngspice stopped before the end of the deck; see {folder / 'run.out'}")
     return folder / "sweep.raw"
 
 
 def operating_point(run, l, vgs, vds, vsb, folder, kit=KIT):
     """The stored quantities of the reference device by a direct ngspice operating point, for checking the tables."""
-    spiceinit = check_kit(kit)
+    check_kit(kit)
     sign = 1 if run.device == "nmos" else -1
     names = [f"{name}_op" for name in OPERATING_POINT]
     lines = [f"* {run.name}: operating point at l = {l:g} um",
-             f".lib cornerMOShv.lib mos_{run.process}", f".temp {run.temp:g}",
              f"Vg g 0 {_volts(sign * vgs)}", f"Vd d 0 {_volts(sign * vds)}", f"Vb b 0 {_volts(-sign * vsb)}",
              f"X1 d g 0 b {MODELS[run.device]} w={WIDTH:g}u l={l:g}u ng={FINGERS}",
              ".control", "set num_threads=1", "op"]
     lines += [f"let {label} = {_vector(1, run.device, name)}" for label, name in zip(names, OPERATING_POINT)]
     lines += [f"print {' '.join(names)}", ".endc", ".end"]
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "op.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK=kit), timeout=600)
-    (folder / "op.log").write_text(done.stdout + done.stderr)
-    found = dict(re.findall(r"^(\w+)_op\s*=\s*(\S+)$", done.stdout, re.M))
-    if done.returncode != 0 or set(found) != set(OPERATING_POINT):
-        raise SweepError(f"{run.name}: the operating point printed {sorted(found)}; see {folder / 'op.log'}")
-    values = {name: np.array([float(value)]) for name, value in found.items()}
+    found = _ngspice("\n".join(lines) + "\n", run, folder, names)
+    values = {name: np.array([found[f"{name}_op"]]) for name in OPERATING_POINT}
     return {name: float(value[0]) for name, value in quantities(values.__getitem__).items()}
 
 

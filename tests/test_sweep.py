@@ -36,7 +36,7 @@ def test_table_names():
                                                 ("pmos", "dc vg 0 -1.5 -0.5", "alter vb = 1.5")])
 def test_deck_sweeps_every_length_with_the_signs_of_its_device(device, gate, bulk):
     deck = sweep.deck(sweep.Run(device, "ss", -40), TINY)
-    assert ".lib cornerMOShv.lib mos_ss" in deck and ".temp -40" in deck and "set num_threads=1" in deck
+    assert "set num_threads=1" in deck and ".lib" not in deck
     assert len(re.findall(rf"^X\d+ d g 0 b sg13_hv_{device} w=10u l=\S+ ng=2$", deck, re.M)) == 4
     assert deck.count(gate) == 16
     assert bulk in deck
@@ -75,6 +75,8 @@ def test_tiny_build_reports_its_progress(tiny):
     assert "2 runs of the tiny grid planned" in progress
     assert re.search(r"^tables: 2/2 runs done", progress, re.M)
     assert not list(folder.glob("runs/*/sweep.raw"))
+    deck = (folder / "runs" / "pmos_ss_125" / "run.sp").read_text()
+    assert ".lib cornerMOShv.lib mos_ss" in deck and ".temp 125" in deck
 
 
 @pytest.mark.parametrize("device, process, temp, index", [("nmos", "tt", 27, (2, 1, 3, 2)),
