@@ -37,7 +37,7 @@ tables-full: install
 # committed views must equal the ones just generated
 test: layout tables
 	git diff --exit-code --stat -- cells/
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -rxX
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)

@@ -3,7 +3,7 @@ Design review
 
 The plan of the sample-and-hold was read in two reviews. The first found thirteen faults, each fixed in the plan before any cell was drawn. The second added four cases against the benches. This table keeps each finding with its fix and the test or run that covers it. Most of those tests belong to cells and benches that are not built yet, and the table names the part in each such row. The rows of signoff/pending track the same parts.
 
-Only miller_ota, its ota_ac bench and the design-work decks (ota_op, ota_slew) exist so far.
+Only miller_ota, its ota_ac bench, the design-work decks (ota_op, ota_slew), the device tables, the equation module and the corner picker exist so far.
 
 First review
 ------------
@@ -89,13 +89,13 @@ First review
      - At 125 °C, β = 0.9 and Cc = 0.5 pF the OTA alone gives about 249 uV.
      - medium
      - The budget is split between sampling and the OTA, Cc gets a lower bound from the OTA share, and the row comes from .noise runs of both phases.
-     - Not built yet: the noise command and the sizing engine.
+     - Partly built: the sampled-noise and OTA-noise closed forms are in quiet_sampler/equations.py, each compared in tests/test_equations.py with a numerical integral of the noise density. At the failing case with gm3 = gm1, the OTA form (input pair and mirror load, single-pole loop) gives 180.5 uV, printed by test_ota_noise_at_the_case_of_design_review_finding_12; the review's estimate, which carries a factor (1 + 1/β), gives 249 uV. Which of the two the noise command's hand check uses is open until that command's .noise runs exist. The noise command and the sizing engine are not built yet.
    * - 13
      - Corner picker's wording reads as "most margin"
      - "The one with the most for a quantity with an upper limit" reads as the most margin.
      - low
      - The picker returns the least margin for every quantity and fails on a missing or NaN value.
-     - Not built yet: the corner picker and its tests.
+     - Built: quiet_sampler/corners.py with tests/test_corners.py (unequal values in both orders, ties, a two-sided limit, NaN and missing corners), and the planted fault picker_swapped, which swaps min and max in a copy and must fail the picker's test in ``signoff run``.
 
 Second review
 -------------

@@ -87,7 +87,7 @@ def test_tiny_table_holds_the_operating_point_at_its_grid_point(tiny, tmp_path, 
     length, vsb, vds, vgs = (TINY.lengths[device][index[0]], TINY.vsb[index[1]], TINY.vds[index[2]], TINY.vgs[index[3]])
     direct = sweep.operating_point(sweep.Run(device, process, temp), length, vgs, vds, vsb, tmp_path)
     for name in sweep.QUANTITIES:
-        assert float(table.arrays[name][index]) == pytest.approx(direct[name], rel=1e-3), name
+        assert float(table.arrays[name][index]) == pytest.approx(direct[name], rel=1e-3, abs=0), name
 
 
 def test_raw_plots_come_in_the_planned_order(tiny):

@@ -66,7 +66,7 @@ def test_capacitances_and_ft_against_an_ac_run(loaded, tmp_path, device, point):
     for name, (looked_up, simulated) in pairs.items():
         print(f"{device}_{name}_table = {looked_up:.4e}\n{device}_{name}_ac = {simulated:.4e}")
     for name, (looked_up, simulated) in pairs.items():
-        assert looked_up == pytest.approx(simulated, rel=0.1), name
+        assert looked_up == pytest.approx(simulated, rel=0.1, abs=0), name
 
 
 # SENSE OF CORNERS, TEMPERATURES AND DEVICES
@@ -96,7 +96,7 @@ def test_vgs_at_a_gm_id_against_an_operating_point(loaded, tmp_path, device):
     assert table.lookup("gm_id", 1.0, vgs, 1.0) == pytest.approx(12.0, rel=1e-4)
     direct = sweep.operating_point(sweep.Run(device, "tt", 27), 1.0, vgs, 1.0, 0.0, tmp_path)
     assert direct["gm_id"] == pytest.approx(12.0, rel=0.02)
-    assert table.at("id_w", "gm_id", 12.0, 1.0, 1.0) == pytest.approx(direct["id_w"], rel=0.02)
+    assert table.at("id_w", "gm_id", 12.0, 1.0, 1.0) == pytest.approx(direct["id_w"], rel=0.02, abs=0)
 
 
 def test_inverse_of_current_density(loaded):

@@ -53,7 +53,7 @@ def test_body_biased_pmos_off_between_grid_points_fails(loaded, tmp_path):
     for name in sweep.GM_DERIVED:
         with pytest.raises(tables.TableError, match="off"):
             loaded("pmos").lookup(name, *point)
-    assert loaded("pmos").lookup("id_w", *point) == pytest.approx(direct["id_w"], rel=0.02)
+    assert loaded("pmos").lookup("id_w", *point) == pytest.approx(direct["id_w"], rel=0.02, abs=0)
 
 
 def test_signed_pmos_voltages_fail(loaded):

@@ -26,6 +26,13 @@ current_density = nmos.at("id_w", "gm_id", 12, l=1.0, vds=1.0)  # A/um
 
 `quiet-sampler compare-tables` compares lookups with direct operating points at the points of tests/cases/table_points.toml, and `quiet-sampler plot-tables` draws the gm/ID plots in doc/ (it needs the `plot` extra, `pip install -e '.[plot]'`). runs/device_tables.md reports a build of both grids.
 
+specs/sample_hold_5msps.toml is the default block's specification: supply, temperature range, load, clock, input range and every row with its limit, each as a number with its unit. `quiet_sampler.spec.load` reads it and fails with a clear error on a missing key, a garbled number, an unknown unit or a min above a max; a test checks that its limits equal those of signoff/sample_hold.limits.toml. quiet_sampler/equations.py holds the closed forms that the sizing engine will use (kT/C and OTA noise, track error, bootstrap charge sharing, and equations 5.8 to 5.59 of the reference chapter on two-stage amplifiers), and quiet_sampler/corners.py picks the corner with the least margin for a quantity:
+
+```
+from quiet_sampler.corners import worst
+worst({"tt": 66.0, "ss_hot": 61.2, "ff_cold": 70.3}, lower=60)  # picks ss_hot, the least margin (61.2 - 60)
+```
+
 ## Tools
 
 The project needs these tools on PATH, as the machine provides them: `signoff` (the sign-off command), ngspice, KLayout, Magic and Netgen, with the IHP SG13G2 kit under `$PDK_ROOT`. Python 3.11 runs the package; pip installs its packages (klayout, numpy, scipy and pytest) into `.venv`.
@@ -40,6 +47,7 @@ The project needs these tools on PATH, as the machine provides them: `signoff` (
 | designs/ | sizes and connections of each cell |
 | cells/ | SPICE views, generated from designs/ |
 | benches/ | ngspice decks |
+| specs/ | the block's specification files |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design-review table |
 | runs/ | short reports of runs |
