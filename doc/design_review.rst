@@ -95,7 +95,7 @@ First review
      - "The one with the most for a quantity with an upper limit" reads as the most margin.
      - low
      - The picker returns the least margin for every quantity and fails on a missing or NaN value.
-     - Built: quiet_sampler/corners.py with tests/test_corners.py (unequal values in both orders, ties, a two-sided limit, NaN and missing corners), and the planted fault picker_swapped, which swaps min and max in a copy and must fail the picker's test in ``signoff run``.
+     - Built: quiet_sampler/corners.py with tests/test_corners.py (unequal values in both orders, ties, a two-sided limit, NaN, infinite and missing values, and corners outside the list), and the planted fault picker_swapped, which swaps min and max in a copy and must fail the picker's test in ``signoff run``.
 
 Second review
 -------------

@@ -1,6 +1,7 @@
 """The worst corner for a quantity: the one with the least margin to its limit."""
 
 import math
+import numbers
 from dataclasses import dataclass
 
 
@@ -25,11 +26,15 @@ def margin(value, lower=None, upper=None):
     return min(margins)
 
 
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, numbers.Real)
+
+
 def _limit(name, limit):
     if limit is None:
         return None
-    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or math.isnan(limit):
-        raise PickError(f"{name} limit is not a number: {limit!r}")
+    if not _number(limit) or not math.isfinite(limit):
+        raise PickError(f"{name} limit is not a finite number: {limit!r}")
     return float(limit)
 
 
@@ -38,7 +43,7 @@ def worst(values, lower=None, upper=None, corners=None):
 
     A lower limit picks the smallest value, an upper limit the largest, and a
     two-sided limit the smaller of the two margins. Ties go to the corner listed
-    first. Every corner named in corners must have a value.
+    first. When corners is given, values must hold exactly those corners.
     """
     lower, upper = _limit("lower", lower), _limit("upper", upper)
     if lower is None and upper is None:
@@ -50,14 +55,22 @@ def worst(values, lower=None, upper=None, corners=None):
     absent = [name for name in corners or () if name not in values]
     if absent:
         raise PickError(f"no value at {', '.join(absent)}")
+    extra = [name for name in values if corners is not None and name not in corners]
+    if extra:
+        raise PickError(f"a value at {', '.join(extra)}, which is not a corner of the list")
 
     picks = []
     for corner, value in values.items():
-        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
+        if not _number(value):
             raise PickError(f"{corner}: value is not a number: {value!r}")
         if math.isnan(value):
             raise PickError(f"{corner}: value is NaN")
-        picks.append(Pick(corner, float(value), margin(float(value), lower, upper)))
+        if not math.isfinite(value):
+            raise PickError(f"{corner}: value is infinite: {value!r}")
+        pick = Pick(corner, float(value), margin(float(value), lower, upper))
+        if not math.isfinite(pick.margin):
+            raise PickError(f"{corner}: the margin of {value!r} overflows")
+        picks.append(pick)
 
     least = min(pick.margin for pick in picks)
     return next(pick for pick in picks if pick.margin == least)

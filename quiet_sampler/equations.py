@@ -25,11 +25,21 @@ def _positive(**values):
             raise EquationError(f"{name} must be positive and finite: {value!r}")
 
 
+def _not_negative(**values):
+    for name, value in values.items():
+        if not value >= 0 or not math.isfinite(value):
+            raise EquationError(f"{name} must be zero or positive and finite: {value!r}")
+
+
 def kelvin(celsius):
+    if not math.isfinite(celsius) or celsius <= -273.15:
+        raise EquationError(f"temperature {celsius!r} degC is not above absolute zero")
     return celsius + 273.15
 
 
 def db(ratio):
+    if not math.isfinite(abs(ratio)) or ratio == 0:
+        raise EquationError(f"no decibel value of {ratio!r}")
     return 20 * math.log10(abs(ratio))
 
 
@@ -49,8 +59,7 @@ def sampled_noise(cs, c_vg, temp):
     equilibrium, and the hold phase returns it through Cs.
     """
     _positive(cs=cs)
-    if c_vg < 0:
-        raise EquationError(f"c_vg must not be negative: {c_vg!r}")
+    _not_negative(c_vg=c_vg)
     return BOLTZMANN * kelvin(temp) * (cs + c_vg) / cs**2
 
 
@@ -62,6 +71,7 @@ def ota_noise(beta, cc, temp, load_ratio=0.0, gamma=2 / 3):
     squared, so gm1 drops out.
     """
     _positive(beta=beta, cc=cc, gamma=gamma)
+    _not_negative(load_ratio=load_ratio)
     return 2 * BOLTZMANN * kelvin(temp) * gamma * (1 + load_ratio) / (beta * cc)
 
 
@@ -70,6 +80,7 @@ def ota_noise(beta, cc, temp, load_ratio=0.0, gamma=2 / 3):
 def track_error(ron, cs, time):
     """Fraction of a step left after tracking through Ron onto Cs."""
     _positive(ron=ron, cs=cs)
+    _not_negative(time=time)
     return math.exp(-time / (ron * cs))
 
 
@@ -88,6 +99,7 @@ def rc_second_harmonic(ron_span, cs, tone):
     its product with A*w*cos(wt) has a term (ron_span/2)*Cs*A*w/2 at 2w.
     """
     _positive(cs=cs, tone=tone)
+    _not_negative(ron_span=abs(ron_span))
     return math.pi * tone * cs * abs(ron_span) / 2
 
 
@@ -95,15 +107,14 @@ def rc_second_harmonic(ron_span, cs, tone):
 
 def boosted_vgs(v_charge, cb, c_gate):
     """Switch VGS when Cb, charged to v_charge, shares its charge with the gate node."""
-    _positive(cb=cb)
-    if c_gate < 0:
-        raise EquationError(f"c_gate must not be negative: {c_gate!r}")
+    _positive(v_charge=v_charge, cb=cb)
+    _not_negative(c_gate=c_gate)
     return v_charge * cb / (cb + c_gate)
 
 
 def cb_for_vgs(vgs, v_charge, c_gate):
     """Smallest Cb that gives the wanted VGS from v_charge onto c_gate."""
-    _positive(vgs=vgs, c_gate=c_gate)
+    _positive(vgs=vgs, v_charge=v_charge, c_gate=c_gate)
     if vgs >= v_charge:
         raise EquationError(f"VGS {vgs:g} V needs more than the charge level {v_charge:g} V")
     return c_gate * vgs / (v_charge - vgs)
@@ -113,7 +124,7 @@ def cb_for_vgs(vgs, v_charge, c_gate):
 
 def two_stage_gain(gm1, gm5, gds2, gds4, gds5, gds6):
     """Low-frequency gain (5.8)."""
-    _positive(gds_first=gds2 + gds4, gds_second=gds5 + gds6)
+    _positive(gm1=gm1, gm5=gm5, gds2=gds2, gds4=gds4, gds5=gds5, gds6=gds6)
     return gm1 * gm5 / ((gds2 + gds4) * (gds5 + gds6))
 
 
@@ -137,11 +148,13 @@ def wl6_for_zero_offset(wl3, wl5, wl7):
 
 def admittance(c, frequency):
     """Admittance of a capacitor, 2*pi*f*C."""
+    _not_negative(c=c, frequency=frequency)
     return 2 * math.pi * frequency * c
 
 
 def gm_for_gbw(gbw, cc):
-    """Input-pair gm for a unity-gain frequency gbw (5.42)."""
+    """Input-pair gm for a unity-gain frequency gbw in Hz (5.42)."""
+    _positive(gbw=gbw, cc=cc)
     return admittance(cc, gbw)
 
 
@@ -161,6 +174,7 @@ def miller_nodes(s, gm1, gm2, g1, g2, c1, c2, cc, rz=0.0):
 def miller_roots(gm1, gm2, g1, g2, c1, c2, cc):
     """Poles (5.39, 5.40), the right half-plane zero (5.41) and the unity-gain frequency (5.42)."""
     _positive(gm1=gm1, gm2=gm2, g1=g1, g2=g2, cc=cc)
+    _not_negative(c1=c1, c2=c2)
     return {
         "p1": -g1 * g2 / (gm2 * cc),
         "p2": -gm2 * cc / (c1 * c2 + (c1 + c2) * cc),
@@ -172,8 +186,7 @@ def miller_roots(gm1, gm2, g1, g2, c1, c2, cc):
 def nulling_zero(gm2, cc, rz):
     """Zero with the nulling resistor Rz in series with Cc (5.46); inf at Rz = 1/gm2, negative in the left half-plane."""
     _positive(gm2=gm2, cc=cc)
-    if rz < 0:
-        raise EquationError(f"rz must not be negative: {rz!r}")
+    _not_negative(rz=rz)
     gap = 1 / gm2 - rz
     return math.inf if gap == 0 else 1 / (cc * gap)
 
@@ -192,6 +205,7 @@ def current_buffer_nodes(s, gm1, gm2, g1, g2, c1, c2, cc):
 def current_buffer_poles(gm2, g1, g2, c1, c2, cc):
     """Both poles of the current-buffer OTA, the dominant first."""
     _positive(gm2=gm2, g1=g1, g2=g2, c1=c1, cc=cc)
+    _not_negative(c2=c2)
     a = c1 * (c2 + cc)
     b = g1 * (c2 + cc) + g2 * c1 + gm2 * cc
     root = cmath.sqrt(b * b - 4 * a * g1 * g2)
@@ -212,6 +226,10 @@ def phase_margin(loop, low=1e2, high=1e14):
     if len(falls) != 1 or above[falls[0] + 1:].any():
         raise EquationError(f"the loop gain crosses 1 {len(falls)} times going down; need exactly one")
     phase = np.unwrap(np.angle(values))
+    # a narrow resonance between grid points turns the phase by most of 180 degrees in one step
+    jumps = np.abs(np.diff(phase)) > math.pi / 4
+    if np.any(jumps & (np.maximum(np.abs(values[:-1]), np.abs(values[1:])) > 1e-2)):
+        raise EquationError("the loop gain turns faster than the search grid resolves")
     edge = falls[0]
     crossing = brentq(lambda x: abs(loop(1j * 10**x)) - 1, math.log10(w[edge]), math.log10(w[edge + 1]), xtol=1e-12)
     step = math.log10(w[edge + 1]) - math.log10(w[edge])
@@ -241,13 +259,14 @@ def p2_for_margin(wu, margin):
 
 def slew_negative(i7, cc):
     """Falling slew rate, I7/Cc (5.56), as a magnitude."""
-    _positive(cc=cc)
+    _positive(i7=i7, cc=cc)
     return i7 / cc
 
 
 def slew_positive_load(i6, cc, cl):
     """Rising slew rate that the second stage allows, I6/(Cc + CL) (5.57)."""
-    _positive(cc=cc)
+    _positive(i6=i6, cc=cc)
+    _not_negative(cl=cl)
     return i6 / (cc + cl)
 
 
@@ -258,13 +277,19 @@ def slew_rates(i6, i7, cc, cl):
 
 def i6_for_symmetric_slew(i7, cc, cl):
     """Smallest second-stage current for equal slew rates (5.58)."""
-    _positive(cc=cc)
+    _positive(i7=i7, cc=cc)
+    _not_negative(cl=cl)
     return i7 * (cc + cl) / cc
 
 
 def slew_from_overdrive(i1, gm1, ft):
-    """Slew rate (I1/gm1)*2*pi*fT (5.59)."""
-    _positive(gm1=gm1)
+    """Slew rate (I1/gm1)*2*pi*fT, the first form of (5.59) as printed, with I1 the current of one input device.
+
+    With (5.19), I1/gm1 is half the overdrive in saturation, so this form is half
+    of I7/Cc (5.56) for the same OTA, where I7 = 2*I1 and Cc = gm1/(2*pi*fT).
+    Example 5.3 uses it; the sizing engine sizes the tail from (5.56).
+    """
+    _positive(i1=i1, gm1=gm1, ft=ft)
     return i1 / gm1 * 2 * math.pi * ft
 
 
@@ -331,10 +356,12 @@ def settling(step, slew, wu, p2, tolerance):
 
 def coupling_capacitance(area, area_cap, edge, edge_cap):
     """Overlap plus fringe capacitance between two wires."""
+    _not_negative(area=area, area_cap=area_cap, edge=edge, edge_cap=edge_cap)
     return area * area_cap + edge * edge_cap
 
 
 def coupled_step(v, c_couple, c_node):
     """Step that an aggressor of swing v couples onto a node through c_couple (Example 5.8)."""
-    _positive(c_total=c_couple + c_node)
+    _positive(c_node=c_node)
+    _not_negative(c_couple=c_couple, swing=abs(v))
     return v * c_couple / (c_node + c_couple)

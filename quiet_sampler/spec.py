@@ -14,7 +14,8 @@ KIT = "ihp-sg13g2"
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
 PREFIXED = ("V", "A", "F", "Hz", "s", "ohm")
 UNPREFIXED = {"degC": ("degC", 1.0), "dB": ("dB", 1.0), "deg": ("deg", 1.0), "um2": ("m2", 1e-12)}
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", re.ASCII)
+ABSOLUTE_ZERO = -273.15  # degC
 
 CONDITIONS = {
     "vdd": "V", "temp_min": "degC", "temp_max": "degC", "load": "F", "clock": "Hz",
@@ -56,6 +57,10 @@ def quantity(text, where):
     value = float(number) * scale
     if not math.isfinite(value):
         raise SpecError(f"{where}: {text!r} is not a finite number")
+    if value == 0 and re.search(r"[1-9]", re.split(r"[eE]", number)[0]):
+        raise SpecError(f"{where}: {text!r} is too small to hold as a number")
+    if base == "degC" and value <= ABSOLUTE_ZERO:
+        raise SpecError(f"{where}: {text!r} lies below absolute zero")
     return value, base
 
 
@@ -134,10 +139,12 @@ def _row(name, entry, where):
     statistic = entry.get("statistic")
     if statistic is not None and statistic not in STATISTICS:
         raise SpecError(f"{where}.statistic: unknown statistic {statistic!r}")
+    frequency = _value(entry["frequency"], f"{where}.frequency", "Hz") if "frequency" in entry else None
+    if frequency is not None and frequency <= 0:
+        raise SpecError(f"{where}.frequency: {entry['frequency']} is not positive")
     return Row(name, base, low, high, stretch,
                _value(entry["temp"], f"{where}.temp", "degC") if "temp" in entry else None,
-               _value(entry["frequency"], f"{where}.frequency", "Hz") if "frequency" in entry else None,
-               samples, statistic)
+               frequency, samples, statistic)
 
 
 def load(path=DEFAULT_SPEC):
@@ -196,9 +203,29 @@ def load(path=DEFAULT_SPEC):
 
 
 def against_lock(spec, limits):
-    """Differences between the rows of a specification and a signoff limits file."""
-    locked = {row["name"]: row for row in tomllib.loads(Path(limits).read_text()).get("spec", [])}
+    """Differences between a specification and a signoff limits file: rows, and supply and temperatures of the corners.
+
+    The lock holds the PSRR frequency only in its row's description, so that field is not compared.
+    """
+    data = tomllib.loads(Path(limits).read_text())
+    names = [row["name"] for row in data.get("spec", [])]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SpecError(f"{limits}: row {twice[0]!r} is locked more than once")
+    locked = {row["name"]: row for row in data.get("spec", [])}
     problems = [f"{name}: in the specification but not in the lock" for name in spec.rows if name not in locked]
+    corners = data.get("corner", [])
+    if not corners:
+        problems.append("the lock has no corners")
+    for corner in corners:
+        if not math.isclose(corner["vdd"], spec.vdd, rel_tol=1e-9):
+            problems.append(f"corner {corner['name']}: vdd {corner['vdd']} V, the specification's is {spec.vdd} V")
+        if not spec.temp_min <= corner["temp"] <= spec.temp_max:
+            problems.append(f"corner {corner['name']}: {corner['temp']} degC lies outside the specification's range")
+    temps = [corner["temp"] for corner in corners]
+    if temps and (min(temps) != spec.temp_min or max(temps) != spec.temp_max):
+        problems.append(f"the corners span {min(temps)} to {max(temps)} degC, "
+                        f"the specification {spec.temp_min:g} to {spec.temp_max:g} degC")
     problems += [f"{name}: in the lock but not in the specification" for name in locked if name not in spec.rows]
     for name in spec.rows.keys() & locked.keys():
         row, lock = spec.rows[name], locked[name]
@@ -208,6 +235,9 @@ def against_lock(spec, limits):
             if (ours is None) != (theirs is None) or ours is not None and not math.isclose(ours, theirs, rel_tol=1e-9):
                 problems.append(f"{name}.{bound}: {ours} here, {theirs} in the lock (in {row.unit})")
         at = lock.get("at", {}).get("temp")
+        problems += [f"{name}.at.{key}: a condition the specification does not carry" for key in lock.get("at", {}) if key != "temp"]
+        if not isinstance(lock.get("stretch", False), bool):
+            problems.append(f"{name}.stretch: {lock['stretch']!r} in the lock is not true or false")
         for key, ours, theirs in (("stretch", row.stretch, lock.get("stretch", False)), ("temp", row.temp, at),
                                   ("samples", row.samples, lock.get("samples")),
                                   ("statistic", row.statistic, lock.get("statistic"))):

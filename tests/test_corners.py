@@ -69,8 +69,8 @@ def test_a_missing_corner_fails():
 @pytest.mark.parametrize("lower, upper, message", [
     (None, None, "needs a lower or an upper limit"),
     (10, -10, "lies above"),
-    (math.nan, None, "not a number"),
-    (None, "60", "not a number"),
+    (math.nan, None, "not a finite number"),
+    (None, "60", "not a finite number"),
 ])
 def test_bad_limits_fail(lower, upper, message):
     with pytest.raises(PickError, match=message):
