@@ -96,14 +96,19 @@ def _cap(cell, entry):
     return Cap(entry["name"], entry["plus"], entry["minus"], _number(cell, entry, "w"), _number(cell, entry, "l"))
 
 
+def read_toml(path, error, kind="file"):
+    """The TOML file at path, or error naming the path when it is missing or garbled."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such {kind}") from None
+    except tomllib.TOMLDecodeError as garbled:
+        raise error(f"{path}: {garbled}") from None
+
+
 def load(path=DEFAULT_DESIGN):
     path = Path(path)
-    if not path.exists():
-        raise DesignError(f"{path}: no such design file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from None
+    data = read_toml(path, DesignError, "design file")
     cells = {}
     for name, body in data.items():
         if not isinstance(body, dict) or "ports" not in body or "mos" not in body:

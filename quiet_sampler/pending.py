@@ -1,10 +1,9 @@
 """The project's own rows of signoff/pending, and what they must hold."""
 
 import re
-import tomllib
 from pathlib import Path
 
-from .design import ROOT
+from .design import ROOT, read_toml
 
 PENDING = ROOT / "signoff" / "pending"
 CONFIG = ROOT / "signoff" / "sample_hold.toml"
@@ -41,12 +40,7 @@ def rows(text):
 
 
 def _load(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise PendingError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PendingError(f"{path}: {error}") from None
+    return read_toml(path, PendingError)
 
 
 def expected(config, limits):

@@ -5,11 +5,10 @@ import re
 import shutil
 import subprocess
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .design import ROOT
+from .design import ROOT, read_toml
 
 LIMITS = ROOT / "signoff" / "sample_hold.limits.toml"
 
@@ -53,12 +52,7 @@ CROSSINGS = {
 
 
 def load(path=LIMITS, crossings=False):
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CornerError(f"{path}: no such limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: {error}") from None
+    data = read_toml(path, CornerError, "limits file")
     corners = {}
     for entry in data.get("corner", []):
         try:

@@ -2,11 +2,11 @@
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .design import ROOT
+from . import simulate
+from .design import ROOT, read_toml
 
 DEFAULT_SPEC = ROOT / "specs" / "sample_hold_5msps.toml"
 KIT = "ihp-sg13g2"
@@ -14,7 +14,7 @@ KIT = "ihp-sg13g2"
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
 PREFIXED = ("V", "A", "F", "Hz", "s", "ohm")
 UNPREFIXED = {"degC": ("degC", 1.0), "dB": ("dB", 1.0), "deg": ("deg", 1.0), "um2": ("m2", 1e-12)}
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", re.ASCII)
+NUMBER = re.compile(simulate.NUMBER, re.ASCII)
 ABSOLUTE_ZERO = -273.15  # degC
 
 CONDITIONS = {
@@ -149,12 +149,7 @@ def _row(name, entry, where):
 
 def load(path=DEFAULT_SPEC):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such specification file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: {error}") from None
+    data = read_toml(path, SpecError, "specification file")
 
     unknown = data.keys() - {"name", "kit", "conditions", "rows"}
     if unknown:
@@ -207,23 +202,18 @@ def against_lock(spec, limits):
 
     The lock holds the PSRR frequency only in its row's description, so that field is not compared.
     """
-    data = tomllib.loads(Path(limits).read_text())
+    data = read_toml(limits, SpecError, "limits file")
     names = [row["name"] for row in data.get("spec", [])]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise SpecError(f"{limits}: row {twice[0]!r} is locked more than once")
     locked = {row["name"]: row for row in data.get("spec", [])}
     problems = [f"{name}: in the specification but not in the lock" for name in spec.rows if name not in locked]
-    corners = data.get("corner", [])
-    if not corners:
-        problems.append("the lock has no corners")
-    for corner in corners:
-        if not math.isclose(corner["vdd"], spec.vdd, rel_tol=1e-9):
-            problems.append(f"corner {corner['name']}: vdd {corner['vdd']} V, the specification's is {spec.vdd} V")
-        if not spec.temp_min <= corner["temp"] <= spec.temp_max:
-            problems.append(f"corner {corner['name']}: {corner['temp']} degC lies outside the specification's range")
-    temps = [corner["temp"] for corner in corners]
-    if temps and (min(temps) != spec.temp_min or max(temps) != spec.temp_max):
+    corners = simulate.load(Path(limits)).values()
+    problems += [f"corner {corner.name}: vdd {corner.vdd} V, the specification's is {spec.vdd} V"
+                 for corner in corners if not math.isclose(corner.vdd, spec.vdd, rel_tol=1e-9)]
+    temps = [corner.temp for corner in corners]
+    if min(temps) != spec.temp_min or max(temps) != spec.temp_max:
         problems.append(f"the corners span {min(temps)} to {max(temps)} degC, "
                         f"the specification {spec.temp_min:g} to {spec.temp_max:g} degC")
     problems += [f"{name}: in the lock but not in the specification" for name in locked if name not in spec.rows]

@@ -8,6 +8,7 @@ from quiet_sampler import spec
 from quiet_sampler.corners import PickError, worst
 from quiet_sampler.equations import EquationError
 from quiet_sampler.pending import LIMITS
+from quiet_sampler.simulate import CornerError
 from quiet_sampler.spec import SpecError
 
 TEXT = spec.DEFAULT_SPEC.read_text()
@@ -87,6 +88,12 @@ def test_a_lock_stretch_of_1_is_not_true(tmp_path):
 def test_lock_corners_outside_the_specification_do_not_pass(tmp_path, old, new):
     path = written(tmp_path, "limits.toml", LOCK, old, new)
     assert spec.against_lock(spec.load(spec.DEFAULT_SPEC), path) != []
+
+
+def test_a_lock_corner_without_its_supply_fails(tmp_path):
+    path = written(tmp_path, "limits.toml", LOCK, "vdd = 3.3\ntemp = 125", "temp = 125")
+    with pytest.raises(CornerError, match="ss_hot"):
+        spec.against_lock(spec.load(spec.DEFAULT_SPEC), path)
 
 
 def test_the_default_specification_matches_the_lock_corners():

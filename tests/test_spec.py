@@ -107,6 +107,15 @@ def test_a_missing_file_fails(tmp_path):
         spec.load(tmp_path / "absent.toml")
 
 
+def test_a_missing_or_garbled_lock_fails(tmp_path):
+    with pytest.raises(SpecError, match="no such limits file"):
+        spec.against_lock(spec.load(), tmp_path / "absent.toml")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[spec]\nname = ")
+    with pytest.raises(SpecError, match="limits.toml"):
+        spec.against_lock(spec.load(), garbled)
+
+
 @pytest.mark.parametrize("text, value, base", [
     ("60 ns", 60e-9, "s"), ("1 pF", 1e-12, "F"), ("2.421875 MHz", 2.421875e6, "Hz"), ("-40 degC", -40, "degC"),
     ("40000 um2", 4e-8, "m2"), ("10 kohm", 1e4, "ohm"), ("800 uA", 8e-4, "A"), ("1e-3 V", 1e-3, "V"),
