@@ -3,9 +3,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/sample_hold.toml
 
-.PHONY: all install netlist layout figures characterise tables tables-full test signoff clean
+.PHONY: all install size netlist layout figures characterise tables tables-full test signoff clean
 
-all: figures
+# the main job: size the block from the default specification, then miller_ota's figures
+all: size figures
 
 install: $(VENV)/installed
 
@@ -34,9 +35,13 @@ tables: install
 tables-full: install
 	$(PY) -m quiet_sampler.cli tables --grid full
 
-# committed views must equal the ones just generated
+size: tables
+	$(PY) -m quiet_sampler.cli size
+
+# committed views must equal the ones just generated; the design file is compared figure by figure in pytest
 test: layout tables
 	git diff --exit-code --stat -- cells/
+	$(PY) -m quiet_sampler.cli size --out build/designs/sample_hold_5msps.toml
 	$(PY) -m pytest -q -rxX
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -3,7 +3,7 @@ Design review
 
 The plan of the sample-and-hold was read in two reviews. The first found thirteen faults, each fixed in the plan before any cell was drawn. The second added four cases against the benches. This table keeps each finding with its fix and the test or run that covers it. Most of those tests belong to cells and benches that are not built yet, and the table names the part in each such row. The rows of signoff/pending track the same parts.
 
-Only miller_ota, its ota_ac bench, the design-work decks (ota_op, ota_slew), the device tables, the equation module and the corner picker exist so far.
+Only miller_ota, its ota_ac bench, the design-work decks (ota_op, ota_slew), the device tables, the equation module, the corner picker and the sizing engine (doc/sizing.rst) exist so far.
 
 First review
 ------------
@@ -35,13 +35,13 @@ First review
      - A protection NMOS with its gate at vdd under a 5.45 V node sees about 3.37 V at ss, -40 °C.
      - high
      - Every judged pair is sized for 3.2 V at the worst crossing. Cb charges slightly below vdd and protection gates sit below vdd where track allows.
-     - Not built yet: the sizing engine's closed-form VDS against an ngspice operating point at ss, -40 °C, and stress at that crossing.
+     - Partly built: the sizing engine sizes Cb for 3.2 V on the protection VDS at ss, -40 °C, and tests/test_protection_stack.py compares its closed form with an ngspice operating point of the stack at that crossing (3.186 V against 3.171 V, within the 20 mV allowed). Stress at that crossing is not built yet.
    * - 4
      - Input switch sees about 4 V at the start of track
      - With cs_bot still at 0.85 V and vin at 2.45 V, a 0.4 ns gate rise leaves cs_bot near 1.4 V when the gate reaches 5.45 V.
      - high
      - The gate rise is bounded so the switch conducts for at least 2·Ron·Cs before the gate tops out (slowed boost edge or pre-track gate). The engine predicts the peak VGD.
-     - Not built yet: stress on the 1.6 V step pair at all corners, and a patched copy without the bound.
+     - Partly built: the engine bounds the gate's rise for the 2.45 V wake-up step and predicts the peak gate to cs_bot (3.17 V at ss_hot, runs/sizing_5msps.md). Stress on the step pair and the patched copy are not built yet.
    * - 5
      - Loop probe leaves half of the flip switch closed
      - After extraction the transmission gate is split into fingers on separate pieces of vout, so a probe on one device leaves the loop closed through the rest.
@@ -53,13 +53,13 @@ First review
      - With p2 placed for 60° in hold, the track loop runs near 29°, and the ringing leaves up to 12 mV on the next sample.
      - high
      - The engine sizes for the worse of hold and track with the reset pole at least four times above crossover. track_loop is a project check at 60°. hold_step takes each polarity's final value after its own 500 ns track and hold.
-     - Not built yet: track_loop, hold_step and the reset_quarter_width fault.
+     - Partly built: the engine sizes the reset switch (pole six times the track crossover) and the second stage for 63° in both loops, and predicts the track residual (runs/sizing_5msps.md). track_loop, hold_step and the reset_quarter_width fault are not built yet.
    * - 7
      - A PMOS in triode cannot be Rz in this polarity
      - The first-stage output sits about 0.87 V above vss, so a PMOS Rz with its well at vdd is off.
      - medium
      - Rz is an sg13_hv_nmos in triode with its gate at vdd. Rz·gm2 is held between 0.7 and 1.4 at every corner and crossing.
-     - Built in miller_ota (device mz). The first cut measures Rz·gm5 from 0.82 to 1.37 over the corners and crossings (runs/ota_first_cut.md). The engine's refusal of a PMOS Rz is not built yet.
+     - Built in miller_ota (device mz). The first cut measures Rz·gm5 from 0.82 to 1.37 over the corners and crossings (runs/ota_first_cut.md). The engine refuses a PMOS Rz (tests/test_sizing.py) and holds Rz·gm2 between 0.7 and 1.4 at the seven corners and crossings the tables cover. sf and fs are not covered.
    * - 8
      - Wake-up figure depends on the phase of pd
      - A release 150 ns after a track edge gives 850 ns and one 151 ns after gives 1049 ns.
@@ -89,7 +89,7 @@ First review
      - At 125 °C, β = 0.9 and Cc = 0.5 pF the OTA alone gives about 249 uV.
      - medium
      - The budget is split between sampling and the OTA, Cc gets a lower bound from the OTA share, and the row comes from .noise runs of both phases.
-     - Partly built: the sampled-noise and OTA-noise closed forms are in quiet_sampler/equations.py, each compared in tests/test_equations.py with a numerical integral of the noise density. At the failing case with gm3 = gm1, the OTA form (input pair and mirror load, single-pole loop) gives 180.5 uV, printed by test_ota_noise_at_the_case_of_design_review_finding_12; the review's estimate, which carries a factor (1 + 1/β), gives 249 uV. Which of the two the noise command's hand check uses is open until that command's .noise runs exist. The noise command and the sizing engine are not built yet.
+     - Partly built: the engine splits the budget and bounds Cc from the OTA share (doc/sizing.rst). Its OTA share carries the factor (1 + 1/β), because the OTA noise frozen on Cs in track adds to the noise in hold. This settles the earlier open point in favour of the review's estimate: equations.ota_noise alone (180.5 uV at the failing case) is the hold part only. The noise command and its .noise runs are not built yet.
    * - 13
      - Corner picker's wording reads as "most margin"
      - "The one with the most for a quantity with an upper limit" reads as the most margin.
@@ -126,3 +126,35 @@ The four cases came from a reading of the plan. None of the parts they concern e
      - The second simulation of noise takes its sources from the figure it checks
      - Each noise share is compared at one point with a hand calculation from kT/Cs and from the OTA's gm, β and Cc, and the trnoise sources are sized from those equations, not from the .noise result.
      - Not built yet (noise); unbuilt:case:noise_hand_check.
+
+Findings after the first landing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 40 34
+
+   * - #
+     - Finding
+     - Fix
+     - Status
+   * - 18
+     - The reset switch's pedestal breaks the offset row before any mismatch
+     - The engine predicts the pedestal and sample_hold cancels it to 3 mV or less at every corner and crossing.
+     - Partly built: the engine sizes a dummy on vg for the least pedestal over the covered corners (0.064 mV at worst, against 20.6 to 28.8 mV for the switch alone, runs/sizing_5msps.md). tests/test_sizing.py compares the model with a hand calculation of channel and overlap charge over Cs. The offset bench and sample_hold are not built yet.
+   * - 19
+     - The loop probe's low-frequency check reads the DC path
+     - The check compares the return ratio at 1 MHz.
+     - Not built yet: the hold_loop command.
+   * - 20
+     - The first-cut OTA misses the hold margin at ff_cold
+     - The engine places the second pole for 63° in both loops on the schematic.
+     - Partly built: the engine's design predicts 74.4° in hold and 63.3° in track at its worst covered corner (runs/sizing_5msps.md). miller_ota is still the first cut until the views issue regenerates it, and hold_loop is not built.
+   * - 21
+     - Rz is overstressed at wake-up with its gate at vdd
+     - Rz's gate comes from a replica at 2.7 V or less, and floating nodes have defined levels in power-down.
+     - Partly built: the engine sizes the replica for 2.6 V at its worst corner (ss_hot) and writes it into the miller_ota device list of designs/sample_hold_5msps.toml. The cell in cells/ is still the first cut, and the power-down levels belong to sample_hold.
+   * - 22
+     - A 1 TΩ DC path cannot hold the hold-state operating point at 125 °C
+     - A 1e12 H inductor replaces it in the loop bench.
+     - Not built yet: the hold_loop command. The engine's hold model uses a 1 pS path in its place.

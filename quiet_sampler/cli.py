@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, netlist, simulate, sweep, tables
+from . import design, netlist, simulate, sizing, spec, sweep, tables
 
 
 def _netlist(args):
@@ -64,6 +64,48 @@ def _compare_tables(args):
         raise tables.TableError(f"{missed} lookups lie outside their tolerance")
 
 
+def _size_style(spec_path, style, folder, rz_device):
+    models, missing = sizing.load_models(folder)
+    return sizing.size(spec.load(spec_path), models, style, rz_device, missing)
+
+
+def _size(args):
+    import os
+    from concurrent.futures import ProcessPoolExecutor
+
+    from . import sized
+
+    specification = spec.load(args.spec)
+    styles = args.style or list(sizing.STYLES)
+
+    def progress(number, count):
+        print(f"\rreading tables {number}/{count}", end="" if number < count else "\n", file=sys.stderr, flush=True)
+
+    # the tables are read here first, so that a missing table stops the command before any worker starts
+    sizing.load_models(args.tables, progress)
+    workers = max(1, min(len(styles), args.workers or os.cpu_count() or 1))
+    results, refused = {}, {}
+    with ProcessPoolExecutor(workers) as pool:
+        futures = {style: pool.submit(_size_style, args.spec, style, args.tables, args.rz_device) for style in styles}
+        for style, future in futures.items():
+            try:
+                results[style] = future.result()
+            except sizing.SizingError as error:
+                refused[style] = str(error)
+    # only the block's own style must size; the other is a candidate of the compensation study
+    if sized.CHOSEN_STYLE in refused or not results:
+        raise sizing.SizingError(refused.get(sized.CHOSEN_STYLE) or "; ".join(refused.values()))
+    covered = ", ".join(next(iter(results.values())).figures)
+    print(f"sizing {specification.name} at {covered}")
+    for style in styles:
+        print()
+        print(sized.report(results[style]) if style in results else
+              f"{sized.STYLE_NAMES[style]}: refused, {refused[style]}")
+    out = Path(args.out or design.ROOT / "designs" / f"{specification.name}.toml")
+    sized.write(results, args.spec, out, args.tables, refused)
+    print(f"\nwrote {out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quiet-sampler")
     parser.add_argument("--design", default=str(design.DEFAULT_DESIGN), help="design file")
@@ -102,11 +144,20 @@ def main(argv=None):
     command.add_argument("--built-by", required=True, help="the run that built the tables, printed on each plot")
     command.set_defaults(run=_plot_tables)
 
+    command = commands.add_parser("size", help="size the block from its specification and the device tables")
+    command.add_argument("--spec", default=str(spec.DEFAULT_SPEC), help="specification file")
+    command.add_argument("--out", help="design file to write (default: designs/NAME.toml)")
+    command.add_argument("--tables", default=str(sweep.TABLES / "ci"), help="the device tables")
+    command.add_argument("--style", action="append", choices=sizing.STYLES, help="a compensation style (default: both)")
+    command.add_argument("--rz-device", default="nmos", help="device of Rz (only nmos is accepted)")
+    command.add_argument("--workers", type=int, help="styles sized at once (default: one a core)")
+    command.set_defaults(run=_size)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (design.DesignError, simulate.CornerError, simulate.SimulationError, sweep.SweepError,
-            tables.TableError) as error:
+            tables.TableError, sizing.SizingError, spec.SpecError) as error:
         print(f"quiet-sampler: {error}", file=sys.stderr)
         return 1
     return 0

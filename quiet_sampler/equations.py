@@ -214,9 +214,15 @@ def current_buffer_poles(gm2, g1, g2, c1, c2, cc):
 
 
 def phase_margin(loop, low=1e2, high=1e14):
-    """Phase margin in degrees of a loop gain loop(s), positive at DC, from its single crossover."""
+    """Phase margin in degrees of a loop gain loop(s), positive at DC, from its single crossover.
+
+    A loop with a true attribute `vectorized` is called once with the whole grid.
+    """
     w = np.logspace(math.log10(low), math.log10(high), 4000)
-    values = np.array([loop(1j * x) for x in w])
+    if getattr(loop, "vectorized", False):
+        values = np.asarray(loop(1j * w), dtype=complex)
+    else:
+        values = np.array([loop(1j * x) for x in w])
     if not np.all(np.isfinite(values)):
         raise EquationError("the loop gain is not finite over the search range")
     if abs(values[0]) <= 1 or abs(np.angle(values[0])) > math.pi / 2 + 1e-9:

@@ -1,6 +1,8 @@
 """Lookups in the gm/ID tables that `make tables` writes."""
 
+import bisect
 import json
+import math
 import zipfile
 import zlib
 from pathlib import Path
@@ -48,6 +50,7 @@ class Table:
         self.arrays = arrays
         self._transformed = {}
         self._points = tuple(AXIS_SCALES[name](axes[name]) for name in AXES)
+        self._lengths = {}
 
     @property
     def device(self):
@@ -153,6 +156,73 @@ class Table:
     def at(self, quantity, given, value, l, vds, vsb=0.0):
         """One quantity where another takes a value, such as id_w at gm_id = 12."""
         return self.lookup(quantity, l, self.vgs_at(given, value, l, vds, vsb), vds, vsb)
+
+    def at_length(self, l):
+        """Fast lookups at one of the grid's lengths, for the sizing engine."""
+        if l not in self._lengths:
+            lengths = list(self.axes["l"])
+            if not any(abs(l - value) < 1e-9 for value in lengths):
+                raise TableError(f"{self}: l = {l:g} um is not a length of the grid ({', '.join(f'{v:g}' for v in lengths)})")
+            self._lengths[l] = Length(self, lengths.index(next(v for v in lengths if abs(l - v) < 1e-9)))
+        return self._lengths[l]
+
+
+class Length:
+    """Lookups at one grid length: the cubic through the 4 x 4 x 4 grid points around (vsb, log vds, vgs).
+
+    This is the interpolation of Table.lookup with the length on the grid, written out so that a lookup takes
+    microseconds, because the sizing engine makes many thousands of them.
+    """
+
+    def __init__(self, table, index):
+        self.table = table
+        self.l = float(table.axes["l"][index])
+        self._index = index
+        self._axes = (table.axes["vsb"], np.log(table.axes["vds"]), table.axes["vgs"])
+        self._values = {}
+        self._lists = [list(axis) for axis in self._axes]
+        self._denominators = {}
+
+    def _weights(self, number, value):
+        axis = self._lists[number]
+        below = min(max(bisect.bisect_left(axis, value) - 1, 0), len(axis) - 2)
+        first = min(max(below - 1, 0), len(axis) - 4)
+        key = (number, first)
+        if key not in self._denominators:
+            nodes = axis[first:first + 4]
+            self._denominators[key] = (nodes, [1 / math.prod(nodes[j] - nodes[m] for m in range(4) if m != j)
+                                               for j in range(4)])
+        (n0, n1, n2, n3), (r0, r1, r2, r3) = self._denominators[key]
+        d0, d1, d2, d3 = value - n0, value - n1, value - n2, value - n3
+        return first, (d1 * d2 * d3 * r0, d0 * d2 * d3 * r1, d0 * d1 * d3 * r2, d0 * d1 * d2 * r3)
+
+    def lookup(self, quantity, vgs, vds, vsb=0.0):
+        table = self.table
+        if quantity not in self._values:
+            self._values[quantity] = np.ascontiguousarray(table._values(quantity)[self._index])
+        point = (table._check("vsb", float(vsb)), math.log(table._check("vds", float(vds))),
+                 table._check("vgs", float(vgs)))
+        (i, a), (j, b), (k, c) = (self._weights(number, value) for number, value in enumerate(point))
+        block = self._values[quantity][i:i + 4, j:j + 4, k:k + 4]
+        value = float(np.dot(np.dot(a, block.reshape(4, 16)).reshape(4, 4) @ c, b))
+        if math.isnan(value):
+            raise TableError(f"{table}: {quantity} is not defined at l = {self.l:g} um, vgs = {vgs:g} V, "
+                             f"vds = {vds:g} V, vsb = {vsb:g} V, because the device is off there")
+        return math.exp(value) if quantity in LOGARITHMIC else value
+
+    def vgs_at(self, quantity, value, vds, vsb=0.0, low=None, high=None):
+        """The vgs at which a rising quantity (id_w, gds_w) takes a value, between low and high."""
+        grid = self.table.axes["vgs"]
+        low = grid[0] if low is None else low
+        high = grid[-1] if high is None else high
+
+        def excess(vgs):
+            return self.lookup(quantity, vgs, vds, vsb) - value
+
+        if excess(low) > 0 or excess(high) < 0:
+            raise TableError(f"{self.table}: {quantity} = {value:.4g} is not reached for vgs from {low:g} to {high:g} V "
+                             f"at l = {self.l:g} um, vds = {vds:g} V, vsb = {vsb:g} V")
+        return float(brentq(excess, low, high, xtol=1e-6))
 
 
 # LOADING

@@ -1,0 +1,209 @@
+"""The sizing report and the generated design file."""
+
+import math
+from dataclasses import fields
+from pathlib import Path
+
+from . import sizing
+from .corners import worst
+from .design import ROOT
+
+STYLE_NAMES = {"rz": "Cc with the NMOS Rz and its replica (Fig. 5.23)", "buffer": "current buffer (Fig. 5.25)"}
+CHOSEN_STYLE = "rz"
+
+# figure, unit and label of each prediction, in the order of the report
+PREDICTIONS = [
+    ("gbw_mhz", "MHz", "GBW, open loop into the load"),
+    ("pm_hold_deg", "deg", "phase margin in hold"),
+    ("pm_track_deg", "deg", "phase margin in track"),
+    ("crossover_hold_mhz", "MHz", "hold-loop crossover"),
+    ("crossover_track_mhz", "MHz", "track-loop crossover"),
+    ("settling_ns", "ns", "settling of the 0.8 V step to 1.6 mV, from the clk edge"),
+    ("residual_uv", "uV", "residual on vg at the end of track"),
+    ("pedestal_mv", "mV", "pedestal with the dummy"),
+    ("pedestal_alone_mv", "mV", "pedestal of the reset switch alone"),
+    ("peak_vgd_v", "V", "switch gate to cs_bot, first track after a wake-up"),
+    ("peak_vgd_steady_v", "V", "switch gate to cs_bot, 1.6 V step"),
+    ("stress_v", "V", "largest judged pair of the boosted path"),
+    ("current_ua", "uA", "supply current into vdd and ibias"),
+    ("gain_db", "dB", "DC gain (5.8)"),
+    ("noise_uv", "uV", "sampled noise, both shares"),
+    ("noise_sampled_uv", "uV", "sampled share"),
+    ("noise_ota_uv", "uV", "OTA share, frozen in track and held"),
+    ("switch_hd2_db", "dB", "switch HD2 below the tone"),
+    ("slew_v_per_us", "V/us", "slew rate in hold"),
+    ("boost_v", "V", "boosted VGS at the top of the range"),
+    ("rz_gm2", "", "Rz*gm2"),
+    ("rz_gate_v", "V", "Rz gate"),
+    ("buffer_ratio", "", "buffer gm over the Cc admittance"),
+]
+
+SIZES = {  # field: (unit, scale)
+    "cs": ("pF", 1e12), "cc": ("pF", 1e12), "cb": ("pF", 1e12), "rise": ("ns", 1e9), "boost": ("V", 1.0),
+    "dummy_ratio": ("", 1.0),
+}
+
+
+def _number(value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise sizing.SizingError(f"a figure to write is not finite: {value!r}")
+    return f"{value:.4g}" if "e" not in f"{value:.4g}" else f"{value:.4e}"
+
+
+# sizes that belong to one style only
+OWN = {"rz": {"w_buffer", "w_sink", "n_buffer", "l_buffer_source"},
+       "buffer": {"w_rz", "w_replica_diode", "w_replica_top"}}
+
+
+def _sizes(result):
+    found = {}
+    for item in fields(result.sizes):
+        value = getattr(result.sizes, item.name)
+        if isinstance(value, str) or item.name in OWN[result.sizes.style]:
+            continue
+        if item.name.startswith("l_"):
+            found[f"{item.name}_um"] = value
+            continue
+        if item.name in SIZES:
+            unit, scale = SIZES[item.name]
+            found[f"{item.name}_{unit.lower()}" if unit else item.name] = value * scale
+        elif isinstance(value, int):
+            found[item.name] = value
+        else:
+            found[f"{item.name}_um"] = value
+    return found
+
+
+def _table(rows):
+    widths = [max(len(str(row[column])) for row in rows) for column in range(len(rows[0]))]
+    lines = []
+    for number, row in enumerate(rows):
+        lines.append("| " + " | ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) + " |")
+        if number == 0:
+            lines.append("|" + "|".join("-" * (width + 2) for width in widths) + "|")
+    return "\n".join(lines)
+
+
+def report(result):
+    """The printed report of one style: each step, the sizes and the predictions."""
+    lines = [f"{STYLE_NAMES[result.sizes.style]}: settled in {result.iterations} passes", ""]
+    rows = [("step", "corner", "binding constraint", "chosen")]
+    for step in result.steps:
+        chosen = ", ".join(f"{name} = {_number(value) if not isinstance(value, int) else value}"
+                           for name, value in step.chosen.items())
+        rows.append((step.name, step.corner, step.binding, chosen))
+    lines += [_table(rows), ""]
+    rows = [("size", "value")] + [(name, _number(value) if not isinstance(value, int) else str(value))
+                                  for name, value in _sizes(result).items()]
+    lines += [_table(rows), ""]
+    names = [name for name in sizing.PREDICTED_CORNERS if name in result.figures]
+    rows = [("prediction", "unit", *names, "worst covered corner")]
+    limits = {figure: (lower, upper) for figure, lower, upper, _ in sizing.requirements(result.spec)}
+    for figure, unit, label in PREDICTIONS:
+        values = {name: figures[figure] for name, figures in result.figures.items() if figure in figures}
+        if not values:
+            continue
+        lower, upper = limits.get(figure, (None, None))
+        if lower is None and upper is None:
+            least = ""
+        else:
+            pick = worst(values, lower=lower, upper=upper)
+            least = f"{_number(pick.value)} ({pick.corner})"
+        rows.append((label, unit, *(_number(values[name]) for name in names), least))
+    lines += [_table(rows)]
+    if result.skipped:
+        lines += ["", f"not predicted at {', '.join(result.skipped)}: the device tables hold tt, ss and ff only"]
+    return "\n".join(lines)
+
+
+def _fingers(total, finger_max=5.0, even=False):
+    width, count = sizing.fingers_for(total, finger_max)
+    if even and count % 2:
+        count += 1
+        width = math.ceil(total / count * 100 - 1e-9) / 100
+    return width, count
+
+
+def miller_ota(sizes):
+    """Device list of miller_ota with Cc, Rz and the Rz replica, in the format of the design files."""
+    ratio = math.gcd(2 * sizes.n_second, sizes.n_tail)
+    mirror_step = sizes.n_tail // ratio          # m3 fingers come in these steps so that m5 is a whole multiple
+    second_step = 2 * sizes.n_second // ratio
+    count = mirror_step * max(1, math.ceil(sizes.w_mirror / (5.0 * mirror_step) - 1e-9))
+    finger = math.ceil(sizes.w_mirror / count * 100 - 1e-9) / 100
+    second = count * second_step // mirror_step
+    pair_w, pair_n = _fingers(sizes.w_pair, even=True)
+    rz_w, rz_n = _fingers(sizes.w_rz)
+    replica_w, replica_n = _fingers(sizes.w_replica_diode)
+    top_w, top_n = _fingers(max(sizes.w_replica_top, 0.3))
+    unit = sizing.UNIT_W
+    n, p, l_source, l_mirror = sizing.L_SWITCH["nmos"], sizing.L_SWITCH["pmos"], sizing.L_SOURCE, sizes.l_mirror
+    side = sizing.cap_side(sizes.cc)
+    mos = [
+        ("m1", "pmos", "n1a", "inn", "tail", "tail", pair_w, sizing.L_PAIR, pair_n),
+        ("m2", "pmos", "n1", "inp", "tail", "tail", pair_w, sizing.L_PAIR, pair_n),
+        ("m3", "nmos", "n1a", "n1a", "vss", "vss", finger, l_mirror, count),
+        ("m4", "nmos", "n1", "n1a", "vss", "vss", finger, l_mirror, count),
+        ("m5", "nmos", "out", "n1", "vss", "vss", finger, l_mirror, second),
+        ("m6", "pmos", "out", "pbias", "vdd", "vdd", unit, l_source, sizes.n_second),
+        ("m7", "pmos", "tail", "pbias", "vdd", "vdd", unit, l_source, sizes.n_tail),
+        ("mb", "pmos", "pbias", "pbias", "vdd", "vdd", unit, l_source, sizing.BIAS_FINGERS),
+        ("mbn1", "nmos", "ibias", "ibias", "vss", "vss", 2.0, 2.0, 2),
+        ("mbn2", "nmos", "pbias", "ibias", "vss", "vss", 2.0, 2.0, 4),
+        ("mz", "nmos", "n1", "rzg", "nz", "vss", rz_w, sizing.L_RZ, rz_n),
+        ("mr3", "pmos", "rzg", "pbias", "vdd", "vdd", unit, l_source, 1),
+        ("mr2", "nmos", "rzg", "rzg", "rr", "vss", top_w, sizing.L_RZ, top_n),
+        ("mr1", "nmos", "rr", "rr", "vss", "vss", replica_w, l_mirror, replica_n),
+        ("mpd1", "pmos", "pbias", "pdb", "vdd", "vdd", 1.0, p, 1),
+        ("mpd2", "nmos", "ibias", "pd", "vss", "vss", 1.0, n, 1),
+        ("mpd3", "nmos", "n1", "pd", "vss", "vss", 1.0, n, 1),
+        ("minvp", "pmos", "pdb", "pd", "vdd", "vdd", 2.0, p, 1),
+        ("minvn", "nmos", "pdb", "pd", "vss", "vss", 1.0, n, 1),
+    ]
+    return mos, [("cc", "nz", "out", side, side)]
+
+
+def write(results, spec_path, path, tables_folder, refused=None):
+    """The design file of every sized style; the block's own style also as the miller_ota cell."""
+    path = Path(path)
+    try:
+        spec_name = Path(spec_path).resolve().relative_to(ROOT)
+    except ValueError:
+        spec_name = Path(spec_path)
+    lines = [f"# Generated by `quiet-sampler size` from {spec_name} and the device tables in "
+             f"{Path(tables_folder).name}; do not edit.", ""]
+    chosen = results[CHOSEN_STYLE] if CHOSEN_STYLE in results else next(iter(results.values()))
+    lines += ["[sizing]", f'specification = "{spec_name}"', f'style = "{chosen.sizes.style}"',
+              "corners = [" + ", ".join(f'"{name}"' for name in chosen.figures) + "]",
+              "not_covered = [" + ", ".join(f'"{name}"' for name in chosen.skipped) + "]", ""]
+    for style, result in results.items():
+        lines += [f"[style.{style}]", f'name = "{STYLE_NAMES[style]}"', f"passes = {result.iterations}", ""]
+        lines += [f"[style.{style}.sizes]"]
+        lines += [f"{name} = {value if isinstance(value, int) else _number(value)}"
+                  for name, value in _sizes(result).items()]
+        lines += [""]
+        for step in result.steps:
+            lines += [f"[[style.{style}.step]]", f'name = "{step.name}"', f'corner = "{step.corner}"',
+                      f'binding = "{step.binding}"']
+            lines += [f"{name} = {value if isinstance(value, int) else _number(value)}"
+                      for name, value in step.chosen.items()]
+            lines += [""]
+        for corner, figures in result.figures.items():
+            lines += [f"[style.{style}.prediction.{corner}]"]
+            lines += [f"{name} = {_number(value)}" for name, value in figures.items()]
+            lines += [""]
+    for style, why in (refused or {}).items():
+        lines += [f"[style.{style}]", f'name = "{STYLE_NAMES[style]}"', f'refused = "{why}"', ""]
+    mos, caps = miller_ota(chosen.sizes)
+    lines += ["[cells.miller_ota]", 'ports = ["inp", "inn", "out", "ibias", "pd", "vdd", "vss"]', "mos = ["]
+    for name, kind, d, g, s, b, w, l, count in mos:
+        lines.append(f'  {{name = "{name}", type = "{kind}", d = "{d}", g = "{g}", s = "{s}", b = "{b}", '
+                     f"w = {_number(w)}, l = {_number(l)}, fingers = {count}}},")
+    lines += ["]", "cap = ["]
+    for name, plus, minus, w, l in caps:
+        lines.append(f'  {{name = "{name}", plus = "{plus}", minus = "{minus}", w = {_number(w)}, l = {_number(l)}}},')
+    lines += ["]"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -1,0 +1,1232 @@
+"""Sizing of the sample-and-hold from its specification and the device tables."""
+
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import minimize_scalar
+
+from . import equations, simulate, spec as specification, tables
+from .corners import worst
+from .equations import EquationError
+from .smallsignal import Network, unity_frequency
+
+# ENGINE CHOICES
+NOISE_SHARE_OF_LIMIT = 0.9          # the rms noise is designed to this fraction of its limit
+SETTLING_SHARE_OF_LIMIT = 0.8       # the same for the settling time
+GAIN_MARGIN_DB = 3.0                # over the dc_gain row, for extraction and mismatch
+SFDR_MARGIN_DB = 10.0               # the switch's HD2 lies this far below the SFDR limit
+PHASE_MARGIN_TARGET = 63.0          # deg, on the schematic in both loops (design review finding 20)
+TRACK_ERROR = 1e-3                  # full-scale tracking error at the end of track
+RESET_POLE_RATIO = 4.0              # reset pole over the track-loop crossover, at least
+RESET_POLE_DESIGN = 6.0             # and where the engine puts it
+FLIP_POLE_RATIO = 8.0               # flip-gate pole over the hold-loop crossover, at least
+PEDESTAL_LIMIT = 3e-3               # V, before mismatch (design review finding 18)
+STRESS_TARGET = 3.2                 # V on every judged pair at the worst crossing
+CHARGE_RAIL = 3.1                   # V, Cb's charge level and the protection gate's bias
+RZ_WINDOW = (0.7, 1.4)              # Rz*gm2 at every corner
+RZ_GATE_MAX = 2.7                   # V (design review finding 21)
+CLOCK_GAP = 2e-9                    # s, from the clk edge to the switch that starts a phase
+RESET_EDGE = 0.3e-9                 # s, fall time of the reset gate and rise of its dummy
+WAKE_STEP_START = 0.0               # V, cs_bot before the first track after a wake-up
+
+# lengths in um; switch and clock devices see the full 3.3 V on their gates
+L_SWITCH = {"nmos": 0.6, "pmos": 0.5}
+L_PAIR = 1.0
+MIRROR_LENGTHS = (0.6, 0.8, 1.0, 1.5)  # m3, m4, m5 and the replica diode, the shortest that meets the gain
+L_SOURCE = 2.0
+L_RZ = 1.0
+
+# the PMOS unit of the current mirrors (one finger of 4/2 um) and what the bias gives it
+UNIT_W = 4.0
+UNIT_CURRENT = 10e-6
+BIAS_FINGERS = 2
+
+PAIR_GM_ID = (6.0, 10.0)            # 1/V, the range the input pair may take
+MIRROR_GM_ID = 8.0                  # m3, m4, m5 and the replica diode
+REPLICA_CURRENT = 10e-6
+KEEPER_CURRENT = 0.1e-6             # holds the protection node in track
+PROTECTION_W = 2.0
+CHARGE_PMOS_W = 2.0
+BUFFER_GM_RATIO = 4.0               # gm of the current buffer over the Cc admittance at the track crossover
+BUFFER_NODE = 0.45                  # V at the buffer's source
+BUFFER_GM_ID = 12.0                 # the buffer device, for a small VDSAT under node n1
+BUFFER_SOURCE_LENGTHS = (2.0, 3.0, 5.0)
+SINK_GM_ID = 8.0                    # the current sink under the buffer
+
+# wiring estimates until the layout is extracted
+WIRE_VG = 30e-15
+WIRE_GATE = 20e-15
+WIRE_CS_BOT = 20e-15
+
+# cap_cmim (cornerCAP.lib): area density by passive corner, and the sidewall term
+CAP_AREA = 1.5e-15                  # F/um2
+CAP_EDGE = 40e-18                   # F/um
+CAP_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+
+PREDICTED_CORNERS = ("tt", "ss_hot", "ff_cold")
+STYLES = ("rz", "buffer")
+
+
+class SizingError(ValueError):
+    pass
+
+
+# CAPACITORS
+
+def cap_value(side, factor=1.0):
+    """A square cap_cmim of the given side in um."""
+    return factor * CAP_AREA * side * side + CAP_EDGE * 4 * side
+
+
+def cap_side(value):
+    """The side in um of a square cap_cmim of at least this typical value, on a 0.1 um step."""
+    side = (-4 * CAP_EDGE + math.sqrt((4 * CAP_EDGE) ** 2 + 4 * CAP_AREA * value)) / (2 * CAP_AREA)
+    return math.ceil(side * 10 - 1e-9) / 10
+
+
+# CORNERS AND TABLES
+
+@dataclass
+class Models:
+    corner: simulate.Corner
+    nmos: tables.Table
+    pmos: tables.Table
+
+    @property
+    def name(self):
+        return self.corner.name
+
+    @property
+    def temp(self):
+        return self.corner.temp
+
+    @property
+    def cap(self):
+        return CAP_FACTOR[self.corner.cap]
+
+    def device(self, kind, l):
+        return (self.nmos if kind == "nmos" else self.pmos).at_length(l)
+
+
+def load_models(folder=tables.DEFAULT, progress=None, limits=simulate.LIMITS):
+    """The tables of every corner and crossing that they cover, and the names of those they do not."""
+    corners = simulate.load(limits, crossings=True)
+    covered = [corner for corner in corners.values()
+               if corner.process in tables.sweep.PROCESSES and corner.temp in tables.TEMPERATURES]
+    needed = sorted({(device, corner.process, corner.temp) for corner in covered for device in ("nmos", "pmos")})
+    loaded = {}
+    for number, key in enumerate(needed, 1):
+        if progress:
+            progress(number, len(needed))
+        loaded[key] = tables.load(*key, folder=folder)
+    models = {corner.name: Models(corner, loaded["nmos", corner.process, corner.temp],
+                                  loaded["pmos", corner.process, corner.temp]) for corner in covered}
+    missing = [name for name in corners if name not in models]
+    return models, missing
+
+
+# OPERATING POINTS
+
+@dataclass
+class Point:
+    vgs: float
+    vds: float
+    current: float
+    gm: float
+    gds: float
+    cgg: float
+    cgd: float
+    cdd: float
+    vth: float
+    vdsat: float
+
+
+def bias(models, kind, l, w, current, vds, vsb=0.0, diode=False):
+    """The operating point of a device carrying a current; a diode has vds = vgs."""
+    device = models.device(kind, l)
+    density = current / w
+    for _ in range(30 if diode else 1):
+        vgs = device.vgs_at("id_w", density, vds, vsb)
+        if not diode or abs(vgs - vds) < 1e-6:
+            break
+        vds = vgs
+    return Point(vgs, vds, current, device.lookup("gm_id", vgs, vds, vsb) * current,
+                 device.lookup("gds_w", vgs, vds, vsb) * w, device.lookup("cgg_w", vgs, vds, vsb) * w,
+                 device.lookup("cgd_w", vgs, vds, vsb) * w, device.lookup("cdd_w", vgs, vds, vsb) * w,
+                 device.lookup("vth", vgs, vds, vsb), device.lookup("vdsat", vgs, vds, vsb))
+
+
+def triode(models, kind, l, w, vgs, vsb):
+    """(on-resistance, gate capacitance) of a switch at a small vds."""
+    device = models.device(kind, l)
+    return 1 / (device.lookup("gds_w", vgs, 0.01, vsb) * w), device.lookup("cgg_w", vgs, 0.01, vsb) * w
+
+
+def off_caps(models, kind, l, w, vds, vsb=0.0):
+    """(overlap capacitance to one side, drain capacitance) of an off switch."""
+    device = models.device(kind, l)
+    return device.lookup("cgd_w", 0.0, vds, vsb) * w, device.lookup("cdd_w", 0.0, vds, vsb) * w
+
+
+def transmission_gate(models, wn, wp, v, vdd):
+    """On-resistance of an NMOS and PMOS pair with their gates at vdd and vss, passing v."""
+    n = models.device("nmos", L_SWITCH["nmos"]).lookup("gds_w", vdd - v, 0.01, v) * wn if vdd - v > 0.3 else 0.0
+    p = models.device("pmos", L_SWITCH["pmos"]).lookup("gds_w", v, 0.01, vdd - v) * wp if v > 0.3 else 0.0
+    return 1 / (n + p)
+
+
+def fingers_for(w, finger_max):
+    """(finger width on a 0.01 um step, fingers) of a total width, fingers at most finger_max wide."""
+    count = max(1, math.ceil(w / finger_max - 1e-9))
+    return math.ceil(w / count * 100 - 1e-9) / 100, count
+
+
+# THE SIZED DESIGN
+
+@dataclass(frozen=True)
+class Sizes:
+    style: str = "rz"
+    l_mirror: float = MIRROR_LENGTHS[0]
+    l_buffer_source: float = L_SOURCE
+    cs: float = 1e-12              # typical values
+    cc: float = 0.8e-12
+    cb: float = 0.5e-12
+    w_pair: float = 40.0           # um, each side
+    w_mirror: float = 6.0
+    w_second: float = 30.0
+    n_tail: int = 6                # unit fingers
+    n_second: int = 18
+    w_rz: float = 5.0
+    w_replica_diode: float = 1.0   # the diode that copies m5's density
+    w_replica_top: float = 1.0     # the diode whose vgs becomes Rz's overdrive
+    w_buffer: float = 20.0         # current buffer device (style buffer)
+    w_sink: float = 50.0           # its current sink, at L_SOURCE
+    n_buffer: int = 10             # unit fingers of its current
+    w_reset: float = 10.0
+    dummy_ratio: float = 0.5       # the dummy's width over the reset switch's
+    w_flip_n: float = 5.0
+    w_flip_p: float = 10.0
+    w_switch: float = 10.0
+    boost: float = 2.6             # target boosted VGS at the corner where it binds
+    rise: float = 2e-9             # s, the boosted gate's rise
+
+    @property
+    def tail(self):
+        return self.n_tail * UNIT_CURRENT
+
+    @property
+    def second(self):
+        return self.n_second * UNIT_CURRENT
+
+    @property
+    def buffer_current(self):
+        return self.n_buffer * UNIT_CURRENT if self.style == "buffer" else 0.0
+
+    @property
+    def w_dummy(self):
+        return self.w_reset * self.dummy_ratio
+
+    @property
+    def w_bottom(self):
+        return self.w_switch / 4
+
+
+@dataclass
+class Ota:
+    """One corner's operating point and small-signal figures of the OTA."""
+    v_n1: float
+    v_tail: float
+    pair: Point
+    mirror: Point
+    second: Point
+    load: Point
+    tail: Point
+    gm1: float
+    gm5: float
+    g1: float
+    g2: float
+    c1: float
+    c2: float
+    cin: float
+    cc: float
+    gain_db: float
+    rz: float = 0.0
+    v_rz_gate: float = 0.0
+    gm_buffer: float = 0.0
+    g_buffer_node: float = 0.0
+    c_buffer_node: float = 0.0
+    headroom: float = 0.0
+    noise_ratio: float = 0.0       # noise current at n1 over that of the pair, as gm3/gm1 in the OTA share
+
+
+def _remembered(function):
+    """Cache a function of (sizes, models, spec, ...) for the models and spec objects in use."""
+    found = {}
+
+    def cached(sizes, models, spec, *rest):
+        # the key holds object ids, so each entry keeps its arguments alive
+        key = (sizes, id(models), id(spec), tuple(id(item) for item in rest))
+        if key not in found:
+            if len(found) > 20000:
+                found.clear()
+            found[key] = (function(sizes, models, spec, *rest), (models, spec, rest))
+        return found[key][0]
+
+    cached.__doc__ = function.__doc__
+    cached.__wrapped__ = function
+    return cached
+
+
+@_remembered
+def ota_point(sizes, models, spec):
+    vdd, vcm = spec.vdd, spec.vcm
+    half = sizes.tail / 2
+    mirror = bias(models, "nmos", sizes.l_mirror, sizes.w_mirror, half, 1.0, diode=True)
+    v_n1 = mirror.vgs
+    v_tail = vcm + 1.0
+    for _ in range(20):
+        pair = bias(models, "pmos", L_PAIR, sizes.w_pair, half, max(v_tail - v_n1, 0.05))
+        if abs(vcm + pair.vgs - v_tail) < 1e-6:
+            break
+        v_tail = vcm + pair.vgs
+    unit = bias(models, "pmos", L_SOURCE, UNIT_W * BIAS_FINGERS, UNIT_CURRENT * BIAS_FINGERS, 1.0, diode=True)
+    tail = bias(models, "pmos", L_SOURCE, UNIT_W * sizes.n_tail, sizes.tail, max(vdd - v_tail, 0.05))
+    second = bias(models, "nmos", sizes.l_mirror, sizes.w_second, sizes.second, vcm)
+    load = bias(models, "pmos", L_SOURCE, UNIT_W * sizes.n_second, sizes.second, vdd - vcm)
+    mirror_out = bias(models, "nmos", sizes.l_mirror, sizes.w_mirror, half, v_n1)
+    c_cap = sizes.cc * models.cap
+    g1 = pair.gds + mirror_out.gds
+    c1 = second.cgg + mirror_out.cdd + pair.cdd
+    c2 = second.cdd + load.cdd
+    ota = Ota(v_n1, v_tail, pair, mirror, second, load, tail, pair.gm, second.gm, g1, second.gds + load.gds,
+              c1, c2, pair.cgg, c_cap, 0.0, headroom=vdd - v_tail - tail.vdsat)
+    if sizes.style == "rz":
+        replica = bias(models, "nmos", sizes.l_mirror, sizes.w_replica_diode, REPLICA_CURRENT, 1.0, diode=True)
+        top = bias(models, "nmos", L_RZ, sizes.w_replica_top, REPLICA_CURRENT, 1.0, vsb=replica.vgs, diode=True)
+        ota.v_rz_gate = replica.vgs + top.vgs
+        ota.rz, c_rz = triode(models, "nmos", L_RZ, sizes.w_rz, ota.v_rz_gate - v_n1, v_n1)
+        ota.c1 += c_rz / 2
+    else:
+        buffer = bias(models, "nmos", sizes.l_mirror, sizes.w_buffer, sizes.buffer_current, v_n1 - BUFFER_NODE,
+                      vsb=BUFFER_NODE)
+        sink = bias(models, "nmos", L_SOURCE, sizes.w_sink, sizes.buffer_current, BUFFER_NODE)
+        # the buffer's current source keeps the W/L of the mirror unit at its own length
+        source = bias(models, "pmos", sizes.l_buffer_source, UNIT_W * sizes.n_buffer * sizes.l_buffer_source / L_SOURCE,
+                      sizes.buffer_current, vdd - v_n1)
+        ota.gm_buffer = buffer.gm
+        ota.noise_ratio += (sink.gm + source.gm) / ota.gm1
+        ota.g_buffer_node = buffer.gm + buffer.gds + sink.gds
+        ota.c_buffer_node = buffer.cgg + sink.cdd
+        ota.g1 += source.gds + buffer.gds * sink.gds / ota.g_buffer_node
+        ota.c1 += source.cdd + buffer.cdd
+        ota.headroom = min(ota.headroom, BUFFER_NODE - sink.vdsat, v_n1 - BUFFER_NODE - buffer.vdsat)
+    ota.noise_ratio += mirror.gm / ota.gm1
+    ota.gain_db = equations.db(equations.two_stage_gain(ota.gm1, ota.gm5, pair.gds, ota.g1 - pair.gds,
+                                                        second.gds, load.gds))
+    return ota
+
+
+# SWITCHES AT A CORNER
+
+@dataclass
+class Switches:
+    r_reset: float
+    r_flip: float
+    r_flip_worst: float
+    r_switch: float
+    cs: float
+    c_vg: float
+    c_cs_bot: float
+    cb: float
+    c_gate: float
+    boost: dict          # boosted VGS by input voltage
+    protection_node: float
+
+
+@_remembered
+def switches(sizes, models, spec, ota):
+    vdd, vcm = spec.vdd, spec.vcm
+    cs = sizes.cs * models.cap
+    r_reset, c_reset = triode(models, "nmos", L_SWITCH["nmos"], sizes.w_reset, vdd - vcm, vcm)
+    overlap, junction = off_caps(models, "nmos", L_SWITCH["nmos"], sizes.w_reset, 0.01, vcm)
+    c_vg = ota.cin + overlap + junction + 2 * off_caps(models, "nmos", L_SWITCH["nmos"], sizes.w_dummy, 0.01, vcm)[0] \
+        + WIRE_VG
+    inputs = np.linspace(spec.vin_min, spec.vin_max, 9)
+    flip = [transmission_gate(models, sizes.w_flip_n, sizes.w_flip_p, v, vdd) for v in inputs]
+    r_flip = transmission_gate(models, sizes.w_flip_n, sizes.w_flip_p, vcm, vdd)
+    c_cs_bot = WIRE_CS_BOT + off_caps(models, "nmos", L_SWITCH["nmos"], sizes.w_switch, 0.5)[1] \
+        + off_caps(models, "nmos", L_SWITCH["nmos"], sizes.w_flip_n, 0.5)[1] \
+        + off_caps(models, "pmos", L_SWITCH["pmos"], sizes.w_flip_p, 0.5)[1]
+    cb = sizes.cb * models.cap
+    boost, gate = {}, 0.0
+    for v in (*inputs, spec.vcm):
+        vgs = sizes.boost
+        for _ in range(30):
+            gate = gate_capacitance(sizes, models, vgs, v)
+            new = equations.boosted_vgs(CHARGE_RAIL, cb, gate)
+            if abs(new - vgs) < 1e-6:
+                break
+            vgs = new
+        boost[round(float(v), 6)] = new
+    c_gate = gate_capacitance(sizes, models, boost[round(spec.vin_max, 6)], spec.vin_max)
+    top = spec.vin_max + boost[round(spec.vin_max, 6)]
+    r_switch = triode(models, "nmos", L_SWITCH["nmos"], sizes.w_switch, boost[round(vcm, 6)], vcm)[0]
+    return Switches(r_reset, r_flip, max(flip), r_switch, cs, c_vg, c_cs_bot, cb, c_gate, boost,
+                    protection_node(models, top))
+
+
+def gate_capacitance(sizes, models, vgs, vin):
+    """The boosted gate's capacitance: the switch, the bottom-plate switch, the protection and charge devices."""
+    n = L_SWITCH["nmos"]
+    on = sum(triode(models, "nmos", n, w, vgs, vin)[1] for w in (sizes.w_switch, sizes.w_bottom))
+    protection = sum(off_caps(models, "nmos", n, PROTECTION_W, 1.0))
+    charge = sum(off_caps(models, "pmos", L_SWITCH["pmos"], CHARGE_PMOS_W, 1.0))
+    return on + protection + charge + WIRE_GATE
+
+
+def protection_node(models, gate):
+    """Voltage of the node under the protection NMOS in track, its gate at the charge rail and a keeper below."""
+    device = models.device("nmos", L_SWITCH["nmos"])
+    x = CHARGE_RAIL - 1.0
+    for _ in range(50):
+        vds = min(gate - x, 3.3)
+        new = CHARGE_RAIL - device.vgs_at("id_w", KEEPER_CURRENT / PROTECTION_W, vds, x)
+        if abs(new - x) < 1e-7:
+            break
+        x = new
+    return new
+
+
+def stress(sizes, models, spec, sw):
+    """The judged pairs of the boosted path at their worst, by name, in V."""
+    top = spec.vin_max + sw.boost[round(spec.vin_max, 6)]
+    return {
+        "switch_vgs": max(sw.boost.values()),
+        "protection_vds": top - sw.protection_node,
+        "protection_vgs_hold": CHARGE_RAIL,
+        "charge_pmos_vsd_track": top - CHARGE_RAIL,
+        "charge_pmos_vsg_hold": CHARGE_RAIL,
+    }
+
+
+# LOOPS
+
+def _ota(net, sizes, ota, closed):
+    net.conductance("n1", "0", ota.g1)
+    net.capacitance("n1", "0", ota.c1)
+    if closed:
+        net.transconductance("n1", "0", "vg", ota.gm1)
+    net.transconductance("out", "n1", "0", ota.gm5)
+    net.conductance("out", "0", ota.g2)
+    net.capacitance("out", "0", ota.c2)
+    if sizes.style == "rz":
+        net.resistance("n1", "nz", ota.rz)
+        net.capacitance("nz", "0", 1e-16)
+        net.capacitance("nz", "out", ota.cc)
+    else:
+        net.conductance("a", "0", ota.g_buffer_node)
+        net.capacitance("a", "0", ota.c_buffer_node)
+        net.capacitance("a", "out", ota.cc)
+        net.transconductance("n1", "a", "0", -ota.gm_buffer)
+
+
+def network(sizes, ota, sw, load, phase, closed=True):
+    inner = "nz" if sizes.style == "rz" else "a"
+    net = Network(["n1", inner, "out", "vg", "cs_bot"])
+    _ota(net, sizes, ota, closed)
+    net.capacitance("out", "0", load)
+    net.capacitance("vg", "0", sw.c_vg)
+    net.capacitance("cs_bot", "0", sw.c_cs_bot)
+    net.capacitance("cs_bot", "vg", sw.cs)
+    if phase == "hold":
+        net.resistance("out", "cs_bot", sw.r_flip)
+        net.conductance("out", "vg", 1e-12)  # the DC path that the loop bench's inductor gives
+    elif phase == "track":
+        net.resistance("out", "vg", sw.r_reset)
+        net.resistance("cs_bot", "0", sw.r_switch)
+    else:
+        raise ValueError(phase)
+    return net
+
+
+def loop_gain(sizes, ota, sw, load, phase):
+    net = network(sizes, ota, sw, load, phase, closed=False)
+    return net.transfer({"n1": ota.gm1}, "vg", sign=-1.0)
+
+
+def open_loop(sizes, ota, load):
+    inner = "nz" if sizes.style == "rz" else "a"
+    net = Network(["n1", inner, "out"])
+    _ota(net, sizes, ota, closed=False)
+    net.capacitance("out", "0", load)
+    return net.transfer({"n1": -ota.gm1}, "out")
+
+
+def margin_and_crossover(loop):
+    """Phase margin in degrees and crossover in Hz; a loop that crosses unity more than once has no margin."""
+    crossover = unity_frequency(loop, low=1e1, high=1e11)
+    try:
+        margin = equations.phase_margin(loop, low=1e2, high=1e12)
+    except EquationError:
+        margin = 0.0
+    return margin, crossover
+
+
+def settle_time(net, node, start, target, tolerance, span):
+    """Time after which a node stays within tolerance of target, from an initial state."""
+    times = np.linspace(0, span, 4001)
+    error = np.abs(net.trace(start, times, node) - target)
+    outside = np.nonzero(error > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(times) - 1:
+        return math.inf
+    return float(times[outside[-1] + 1])
+
+
+# PEDESTAL
+
+def pedestal(sizes, models, spec, ota, sw, dummy=True, edge=RESET_EDGE):
+    """Held output minus input from the reset switch's charge when it opens, in V.
+
+    A lumped model of the switch: half the channel charge goes to each side
+    while the channel conducts between vout and vg, and the overlaps couple the
+    gate edge. The dummy (half width, both ends on vg) forms its channel from vg
+    alone on the complementary edge. vout is taken as its node capacitance,
+    because the edge is far faster than the OTA.
+    """
+    vdd, vcm = spec.vdd, spec.vcm
+    l = L_SWITCH["nmos"]
+    device = models.device("nmos", l)
+    vth = device.lookup("vth", vdd - vcm, 0.01, vcm)
+    overdrive = vdd - vcm - vth
+    channel_w = device.lookup("cgg_w", vdd - vcm, 0.01, vcm) - device.lookup("cgg_w", 0.0, 0.01, vcm)
+    overlap_w = device.lookup("cgd_w", 0.0, 0.01, vcm)
+    channel = channel_w * sizes.w_reset           # F, channel charge per volt of overdrive
+    overlap = overlap_w * sizes.w_reset
+    beta = 1 / (sw.r_reset * overdrive)           # A/V2 in triode
+    c_vg = sw.cs + sw.c_vg                        # holds both switches' overlaps
+    c_out = spec.load + ota.c2 + ota.cc * ota.c1 / (ota.cc + ota.c1) + overlap
+    rate = vdd / edge
+    d_channel = channel * sizes.dummy_ratio if dummy else 0.0
+    d_overlap = 2 * overlap * sizes.dummy_ratio if dummy else 0.0
+
+    def slope(t, state):
+        vg, vout = state
+        on = t < edge
+        gate = vdd - rate * t if on else 0.0
+        dummy_gate = rate * t if on else vdd
+        drive = max(gate - min(vg, vout) - vth, 0.0)
+        current = beta * drive * (vout - vg)
+        released = channel * rate if on and drive > 0 else 0.0
+        forming = dummy_gate - vg - vth > 0
+        formed = d_channel * rate if on and forming else 0.0
+        coupled = rate if on else 0.0
+        into_vg = -released / 2 - overlap * coupled + current + formed + d_overlap * coupled
+        into_out = -released / 2 - overlap * coupled - current
+        return [into_vg / (c_vg + (d_channel if forming else 0.0)), into_out / c_out]
+
+    # the edge and the settling after it are integrated apart, so that a fast edge does not set the step of both
+    settle = 10 * sw.r_reset * c_vg
+    state = [vcm, vcm]
+    for start, end in ((0.0, edge), (edge, edge + settle)):
+        done = solve_ivp(slope, (start, end), state, max_step=(end - start) / 200, rtol=1e-9, atol=1e-12)
+        if not done.success:
+            raise SizingError(f"pedestal: the switch model did not integrate ({done.message})")
+        state = done.y[:, -1]
+    charge = (state[0] - vcm) * (c_vg + d_channel)
+    return -charge / sw.cs
+
+
+def pedestal_by_hand(sizes, models, spec, sw, overlap_swing=None):
+    """Half the channel charge and the overlap charge of the gate's swing, over Cs.
+
+    The swing defaults to the part of the edge below the turn-off point (vcm + VTH).
+    """
+    vdd, vcm = spec.vdd, spec.vcm
+    device = models.device("nmos", L_SWITCH["nmos"])
+    vth = device.lookup("vth", vdd - vcm, 0.01, vcm)
+    cox = (device.lookup("cgg_w", vdd - vcm, 0.01, vcm) - device.lookup("cgg_w", 0.0, 0.01, vcm)) / L_SWITCH["nmos"]
+    overlap = device.lookup("cgd_w", 0.0, 0.01, vcm) * sizes.w_reset
+    channel = cox * sizes.w_reset * L_SWITCH["nmos"] * (vdd - vcm - vth)
+    swing = vcm + vth if overlap_swing is None else overlap_swing
+    return (channel / 2 + overlap * swing) / sw.cs
+
+
+# START OF TRACK
+
+def track_start(sizes, models, spec, sw, start, vin, rise):
+    """Peak gate-to-cs_bot voltage of the input switch when its gate ramps up over rise with cs_bot at start."""
+    device = models.device("nmos", L_SWITCH["nmos"])
+    top = vin + sw.boost[round(vin, 6)]
+    node = sw.cs + sw.c_cs_bot
+    tau = sw.r_switch * node
+    step = min(rise, tau) / 25
+    end = rise + 8 * tau
+
+    def current(t, v):
+        gate = top * min(t / rise, 1.0)
+        vgs = gate - v
+        if vgs <= 0:
+            return 0.0
+        vds = vin - v
+        scale = min(vds / 0.01, 1.0)
+        if scale <= 0:
+            return 0.0
+        return device.lookup("id_w", min(vgs, 3.3), max(vds, 0.01), max(v, 0.0)) * sizes.w_switch * scale / node
+
+    t, v, peak = 0.0, start, 0.0
+    while t < end:
+        half = v + step / 2 * current(t, v)
+        v += step * current(t + step / 2, half)
+        t += step
+        peak = max(peak, top * min(t / rise, 1.0) - v)
+    return peak
+
+
+# NOISE AND CURRENT
+
+def noise(sizes, models, spec, ota, sw):
+    """(sampled share, OTA share, total) in V rms; the OTA share counts its noise frozen in track and held."""
+    beta = sw.cs / (sw.cs + sw.c_vg)
+    sampled = equations.sampled_noise(sw.cs, sw.c_vg, models.temp)
+    amplifier = equations.ota_noise(beta, ota.cc, models.temp, ota.noise_ratio) * (1 + 1 / beta)
+    return math.sqrt(sampled), math.sqrt(amplifier), math.sqrt(sampled + amplifier)
+
+
+def supply_current(sizes, models, spec, sw):
+    """(static, switching) current into vdd and ibias; clock_gen's own logic is not counted."""
+    static = spec.ibias + UNIT_CURRENT * BIAS_FINGERS + sizes.tail + sizes.second + KEEPER_CURRENT
+    static += REPLICA_CURRENT if sizes.style == "rz" else sizes.buffer_current
+    n, p = L_SWITCH["nmos"], L_SWITCH["pmos"]
+    gates = sum(triode(models, "nmos", n, w, spec.vdd - spec.vcm, spec.vcm)[1]
+                for w in (sizes.w_reset, sizes.w_dummy, sizes.w_flip_n))
+    gates += triode(models, "pmos", p, sizes.w_flip_p, spec.vcm, spec.vdd - spec.vcm)[1]
+    boost = sw.boost[round(spec.vcm, 6)]
+    switching = spec.clock * (spec.vdd * gates + sw.c_gate * boost)
+    return static, switching
+
+
+# ONE CORNER
+
+def evaluate(sizes, models, spec, full=True):
+    """Every predicted figure of a design at one corner."""
+    ota = ota_point(sizes, models, spec)
+    sw = switches(sizes, models, spec, ota)
+    hold = loop_gain(sizes, ota, sw, spec.load, "hold")
+    track = loop_gain(sizes, ota, sw, spec.load, "track")
+    pm_hold, fc_hold = margin_and_crossover(hold)
+    pm_track, fc_track = margin_and_crossover(track)
+    figures = {
+        "gain_db": ota.gain_db, "pm_hold_deg": pm_hold, "pm_track_deg": pm_track,
+        "crossover_hold_mhz": fc_hold / 1e6, "crossover_track_mhz": fc_track / 1e6,
+        "reset_pole_ratio": 1 / (2 * math.pi * sw.r_reset * (sw.cs + sw.c_vg)) / fc_track,
+        "flip_pole_ratio": 1 / (2 * math.pi * sw.r_flip_worst * (sw.c_cs_bot + sw.cs * sw.c_vg / (sw.cs + sw.c_vg)))
+        / fc_hold,
+        "headroom_v": ota.headroom,
+    }
+    if sizes.style == "rz":
+        figures["rz_gm2"] = ota.rz * ota.gm5
+        figures["rz_gate_v"] = ota.v_rz_gate
+    else:
+        figures["buffer_ratio"] = ota.gm_buffer / (2 * math.pi * fc_track * ota.cc)
+    if not full:
+        return figures, ota, sw
+    figures["gbw_mhz"] = unity_frequency(open_loop(sizes, ota, spec.load)) / 1e6
+    figures.update(settling(sizes, spec, ota, sw, fc_hold, fc_track))
+    figures["pedestal_mv"] = 1e3 * pedestal(sizes, models, spec, ota, sw)
+    figures["pedestal_alone_mv"] = 1e3 * pedestal(sizes, models, spec, ota, sw, dummy=False)
+    figures["peak_vgd_v"] = track_start(sizes, models, spec, sw, WAKE_STEP_START, spec.vin_max, sizes.rise)
+    figures["peak_vgd_steady_v"] = track_start(sizes, models, spec, sw, spec.vin_min, spec.vin_max, sizes.rise)
+    pairs = stress(sizes, models, spec, sw)
+    figures["stress_v"] = max(pairs.values())
+    figures["protection_vds_v"] = pairs["protection_vds"]
+    figures.update(switch_figures(sizes, models, spec, sw))
+    figures["boost_v"] = sw.boost[round(spec.vin_max, 6)]
+    sampled, amplifier, total = noise(sizes, models, spec, ota, sw)
+    figures.update(noise_sampled_uv=1e6 * sampled, noise_ota_uv=1e6 * amplifier, noise_uv=1e6 * total)
+    static, switching = supply_current(sizes, models, spec, sw)
+    figures.update(current_static_ua=1e6 * static, current_ua=1e6 * (static + switching))
+    return figures, ota, sw
+
+
+def switch_figures(sizes, models, spec, sw):
+    """The input switch's HD2 below the tone in dB, and the full-scale tracking error at the end of track."""
+    ron = {v: triode(models, "nmos", L_SWITCH["nmos"], sizes.w_switch, vgs, v)[0] for v, vgs in sw.boost.items()}
+    span = ron[round(spec.vin_max, 6)] - ron[round(spec.vin_min, 6)]
+    return {"switch_hd2_db": -equations.db(equations.rc_second_harmonic(span, sw.cs, spec.tone)),
+            "track_error": equations.track_error(max(ron.values()), sw.cs + sw.c_cs_bot, track_time(spec) - sizes.rise)}
+
+
+def track_time(spec):
+    return spec.period / 2 - 2 * CLOCK_GAP
+
+
+def settling(sizes, spec, ota, sw, fc_hold, fc_track):
+    """Hold settling of the largest step, and the residual left on vg at the end of track."""
+    step = spec.swing / 2
+    tolerance = TRACK_ERROR * spec.swing
+    c_hold = spec.load + ota.c2 + sw.c_cs_bot + sw.cs * sw.c_vg / (sw.cs + sw.c_vg)
+    rising, falling = equations.slew_rates(sizes.second, sizes.tail, ota.cc, c_hold)
+    slew = min(rising, falling)
+    wc = 2 * math.pi * fc_hold
+    knee = min(step, slew / wc)
+    t_slew = (step - knee) / slew
+    hold = network(sizes, ota, sw, spec.load, "hold")
+    t_linear = settle_time(hold, "out", {"cs_bot": knee}, knee, tolerance, 400e-9)
+
+    c_track = spec.load + ota.c2 + sw.cs + sw.c_vg
+    rising, falling = equations.slew_rates(sizes.second, sizes.tail, ota.cc, c_track)
+    slew_track = min(rising, falling)
+    knee_track = min(step, slew_track / (2 * math.pi * fc_track))
+    t_slew_track = (step - knee_track) / slew_track
+    track = network(sizes, ota, sw, spec.load, "track")
+    remaining = track_time(spec) - t_slew_track
+    if remaining <= 0:
+        residual = step - slew_track * track_time(spec)
+    else:
+        residual = abs(track.trace({"out": knee_track}, [remaining], "vg")[0])
+    return {"settling_ns": 1e9 * (CLOCK_GAP + t_slew + t_linear), "slew_v_per_us": slew / 1e6,
+            "residual_uv": 1e6 * residual}
+
+
+# SIZING STEPS
+
+@dataclass
+class Step:
+    name: str
+    corner: str
+    binding: str
+    chosen: dict = field(default_factory=dict)
+
+
+def density_for_gm_id(models, kind, l, gm_id, vds, vsb=0.0):
+    """ID/W at which a device has the given gm/ID, on the side of the peak towards strong inversion."""
+    device = models.device(kind, l)
+    grid = device.table.axes["vgs"]
+    values = []
+    for vgs in grid[1:]:
+        try:
+            values.append((vgs, device.lookup("gm_id", vgs, vds, vsb)))
+        except tables.TableError:
+            continue
+    peak = max(range(len(values)), key=lambda index: values[index][1])
+    if values[peak][1] < gm_id:
+        raise SizingError(f"{kind} at l = {l:g} um reaches gm/ID {values[peak][1]:.1f} /V at most at "
+                          f"{models.name}, below the {gm_id:.1f} /V needed")
+    for (low, above), (high, below) in zip(values[peak:], values[peak + 1:]):
+        if above >= gm_id >= below:
+            vgs = low + (high - low) * (above - gm_id) / (above - below)
+            for _ in range(30):
+                value = device.lookup("gm_id", vgs, vds, vsb)
+                slope = (device.lookup("gm_id", vgs + 1e-4, vds, vsb) - value) / 1e-4
+                if slope >= 0 or abs(value - gm_id) < 1e-6:
+                    break
+                vgs = min(max(vgs - (value - gm_id) / slope, low), high)
+            return device.lookup("id_w", vgs, vds, vsb)
+    raise SizingError(f"{kind} at l = {l:g} um does not fall to gm/ID {gm_id:.1f} /V within the table at {models.name}")
+
+
+def _pick(values, lower=None, upper=None):
+    return worst(values, lower=lower, upper=upper).corner
+
+
+def noise_step(sizes, spec, models, c_vg, ratio):
+    """Cs and the lower bound on Cc from the split of the noise budget that costs the least capacitance."""
+    limit = spec.row("sampled_noise").max
+    budget = (NOISE_SHARE_OF_LIMIT * limit) ** 2
+    trial = {name: noise(sizes, model, spec, ota_point(sizes, model, spec), switches(sizes, model, spec,
+                                                                                      ota_point(sizes, model, spec)))[2]
+             for name, model in models.items()}
+    corner = _pick(trial, upper=limit)
+    model = models[corner]
+    kt = equations.BOLTZMANN * equations.kelvin(model.temp)
+
+    def capacitors(split):
+        share = split * budget
+        cs = (kt + math.sqrt(kt * kt + 4 * share * kt * c_vg)) / (2 * share)
+        beta = cs / (cs + c_vg)
+        return cs, 2 * kt * (2 / 3) * (1 + ratio) * (1 + 1 / beta) / (beta * (1 - split) * budget)
+
+    found = minimize_scalar(lambda split: capacitors(split)[0] + 2 * capacitors(split)[1], bounds=(0.02, 0.98),
+                            method="bounded", options={"xatol": 1e-6})
+    split = float(found.x)
+    cs, cc = (value / model.cap for value in capacitors(split))
+    return Step("noise budget", corner, f"sampled_noise at {NOISE_SHARE_OF_LIMIT:.0%} of {limit * 1e6:g} uV",
+                {"sampled_share": round(float(split), 2), "cs_pf": cs * 1e12, "cc_min_pf": cc * 1e12}), cs, cc
+
+
+def settling_step(sizes, spec, models, ota_by_corner, sw_by_corner):
+    """Slew rate and hold-loop crossover that meet the settling row at the least current, at its worst corner."""
+    limit = spec.row("settling").max
+    budget = SETTLING_SHARE_OF_LIMIT * limit - CLOCK_GAP
+    trial = {name: settling(sizes, spec, ota_by_corner[name], sw_by_corner[name],
+                            *crossovers(sizes, spec, ota_by_corner[name], sw_by_corner[name]))["settling_ns"] * 1e-9
+             for name in models}
+    trial = {name: value if math.isfinite(value) else 1.0 for name, value in trial.items()}
+    corner = _pick(trial, upper=limit)
+    ota, sw = ota_by_corner[corner], sw_by_corner[corner]
+    step = spec.swing / 2
+    tolerance = TRACK_ERROR * spec.swing / step
+    beta = sw.cs / (sw.cs + sw.c_vg)
+    c_hold = spec.load + ota.c2 + sw.c_cs_bot + sw.cs * sw.c_vg / (sw.cs + sw.c_vg)
+    c_track = spec.load + ota.c2 + sw.cs + sw.c_vg
+    best = None
+    for wc in 2 * math.pi * np.geomspace(5e6, 300e6, 120):
+        p2 = equations.p2_for_margin(wc, PHASE_MARGIN_TARGET)
+
+        def total(slew):
+            return sum(equations.settling(step, slew, wc, p2, tolerance))
+
+        if total(1e10) > budget:
+            continue
+        low, high = 1e5, 1e10
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if total(middle) > budget else (low, middle)
+        slew = high
+        gm1 = wc * ota.cc / beta
+        tail = max(slew * ota.cc, 2 * gm1 / PAIR_GM_ID[1])
+        # with Cc and Rz the track loop's second pole, about four times its crossover, costs more than slewing does
+        margin_current = 4 * wc / beta * (c_track + ota.c2) / MIRROR_GM_ID if sizes.style == "rz" else 0.0
+        second = max(slew * (ota.cc + c_hold), step / (0.5 * track_time(spec)) * (ota.cc + c_track), margin_current)
+        if best is None or tail + second < best[0]:
+            best = (tail + second, wc, slew, gm1, tail, second)
+    if best is None:
+        raise SizingError(f"settling: no crossover up to 300 MHz settles within {budget * 1e9:.1f} ns "
+                          f"({SETTLING_SHARE_OF_LIMIT:.0%} of the {limit * 1e9:g} ns limit less the clock gap)")
+    _, wc, slew, gm1, tail, second = best
+    return Step("slew and linear settling", corner, f"settling at {SETTLING_SHARE_OF_LIMIT:.0%} of {limit * 1e9:g} ns",
+                {"crossover_mhz": wc / 2 / math.pi / 1e6, "slew_v_per_us": slew / 1e6, "gm1_ms": gm1 * 1e3,
+                 "tail_ua": tail * 1e6, "second_ua": second * 1e6}), gm1, tail, second
+
+
+def crossovers(sizes, spec, ota, sw):
+    fc_hold = unity_frequency(loop_gain(sizes, ota, sw, spec.load, "hold"), low=1e1)
+    fc_track = unity_frequency(loop_gain(sizes, ota, sw, spec.load, "track"), low=1e1)
+    return fc_hold, fc_track
+
+
+def pair_step(sizes, spec, models, gm1):
+    """Input pair width for gm1 at the corner where the pair's gm is least."""
+    values = {}
+    for name, model in models.items():
+        values[name] = ota_point(sizes, model, spec).gm1
+    corner = _pick(values, lower=gm1)
+    model = models[corner]
+    ota = ota_point(sizes, model, spec)
+    # above the pair's gm/ID range the tail current grows instead
+    count = max(sizes.n_tail, math.ceil(2 * gm1 / PAIR_GM_ID[1] / UNIT_CURRENT - 1e-9))
+    half = count * UNIT_CURRENT / 2
+    gm_id = max(gm1 / half, PAIR_GM_ID[0])
+    density = density_for_gm_id(model, "pmos", L_PAIR, gm_id, max(ota.v_tail - ota.v_n1, 0.1))
+    return Step("input pair", corner, f"gm1 = {gm1 * 1e3:.3f} mS at {corner}",
+                {"gm_id": gm_id, "w_um": half / density, "tail_ua": 2 * half * 1e6}), half / density, count
+
+
+def mirror_widths(sizes, spec, models):
+    model = models["tt"] if "tt" in models else next(iter(models.values()))
+    density = density_for_gm_id(model, "nmos", sizes.l_mirror, MIRROR_GM_ID, 1.0)
+    w_mirror = sizes.tail / 2 / density
+    return w_mirror, w_mirror * sizes.second / (sizes.tail / 2)
+
+
+def replica_step(sizes, spec, models, rz_device="nmos"):
+    """The Rz replica: its gate at most RZ_GATE_MAX, and Rz*gm2 centred in its window over the corners."""
+    if rz_device != "nmos":
+        refuse_rz(rz_device, spec, models)
+    w_diode = sizes.w_second * REPLICA_CURRENT / sizes.second
+    target = RZ_GATE_MAX - 0.1
+    widths = {}
+    for name, model in models.items():
+        diode = bias(model, "nmos", sizes.l_mirror, w_diode, REPLICA_CURRENT, 1.0, diode=True)
+        vgs = target - diode.vgs
+        widths[name] = REPLICA_CURRENT / model.device("nmos", L_RZ).lookup("id_w", vgs, vgs, diode.vgs)
+    corner = max(widths, key=widths.get)
+    w_top = widths[corner]
+    trial = replace(sizes, w_replica_diode=w_diode, w_replica_top=w_top, w_rz=1.0)
+    products = {}
+    for name, model in models.items():
+        ota = ota_point(trial, model, spec)
+        products[name] = ota.rz * ota.gm5
+    centre = math.sqrt(RZ_WINDOW[0] * RZ_WINDOW[1])
+    w_rz = math.sqrt(max(products.values()) * min(products.values())) / centre
+    spread = max(products.values()) / min(products.values())
+    if spread > RZ_WINDOW[1] / RZ_WINDOW[0]:
+        raise SizingError(f"Rz: Rz*gm2 spreads {spread:.2f} times over the corners, more than the window's "
+                          f"{RZ_WINDOW[1] / RZ_WINDOW[0]:.2f}")
+    return Step("Rz and its replica", corner, f"Rz gate at most {target:g} V at {corner}",
+                {"w_replica_diode_um": w_diode, "w_replica_top_um": w_top, "w_rz_um": w_rz,
+                 "rz_gm2_spread": spread}), w_diode, w_top, w_rz
+
+
+def refuse_rz(kind, spec, models):
+    """Refuse an Rz device that cannot conduct at the first-stage output (design review finding 7)."""
+    for name, model in models.items():
+        ota = ota_point(Sizes(), model, spec)
+        if kind == "pmos":
+            # best case for a PMOS: gate at vss, n-well at vdd
+            vsg = ota.v_n1
+            vth = abs(model.device("pmos", L_RZ).lookup("vth", 1.0, 0.01, spec.vdd - ota.v_n1))
+            if vsg - vth < 0.2:
+                raise SizingError(f"Rz: a PMOS at the first-stage output ({ota.v_n1:.2f} V at {name}) has VSG "
+                                  f"{vsg:.2f} V against |VTH| {vth:.2f} V, so it cannot be held in triode "
+                                  "(design review finding 7); Rz must be an sg13_hv_nmos")
+        else:
+            raise SizingError(f"Rz: unknown device {kind!r}; Rz is an sg13_hv_nmos")
+    raise SizingError("Rz: a PMOS is refused; Rz is an sg13_hv_nmos")
+
+
+def reset_step(sizes, spec, models, points):
+    """Reset switch width: its pole at least RESET_POLE_RATIO times the track-loop crossover at every corner."""
+    ratios = {name: figures["reset_pole_ratio"] for name, figures in points.items()}
+    corner = _pick(ratios, lower=RESET_POLE_DESIGN)
+    w = sizes.w_reset * RESET_POLE_DESIGN / ratios[corner]
+    return Step("reset switch", corner, f"reset pole {RESET_POLE_DESIGN:g} times the track crossover",
+                {"w_um": w}), w
+
+
+def flip_step(sizes, spec, models, points):
+    ratios = {name: figures["flip_pole_ratio"] for name, figures in points.items()}
+    corner = _pick(ratios, lower=FLIP_POLE_RATIO)
+    w = sizes.w_flip_n * FLIP_POLE_RATIO / ratios[corner]
+    return Step("flip transmission gate", corner, f"flip pole {FLIP_POLE_RATIO:g} times the hold crossover",
+                {"w_n_um": w, "w_p_um": 2 * w}), w
+
+
+def boost_step(sizes, spec, models):
+    """Cb: the largest boost that keeps every judged pair at or below STRESS_TARGET at every corner."""
+    allowed, needed = {}, {}
+    for name, model in models.items():
+        ota = ota_point(sizes, model, spec)
+        sw = switches(sizes, model, spec, ota)
+        vgs = sw.boost[round(spec.vin_max, 6)]
+        for _ in range(30):
+            x = protection_node(model, spec.vin_max + vgs)
+            bound = min(STRESS_TARGET + x - spec.vin_max, STRESS_TARGET, STRESS_TARGET + CHARGE_RAIL - spec.vin_max) \
+                - 0.01
+            if abs(bound - vgs) < 1e-6:
+                break
+            vgs = bound
+        gate = gate_capacitance(sizes, model, bound, spec.vin_max)
+        allowed[name] = bound
+        needed[name] = equations.cb_for_vgs(bound, CHARGE_RAIL, gate) / model.cap
+    corner = min(needed, key=needed.get)
+    model = models[corner]
+    vth = model.device("nmos", L_SWITCH["nmos"]).lookup("vth", allowed[corner], 0.01, spec.vin_max)
+    if allowed[corner] - vth < 0.5:
+        raise SizingError(f"terminal_voltage: the boost allowed at {corner} ({allowed[corner]:.2f} V) leaves the switch "
+                          f"{allowed[corner] - vth:.2f} V of overdrive at {spec.vin_max:g} V, below 0.5 V")
+    return Step("bootstrap capacitor", corner, f"protection VDS at most {STRESS_TARGET:g} V at {corner}",
+                {"cb_pf": needed[corner] * 1e12, "boost_v": allowed[corner]}), needed[corner], allowed[corner]
+
+
+def switch_step(sizes, spec, models, points):
+    """Input switch width from the switch's HD2 and the tracking error, at their worst corners."""
+    limit = spec.row("sfdr").min + SFDR_MARGIN_DB
+    hd2 = {name: figures["switch_hd2_db"] for name, figures in points.items()}
+    corner = _pick(hd2, lower=limit)
+    w = sizes.w_switch * 10 ** ((limit - hd2[corner]) / 20)
+    errors = {name: figures["track_error"] for name, figures in points.items()}
+    tracking = _pick(errors, upper=TRACK_ERROR)
+    # the error is exp(-t/(Ron*C)) and Ron goes with 1/W
+    w_track = sizes.w_switch * math.log(TRACK_ERROR) / math.log(errors[tracking]) if errors[tracking] > 0 else 0.0
+    binding = f"switch HD2 {limit:g} dB below the tone at {corner}"
+    if w_track > w:
+        w, corner, binding = w_track, tracking, f"tracking error {TRACK_ERROR:g} at {tracking}"
+    return Step("input switch", corner, binding, {"w_um": w}), w
+
+
+def rise_step(sizes, spec, models):
+    """The boosted gate's rise: at least 2*Ron*Cs, and slow enough that the wake-up step keeps VGD at STRESS_TARGET."""
+    state = {}
+    for name, model in models.items():
+        state[name] = switches(sizes, model, spec, ota_point(sizes, model, spec))
+    least = {name: 2 * sw.r_switch * sw.cs for name, sw in state.items()}
+    corner = max(least, key=least.get)
+    rise, binding = least[corner], "2*Ron*Cs"
+
+    def peaks(value, names):
+        return {name: track_start(sizes, models[name], spec, state[name], WAKE_STEP_START, spec.vin_max, value)
+                for name in names}
+
+    # aimed 20 mV inside the target, because the last pass still moves the switch's sizes a little
+    target = STRESS_TARGET - 0.02
+    for _ in range(4):
+        found = peaks(rise, models)
+        worst_corner = _pick(found, upper=target)
+        if found[worst_corner] <= target:
+            break
+        low, high = rise, rise
+        while peaks(high, [worst_corner])[worst_corner] > target:
+            low, high = high, high * 2
+            if high > spec.period / 4:
+                raise SizingError(f"terminal_voltage: the switch's peak VGD on the wake-up step stays above "
+                                  f"{STRESS_TARGET:g} V at {worst_corner} with a {high * 1e9:.0f} ns gate rise")
+        while high / low > 1.02:
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if peaks(middle, [worst_corner])[worst_corner] > target else (low, middle)
+        rise, corner = high, worst_corner
+        binding = f"peak VGD {STRESS_TARGET:g} V on the {spec.vin_max - WAKE_STEP_START:g} V wake-up step"
+    return Step("gate rise", corner, binding, {"rise_ns": rise * 1e9}), rise
+
+
+def margin_step(sizes, spec, models, pick_corner=None):
+    """Second-stage current for PHASE_MARGIN_TARGET in hold and in track at every corner."""
+    limit = spec.row("active_current").max
+
+    def margins(trial, names):
+        found = {}
+        for name in names:
+            figures, _, _ = evaluate(trial, models[name], spec, full=False)
+            found[name] = min(figures["pm_hold_deg"], figures["pm_track_deg"])
+        return found
+
+    def with_second(count):
+        # m5 keeps its current density, so gm2 and the width of Rz go with the current
+        trial = replace(sizes, n_second=count, w_rz=sizes.w_rz * count / sizes.n_second)
+        w_mirror, w_second = mirror_widths(trial, spec, models)
+        trial = replace(trial, w_mirror=w_mirror, w_second=w_second,
+                        w_replica_diode=w_second * REPLICA_CURRENT / trial.second)
+        return trial
+
+    names = list(models)
+    found = margins(sizes, names)
+    corner = _pick(found, lower=PHASE_MARGIN_TARGET)
+    ceiling = int((limit - sizes.tail) / UNIT_CURRENT)
+    low = sizes.n_second
+    for _ in range(4):
+        if margins(with_second(low), [corner])[corner] >= PHASE_MARGIN_TARGET:
+            break
+        high = low
+        while margins(with_second(high), [corner])[corner] < PHASE_MARGIN_TARGET:
+            if high >= ceiling:
+                best = margins(with_second(ceiling), [corner])[corner]
+                raise SizingError(f"phase_margin: {best:.1f} deg at {corner} with the second stage at "
+                                  f"{ceiling * UNIT_CURRENT * 1e6:.0f} uA, the most the active_current row leaves; "
+                                  f"{PHASE_MARGIN_TARGET - best:.1f} deg short of {PHASE_MARGIN_TARGET:g} deg")
+            high = min(ceiling, high * 2)
+        while high - low > 1:
+            middle = (low + high) // 2
+            if margins(with_second(middle), [corner])[corner] >= PHASE_MARGIN_TARGET:
+                high = middle
+            else:
+                low = middle
+        low = high
+        found = margins(with_second(low), names)
+        corner = _pick(found, lower=PHASE_MARGIN_TARGET)
+        if found[corner] >= PHASE_MARGIN_TARGET:
+            break
+    chosen = with_second(low)
+    return Step("second pole", corner, f"phase margin {PHASE_MARGIN_TARGET:g} deg in hold and track at {corner}",
+                {"second_ua": chosen.second * 1e6, "least_margin_deg": min(found.values())}), chosen
+
+
+def dummy_step(sizes, spec, models):
+    """Dummy width for the least pedestal over the corners; the pedestal is linear in it."""
+    alone, half = {}, {}
+    for name, model in models.items():
+        ota = ota_point(sizes, model, spec)
+        sw = switches(sizes, model, spec, ota)
+        alone[name] = pedestal(sizes, model, spec, ota, sw, dummy=False)
+        half[name] = pedestal(replace(sizes, dummy_ratio=0.5), model, spec, ota, sw)
+    ratios = np.linspace(0.3, 0.7, 4001)
+    spread = [max(abs(alone[name] + (half[name] - alone[name]) * ratio / 0.5) for name in models) for ratio in ratios]
+    best = int(np.argmin(spread))
+    corner = max(models, key=lambda name: abs(alone[name] + (half[name] - alone[name]) * ratios[best] / 0.5))
+    return Step("pedestal dummy", corner, f"least pedestal over the corners, at most {PEDESTAL_LIMIT * 1e3:g} mV",
+                {"dummy_ratio": float(ratios[best]), "pedestal_mv": spread[best] * 1e3}), float(ratios[best])
+
+
+def buffer_step(sizes, spec, models, points):
+    """Current-buffer current: its gm BUFFER_GM_RATIO times the Cc admittance at the track crossover."""
+    ratios = {name: figures["buffer_ratio"] for name, figures in points.items()}
+    corner = _pick(ratios, lower=BUFFER_GM_RATIO)
+    count = max(1, math.ceil(sizes.n_buffer * BUFFER_GM_RATIO / ratios[corner]))
+    model = models["tt"] if "tt" in models else models[corner]
+    density = density_for_gm_id(model, "nmos", sizes.l_mirror, BUFFER_GM_ID, 0.3, BUFFER_NODE)
+    sink = density_for_gm_id(model, "nmos", L_SOURCE, SINK_GM_ID, BUFFER_NODE)
+    current = count * UNIT_CURRENT
+    return Step("current buffer", corner, f"buffer gm {BUFFER_GM_RATIO:g} times the Cc admittance at {corner}",
+                {"buffer_ua": current * 1e6}), count, current / density, current / sink
+
+
+# THE ENGINE
+
+@dataclass
+class Result:
+    spec: object
+    sizes: Sizes
+    steps: list
+    figures: dict          # corner to figures
+    skipped: list          # corners and crossings that the tables do not cover
+    iterations: int
+
+
+SETTLED = ("cs", "cc", "cb", "w_pair", "w_mirror", "w_second", "n_tail", "n_second", "w_rz", "w_reset", "w_flip_n",
+           "w_switch", "rise", "n_buffer")
+
+
+def size(spec, models, style="rz", rz_device="nmos", skipped=(), iterations=30):
+    """Size one compensation style at the worst corners, and predict its figures at every covered corner."""
+    if style not in STYLES:
+        raise SizingError(f"unknown compensation style {style!r}; the engine sizes {', '.join(STYLES)}")
+    if rz_device != "nmos":
+        refuse_rz(rz_device, spec, models)
+    if not models:
+        raise SizingError("no corner has tables")
+    try:
+        # the buffer's current source loads the first stage, so with that style it is lengthened first
+        lengths = [Sizes(style=style, l_mirror=length) for length in MIRROR_LENGTHS]
+        if style == "buffer":
+            lengths = [Sizes(style=style, l_buffer_source=length) for length in BUFFER_SOURCE_LENGTHS] + lengths[1:]
+        for start in lengths:
+            result = _size(spec, models, start, skipped, iterations)
+            gains = {name: figures["gain_db"] for name, figures in result.figures.items()}
+            if min(gains.values()) >= spec.row("dc_gain").min + GAIN_MARGIN_DB:
+                break
+        check(result)
+    except SizingError as error:
+        raise SizingError(f"{style} style: {error}") from None
+    return result
+
+
+def _count(current, before, iteration):
+    """Unit fingers for a current; after the first pass a count moves to the geometric mean, rounded up."""
+    count = max(2, math.ceil(current / UNIT_CURRENT - 1e-9))
+    return count if iteration == 1 else math.ceil(math.sqrt(count * before) - 1e-9)
+
+
+def _size(spec, models, sizes, skipped, iterations):
+    """One sizing at fixed device lengths, iterated until the sizes settle."""
+    style = sizes.style
+    for iteration in range(1, iterations + 1):
+        before = {name: getattr(sizes, name) for name in SETTLED}
+        steps = []
+
+        corner_ota = {name: ota_point(sizes, model, spec) for name, model in models.items()}
+        corner_sw = {name: switches(sizes, model, spec, corner_ota[name]) for name, model in models.items()}
+        noise_corner = _pick({name: noise(sizes, models[name], spec, corner_ota[name], corner_sw[name])[2]
+                              for name in models}, upper=spec.row("sampled_noise").max)
+        ota = corner_ota[noise_corner]
+        step, cs, cc = noise_step(sizes, spec, {noise_corner: models[noise_corner]}, corner_sw[noise_corner].c_vg,
+                                  ota.noise_ratio)
+        steps.append(step)
+        sizes = replace(sizes, cs=cap_value(cap_side(cs)), cc=cap_value(cap_side(cc)))
+
+        corner_ota = {name: ota_point(sizes, model, spec) for name, model in models.items()}
+        corner_sw = {name: switches(sizes, model, spec, corner_ota[name]) for name, model in models.items()}
+        step, gm1, tail, second = settling_step(sizes, spec, models, corner_ota, corner_sw)
+        steps.append(step)
+        sizes = replace(sizes, n_tail=_count(tail, sizes.n_tail, iteration),
+                        n_second=_count(second, sizes.n_second, iteration))
+        step, w_pair, n_tail = pair_step(sizes, spec, models, gm1)
+        steps.append(step)
+        sizes = replace(sizes, n_tail=n_tail)
+        w_mirror, w_second = mirror_widths(sizes, spec, models)
+        sizes = replace(sizes, w_pair=w_pair, w_mirror=w_mirror, w_second=w_second)
+
+        if style == "rz":
+            step, w_diode, w_top, w_rz = replica_step(sizes, spec, models)
+            steps.append(step)
+            sizes = replace(sizes, w_replica_diode=w_diode, w_replica_top=w_top, w_rz=w_rz)
+
+        points = {name: evaluate(sizes, model, spec, full=False)[0] for name, model in models.items()}
+        step, w_reset = reset_step(sizes, spec, models, points)
+        steps.append(step)
+        step, w_flip = flip_step(sizes, spec, models, points)
+        steps.append(step)
+        sizes = replace(sizes, w_reset=w_reset, w_flip_n=w_flip, w_flip_p=2 * w_flip)
+        if style == "buffer":
+            step, count, w_buffer, w_sink = buffer_step(sizes, spec, models, points)
+            steps.append(step)
+            count = _count(count * UNIT_CURRENT, sizes.n_buffer, iteration)
+            sizes = replace(sizes, n_buffer=count, w_buffer=w_buffer * count / sizes.n_buffer,
+                            w_sink=w_sink * count / sizes.n_buffer)
+
+        step, cb, boost = boost_step(sizes, spec, models)
+        steps.append(step)
+        sizes = replace(sizes, cb=cap_value(cap_side(cb)), boost=boost)
+        points = {}
+        for name, model in models.items():
+            sw = switches(sizes, model, spec, ota_point(sizes, model, spec))
+            points[name] = switch_figures(sizes, model, spec, sw)
+        step, w_switch = switch_step(sizes, spec, models, points)
+        steps.append(step)
+        sizes = replace(sizes, w_switch=w_switch)
+        step, rise = rise_step(sizes, spec, models)
+        steps.append(step)
+        sizes = replace(sizes, rise=rise)
+
+        step, sizes = margin_step(sizes, spec, models)
+        steps.append(step)
+
+        # a whole count of fingers is as settled as a count can be
+        changes = {name: 0.0 if isinstance(before[name], int) and abs(getattr(sizes, name) - before[name]) <= 1
+                   else abs(getattr(sizes, name) / before[name] - 1) for name in SETTLED if before[name]}
+        if iteration >= 6:
+            # the input pair's capacitance feeds back through beta into Cs and gm1, so later passes move halfway
+            damped = {name: math.sqrt(getattr(sizes, name) * before[name]) for name in SETTLED
+                      if before[name] and isinstance(before[name], float) and name not in ("cs", "cc", "cb")}
+            damped.update({name: cap_value(cap_side(math.sqrt(getattr(sizes, name) * before[name])))
+                           for name in ("cs", "cc", "cb")})
+            sizes = replace(sizes, **damped)
+        moving = max(changes, key=changes.get)
+        if changes[moving] < 1e-2:
+            break
+    else:
+        raise SizingError(f"the sizing did not settle in {iterations} passes ({moving} still moves by "
+                          f"{changes[moving]:.1%})")
+
+    step, ratio = dummy_step(sizes, spec, models)
+    steps.append(step)
+    sizes = replace(sizes, dummy_ratio=ratio)
+    figures = {name: evaluate(sizes, model, spec)[0] for name, model in models.items()}
+    steps.append(Step("device lengths", "all", f"dc_gain at least {spec.row('dc_gain').min * 1:g} + "
+                      f"{GAIN_MARGIN_DB:g} dB", {"l_mirror_um": sizes.l_mirror, "l_pair_um": L_PAIR, "l_buffer_source_um": sizes.l_buffer_source}))
+    return Result(spec, sizes, steps, figures, list(skipped), iteration)
+
+
+def requirements(spec):
+    """(figure, lower, upper, what it is) for every check of a sized design at every corner."""
+    rows = spec.rows
+    return [
+        ("gain_db", rows["dc_gain"].min + GAIN_MARGIN_DB, None, f"dc_gain row with {GAIN_MARGIN_DB:g} dB in hand"),
+        ("pm_hold_deg", PHASE_MARGIN_TARGET, None, "phase margin in hold, schematic target"),
+        ("pm_track_deg", PHASE_MARGIN_TARGET, None, "phase margin in track, schematic target"),
+        ("settling_ns", None, rows["settling"].max * 1e9, "settling row"),
+        ("noise_uv", None, rows["sampled_noise"].max * 1e6, "sampled_noise row"),
+        ("current_ua", None, rows["active_current"].max * 1e6, "active_current row"),
+        ("stress_v", None, STRESS_TARGET, "largest judged pair of the boosted path"),
+        ("peak_vgd_v", None, STRESS_TARGET, "switch gate to cs_bot at the first track after a wake-up"),
+        ("pedestal_mv", -PEDESTAL_LIMIT * 1e3, PEDESTAL_LIMIT * 1e3, "pedestal after cancellation"),
+        ("rz_gm2", RZ_WINDOW[0], RZ_WINDOW[1], "Rz*gm2 window"),
+        ("rz_gate_v", None, RZ_GATE_MAX, "Rz gate bias"),
+        ("headroom_v", 0.1, None, "tail and buffer headroom"),
+        ("reset_pole_ratio", RESET_POLE_RATIO * 0.99, None, "reset pole over the track crossover"),
+        ("switch_hd2_db", rows["sfdr"].min, None, "switch HD2 against the sfdr row"),
+        ("track_error", None, TRACK_ERROR, "full-scale tracking error"),
+    ]
+
+
+ONLY = {"rz_gm2": "rz", "rz_gate_v": "rz"}  # requirements of one style
+
+
+def check(result):
+    """Refuse a design that misses a requirement at any covered corner, naming it and by how much."""
+    if not result.figures:
+        raise SizingError("no corner has predicted figures")
+    for figure, lower, upper, what in requirements(result.spec):
+        if ONLY.get(figure, result.sizes.style) != result.sizes.style:
+            continue
+        absent = [name for name, figures in result.figures.items() if figure not in figures]
+        if absent:
+            raise SizingError(f"{figure}: no prediction at {', '.join(absent)}")
+        values = {name: figures[figure] for name, figures in result.figures.items()}
+        pick = worst(values, lower=lower, upper=upper)
+        if pick.margin < 0:
+            limit = lower if upper is None or (lower is not None and pick.value < lower) else upper
+            raise SizingError(f"{figure}: {pick.value:.4g} at {pick.corner} against a limit of {limit:g} "
+                              f"({what}); misses by {-pick.margin:.3g}")

@@ -1,0 +1,385 @@
+import math
+import signal
+import tomllib
+from contextlib import contextmanager
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from quiet_sampler import cli, equations, sizing, spec as specification, tables
+from quiet_sampler.design import ROOT
+from quiet_sampler.equations import BOLTZMANN
+from quiet_sampler.sizing import SizingError
+
+CASES = Path(__file__).parent / "cases"
+DESIGN_NAME = "sample_hold_5msps.toml"
+
+
+def close(expected, rel):
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+@pytest.fixture(scope="module")
+def loaded_models():
+    return sizing.load_models()
+
+
+@pytest.fixture(scope="module")
+def models(loaded_models):
+    return loaded_models[0]
+
+
+@pytest.fixture(scope="module")
+def design(loaded_models):
+    models, missing = loaded_models
+    return sizing.size(specification.load(), models, style="rz", skipped=missing)
+
+
+def at(design, models, corner):
+    model = models[corner]
+    ota = sizing.ota_point(design.sizes, model, design.spec)
+    return model, ota, sizing.switches(design.sizes, model, design.spec, ota)
+
+
+def step(design, name):
+    return next(item for item in design.steps if item.name == name)
+
+
+@contextmanager
+def deadline(seconds):
+    def expire(number, frame):
+        raise TimeoutError(f"no result within {seconds} s")
+
+    previous = signal.signal(signal.SIGALRM, expire)
+    signal.alarm(seconds)
+    try:
+        yield
+    finally:
+        signal.alarm(0)
+        signal.signal(signal.SIGALRM, previous)
+
+
+# NOISE
+
+def test_noise_shares_at_ss_hot_bcs_by_hand(design, models):
+    model, ota, sw = at(design, models, "ss_hot_bcs")
+    assert (model.temp, model.cap) == (125, 0.9)
+    kt = BOLTZMANN * (125 + 273.15)
+    cs, cc = 0.9 * design.sizes.cs, 0.9 * design.sizes.cc
+    assert (sw.cs, ota.cc) == (close(cs, 1e-12), close(cc, 1e-12))
+    beta = cs / (cs + sw.c_vg)
+    ratio = ota.mirror.gm / ota.pair.gm
+    sampled, amplifier, _ = sizing.noise(design.sizes, model, design.spec, ota, sw)
+    assert sampled == close(math.sqrt(kt * (cs + sw.c_vg) / cs**2), 1e-3)
+    assert amplifier == close(math.sqrt(2 * kt * (2 / 3) * (1 + ratio) * (1 + 1 / beta) / (beta * cc)), 1e-3)
+    assert design.figures["ss_hot_bcs"]["noise_sampled_uv"] == close(1e6 * sampled, 1e-9)
+
+
+def test_noise_step_cs_is_the_root_of_its_share(design, models):
+    model, ota, sw = at(design, models, "ss_hot_bcs")
+    assert step(design, "noise budget").corner == "ss_hot_bcs"
+    found, cs, cc = sizing.noise_step(design.sizes, design.spec, {"ss_hot_bcs": model}, sw.c_vg, ota.noise_ratio)
+    kt = BOLTZMANN * (125 + 273.15)
+    budget = (0.9 * design.spec.row("sampled_noise").max) ** 2
+    cs, cc = 0.9 * cs, 0.9 * cc
+    beta = cs / (cs + sw.c_vg)
+    sampled = kt * (cs + sw.c_vg) / cs**2
+    amplifier = 2 * kt * (2 / 3) * (1 + ota.noise_ratio) * (1 + 1 / beta) / (beta * cc)
+    assert sampled / budget == pytest.approx(found.chosen["sampled_share"], abs=0.006)
+    assert sampled + amplifier == close(budget, 1e-6)
+    assert design.sizes.cs == close(found.chosen["cs_pf"] * 1e-12, 0.02)
+
+
+# SETTLING AND INPUT PAIR
+
+def test_hold_slew_is_the_lesser_of_5_56_and_5_57(design, models):
+    sizes, spec = design.sizes, design.spec
+    for corner in models:
+        _, ota, sw = at(design, models, corner)
+        c_hold = spec.load + ota.c2 + sw.c_cs_bot + sw.cs * sw.c_vg / (sw.cs + sw.c_vg)
+        falling = sizes.tail / ota.cc
+        rising = sizes.second / (ota.cc + c_hold)
+        assert design.figures[corner]["slew_v_per_us"] == close(min(rising, falling) / 1e6, 1e-6), corner
+    chosen = step(design, "slew and linear settling")
+    assert design.figures[chosen.corner]["slew_v_per_us"] >= chosen.chosen["slew_v_per_us"]
+
+
+def test_pair_gm_at_ss_hot_from_the_slow_lookup(design, models):
+    model, ota, _ = at(design, models, "ss_hot")
+    gm_id = model.pmos.lookup("gm_id", sizing.L_PAIR, ota.pair.vgs, ota.pair.vds, 0.0)
+    assert ota.gm1 == close(gm_id * design.sizes.tail / 2, 1e-3)
+    assert 6.0 <= gm_id <= 10.0
+
+
+def test_pair_step_meets_its_gm1_at_its_corner(design, models):
+    target = step(design, "slew and linear settling").chosen["gm1_ms"] * 1e-3
+    pair = step(design, "input pair")
+    _, ota, _ = at(design, models, pair.corner)
+    assert ota.gm1 == close(target, 0.01)
+    assert min(at(design, models, corner)[1].gm1 for corner in models) == close(ota.gm1, 1e-9)
+
+
+# SWITCHES
+
+def test_reset_pole_ratio_by_hand(design, models):
+    spec = design.spec
+    for corner in models:
+        model, _, sw = at(design, models, corner)
+        ron = 1 / (model.nmos.lookup("gds_w", 0.6, spec.vdd - spec.vcm, 0.01, spec.vcm) * design.sizes.w_reset)
+        assert sw.r_reset == close(ron, 2e-3), corner
+        figures = design.figures[corner]
+        pole = 1 / (2 * math.pi * ron * (sw.cs + sw.c_vg))
+        assert figures["reset_pole_ratio"] == close(pole / (figures["crossover_track_mhz"] * 1e6), 3e-3), corner
+        assert figures["reset_pole_ratio"] >= 4.0 * 0.99, corner
+    assert design.figures[step(design, "reset switch").corner]["reset_pole_ratio"] == close(6.0, 0.05)
+
+
+def test_boost_and_protection_vds_by_hand(design, models):
+    vin = design.spec.vin_max
+    for corner in models:
+        model, _, sw = at(design, models, corner)
+        cb = model.cap * design.sizes.cb
+        boost = sw.boost[round(vin, 6)]
+        assert boost == close(3.1 * cb / (cb + sw.c_gate), 1e-5), corner
+        node = sw.protection_node
+        top = vin + boost
+        keeper = model.nmos.lookup("id_w", 0.6, 3.1 - node, min(top - node, 3.3), node) * 2.0
+        assert keeper == close(0.1e-6, 0.02), corner
+        vds = sizing.stress(design.sizes, model, design.spec, sw)["protection_vds"]
+        assert vds == close(top - node, 1e-9), corner
+        assert vds <= 3.2, corner
+    chosen = step(design, "bootstrap capacitor")
+    assert design.figures[chosen.corner]["protection_vds_v"] == pytest.approx(3.19, abs=0.01)
+
+
+def test_switch_hd2_at_ss_hot_by_hand(design, models):
+    spec = design.spec
+    model, _, sw = at(design, models, "ss_hot")
+
+    def ron(v):
+        return 1 / (model.nmos.lookup("gds_w", 0.6, sw.boost[round(v, 6)], 0.01, v) * design.sizes.w_switch)
+
+    span = ron(spec.vin_max) - ron(spec.vin_min)
+    hd2 = -20 * math.log10(math.pi * spec.tone * sw.cs * span / 2)
+    assert design.figures["ss_hot"]["switch_hd2_db"] == pytest.approx(hd2, abs=0.05)
+    assert step(design, "input switch").corner == "ss_hot"
+    assert hd2 == pytest.approx(spec.row("sfdr").min + 10, abs=0.2)
+
+
+def test_gate_rise_is_at_least_two_time_constants_at_every_corner(design, models):
+    vcm = design.spec.vcm
+    for corner in models:
+        model, _, sw = at(design, models, corner)
+        vgs = sw.boost[round(vcm, 6)]
+        ron = 1 / (model.nmos.lookup("gds_w", 0.6, vgs, 0.01, vcm) * design.sizes.w_switch)
+        assert sw.r_switch == close(ron, 2e-3), corner
+        assert design.sizes.rise >= 2 * ron * sw.cs, corner
+
+
+def test_rz_by_hand_and_its_window_at_every_corner(design, models):
+    for corner in models:
+        model, ota, _ = at(design, models, corner)
+        vgs = ota.v_rz_gate - ota.v_n1
+        rz = 1 / (model.nmos.lookup("gds_w", sizing.L_RZ, vgs, 0.01, ota.v_n1) * design.sizes.w_rz)
+        assert ota.rz == close(rz, 2e-3), corner
+        figures = design.figures[corner]
+        assert figures["rz_gm2"] == close(rz * ota.gm5, 2e-3), corner
+        assert 0.7 <= figures["rz_gm2"] <= 1.4, corner
+        assert figures["rz_gate_v"] <= 2.7, corner
+
+
+def test_static_current_by_hand(design):
+    sizes = design.sizes
+    # ibias, the two bias fingers, tail, second stage, Rz replica and keeper
+    total = design.spec.ibias + 2 * 10e-6 + sizes.n_tail * 10e-6 + sizes.n_second * 10e-6 + 10e-6 + 0.1e-6
+    for corner, figures in design.figures.items():
+        assert figures["current_static_ua"] == close(1e6 * total, 1e-9), corner
+
+
+# PEDESTAL
+
+def test_pedestal_at_the_design_edge(design, models):
+    model, ota, sw = at(design, models, "tt")
+    alone = sizing.pedestal(design.sizes, model, design.spec, ota, sw, dummy=False)
+    textbook = sizing.pedestal_by_hand(design.sizes, model, design.spec, sw)
+    assert 0.5 * textbook <= alone <= 2 * textbook
+    cancelled = sizing.pedestal(design.sizes, model, design.spec, ota, sw)
+    assert abs(cancelled) <= alone / 10
+
+
+def test_pedestal_of_a_30_ps_edge_is_the_full_swing(design, models):
+    model, ota, sw = at(design, models, "tt")
+    fast = sizing.pedestal(design.sizes, model, design.spec, ota, sw, dummy=False, edge=3e-11)
+    assert fast == close(sizing.pedestal_by_hand(design.sizes, model, design.spec, sw, design.spec.vdd), 0.05)
+
+
+def test_pedestal_of_a_10_fs_edge_is_the_full_swing(design, models):
+    model, ota, sw = at(design, models, "tt")
+    # the model once capped its step at edge/200 over the whole settling too, and a 10 fs edge never returned
+    with deadline(5):
+        fast = sizing.pedestal(design.sizes, model, design.spec, ota, sw, dummy=False, edge=1e-14)
+    assert fast == close(sizing.pedestal_by_hand(design.sizes, model, design.spec, sw, design.spec.vdd), 0.05)
+
+
+# CORNER PICKERS
+
+def test_pickers_do_not_depend_on_the_corner_order(design, models):
+    sizes, spec = design.sizes, design.spec
+    backwards = dict(reversed(models.items()))
+    points = {name: sizing.evaluate(sizes, model, spec, full=False)[0] for name, model in models.items()}
+    switch_points = {name: sizing.switch_figures(sizes, model, spec, at(design, models, name)[2])
+                     for name, model in models.items()}
+    for name, pick in [
+        ("reset switch", lambda order: sizing.reset_step(sizes, spec, order, {key: points[key] for key in order})),
+        ("flip transmission gate",
+         lambda order: sizing.flip_step(sizes, spec, order, {key: points[key] for key in order})),
+        ("input switch",
+         lambda order: sizing.switch_step(sizes, spec, order, {key: switch_points[key] for key in order})),
+        ("bootstrap capacitor", lambda order: sizing.boost_step(sizes, spec, order)),
+    ]:
+        forward, reverse = pick(models), pick(backwards)
+        assert forward[0].corner == reverse[0].corner == step(design, name).corner, name
+        assert forward[1:] == reverse[1:], name
+
+
+# REFUSALS
+
+def test_settling_of_5_ns_is_refused(models):
+    with pytest.raises(SizingError, match=r"settling: .*\d+(\.\d+)? ns"):
+        sizing.size(specification.load(CASES / "spec_settling_5ns.toml"), models)
+
+
+def test_a_pmos_rz_is_refused(models):
+    with pytest.raises(SizingError, match="design review finding 7"):
+        sizing.size(specification.load(), models, rz_device="pmos")
+
+
+def test_missing_tables_ask_for_make_tables(tmp_path):
+    with pytest.raises(tables.TableError, match="make tables"):
+        sizing.load_models(folder=tmp_path)
+
+
+def test_a_misspelled_key_is_named():
+    with pytest.raises(specification.SpecError, match="unknown key 'vin_mx'"):
+        specification.load(CASES / "spec_misspelled_key.toml")
+
+
+def test_size_command_without_tables_asks_for_make_tables(tmp_path, capsys):
+    empty = tmp_path / "tables"
+    empty.mkdir()
+    # --out keeps the committed design file out of reach if the command ever gets past the tables
+    assert cli.main(["size", "--tables", str(empty), "--out", str(tmp_path / DESIGN_NAME)]) == 1
+    assert "make tables" in capsys.readouterr().err
+
+
+# DESIGN FILE
+
+def flatten(value, prefix=""):
+    if isinstance(value, dict):
+        return {key: item for name, entry in value.items() for key, item in flatten(entry, f"{prefix}{name}.").items()}
+    if isinstance(value, list):
+        return {key: item for number, entry in enumerate(value)
+                for key, item in flatten(entry, f"{prefix}{number}.").items()}
+    return {prefix.rstrip("."): value}
+
+
+def test_the_committed_design_file_matches_the_one_make_test_writes():
+    committed = ROOT / "designs" / DESIGN_NAME
+    fresh = ROOT / "build" / "designs" / DESIGN_NAME
+    assert committed.read_text().startswith("# Generated by `quiet-sampler size`")
+    if not fresh.exists():
+        pytest.fail(f"{fresh} is missing; run `make test`, which sizes the block into it")
+    ours, theirs = (flatten(tomllib.loads(path.read_text())) for path in (committed, fresh))
+    assert sorted(ours) == sorted(theirs)
+    for key, value in ours.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            # the cancelled pedestal is a small difference of large charges, so it gets an absolute floor of 1e-3
+            # in the file's units (mV, uV, ns)
+            assert math.isclose(value, theirs[key], rel_tol=1e-3, abs_tol=1e-3), key
+        else:
+            assert value == theirs[key], key
+
+
+# CURRENT-BUFFER STYLE
+
+def test_the_current_buffer_style_sizes_the_default_specification():
+    # the sizing that make test writes holds both styles, so this reads it rather than sizing again
+    fresh = ROOT / "build" / "designs" / DESIGN_NAME
+    if not fresh.exists():
+        pytest.fail(f"{fresh} is missing; run `make test`, which sizes the block into it")
+    buffer = tomllib.loads(fresh.read_text())["style"]["buffer"]
+    assert "refused" not in buffer
+    pair = next(item for item in buffer["step"] if item["name"] == "input pair")
+    assert pair["gm_id"] <= sizing.PAIR_GM_ID[1]
+    assert buffer["sizes"]["n_buffer"] >= 1
+
+
+# THE FINAL CHECK
+
+def nudged(design, corner, figure, value):
+    figures = {name: dict(values) for name, values in design.figures.items()}
+    figures[corner][figure] = value
+    return replace(design, figures=figures)
+
+
+def test_the_check_passes_the_design_as_sized(design):
+    sizing.check(design)
+
+
+@pytest.mark.parametrize("figure, value", [("pm_track_deg", 62.99), ("settling_ns", 60.01), ("rz_gm2", 1.401),
+                                           ("rz_gm2", 0.699), ("pedestal_mv", -3.001), ("stress_v", 3.201)])
+def test_the_check_refuses_a_figure_just_past_its_limit(design, figure, value):
+    with pytest.raises(sizing.SizingError, match=f"{figure}: .* at ss_hot"):
+        sizing.check(nudged(design, "ss_hot", figure, value))
+
+
+def test_the_check_names_the_worse_of_two_misses_in_either_order(design):
+    first = nudged(nudged(design, "tt", "pm_hold_deg", 62.0), "ff_cold", "pm_hold_deg", 61.0)
+    second = nudged(nudged(design, "tt", "pm_hold_deg", 61.0), "ff_cold", "pm_hold_deg", 62.0)
+    with pytest.raises(sizing.SizingError, match="at ff_cold"):
+        sizing.check(first)
+    with pytest.raises(sizing.SizingError, match="at tt"):
+        sizing.check(second)
+
+
+def test_the_check_refuses_a_missing_figure(design):
+    figures = {name: dict(values) for name, values in design.figures.items()}
+    del figures["ss_hot"]["noise_uv"]
+    with pytest.raises(sizing.SizingError, match="noise_uv: no prediction at ss_hot"):
+        sizing.check(replace(design, figures=figures))
+
+
+# PREDICTIONS AGAINST HAND CALCULATIONS
+
+def test_gbw_against_gm1_over_cc(design, models):
+    model, ota, sw = at(design, models, "tt")
+    hand = ota.gm1 / (2 * math.pi * ota.cc) / 1e6
+    print(f"gbw_mhz = {design.figures['tt']['gbw_mhz']:.2f} (gm1/(2 pi Cc) = {hand:.2f})")
+    assert design.figures["tt"]["gbw_mhz"] == close(hand, 0.15)
+
+
+def test_settling_against_the_two_pole_loop(design, models):
+    model, ota, sw = at(design, models, "tt")
+    figures = design.figures["tt"]
+    wc = 2 * math.pi * figures["crossover_hold_mhz"] * 1e6
+    p2 = equations.p2_for_margin(wc, figures["pm_hold_deg"])
+    step = design.spec.swing / 2
+    slew, linear = equations.settling(step, figures["slew_v_per_us"] * 1e6, wc, p2, 1e-3 * design.spec.swing / step)
+    hand = 1e9 * (sizing.CLOCK_GAP + slew + linear)
+    print(f"settling_ns = {figures['settling_ns']:.2f} (two-pole loop {hand:.2f})")
+    assert figures["settling_ns"] == close(hand, 0.25)
+
+
+def test_a_slow_gate_rise_leaves_the_switch_at_its_boost(design, models):
+    model, ota, sw = at(design, models, "ss_hot")
+    top = design.spec.vin_max
+    slow = sizing.track_start(design.sizes, model, design.spec, sw, 0.0, top, 100e-9)
+    assert slow == pytest.approx(sw.boost[round(top, 6)], abs=0.02)
+
+
+def test_a_fast_gate_rise_overstresses_the_switch(design, models):
+    model, ota, sw = at(design, models, "ss_hot")
+    top = design.spec.vin_max
+    fast = sizing.track_start(design.sizes, model, design.spec, sw, 0.0, top, 0.05e-9)
+    assert fast > sizing.STRESS_TARGET

@@ -9,9 +9,11 @@ The first cell is built: miller_ota, the two-stage Miller OTA that holds the sam
 On a fresh machine of the project's kind, from the repository's root:
 
 ```
-make          # installs the Python package into .venv, writes the netlist and the layout, prints miller_ota's figures at tt
-make test     # the same set-up and the CI tables, then the unit tests, the pending list and a whole sign-off run
+make          # installs the package into .venv, builds the CI tables, sizes the block, writes miller_ota's views and prints its figures at tt
+make test     # the same set-up, then the unit tests, the pending list and a whole sign-off run
 ```
+
+The main job is `quiet-sampler size` (`make size`). It sizes the sample-and-hold from specs/sample_hold_5msps.toml and the device tables at the worst corner of each step, prints a report of each step with its binding constraint, the sizes and the predicted figures at tt, ss_hot and ff_cold, and writes designs/sample_hold_5msps.toml. It sizes both compensation styles of the OTA (Cc with an NMOS Rz, and the current buffer of Fig. 5.25), and stops with the constraint that failed, and by how much, when a specification cannot be met. doc/sizing.rst describes the steps and the models behind the predictions. The miller_ota cell in cells/ is still the hand-sized first cut; the views that follow the design file come next.
 
 `make characterise` prints the operating point, open-loop AC and slew of miller_ota on the schematic at every corner and crossing.
 
