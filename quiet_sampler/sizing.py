@@ -7,7 +7,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import minimize_scalar
 
-from . import equations, simulate, spec as specification, tables
+from . import equations, simulate, tables
 from .corners import worst
 from .equations import EquationError
 from .smallsignal import Network, unity_frequency
@@ -21,7 +21,7 @@ PHASE_MARGIN_TARGET = 63.0          # deg, on the schematic in both loops (desig
 TRACK_ERROR = 1e-3                  # full-scale tracking error at the end of track
 RESET_POLE_RATIO = 4.0              # reset pole over the track-loop crossover, at least
 RESET_POLE_DESIGN = 6.0             # and where the engine puts it
-FLIP_POLE_RATIO = 8.0               # flip-gate pole over the hold-loop crossover, at least
+FLIP_POLE_RATIO = 8.0               # flip-gate pole over the hold-loop crossover
 PEDESTAL_LIMIT = 3e-3               # V, before mismatch (design review finding 18)
 STRESS_TARGET = 3.2                 # V on every judged pair at the worst crossing
 CHARGE_RAIL = 3.1                   # V, Cb's charge level and the protection gate's bias
@@ -291,7 +291,6 @@ def ota_point(sizes, models, spec):
         if abs(vcm + pair.vgs - v_tail) < 1e-6:
             break
         v_tail = vcm + pair.vgs
-    unit = bias(models, "pmos", L_SOURCE, UNIT_W * BIAS_FINGERS, UNIT_CURRENT * BIAS_FINGERS, 1.0, diode=True)
     tail = bias(models, "pmos", L_SOURCE, UNIT_W * sizes.n_tail, sizes.tail, max(vdd - v_tail, 0.05))
     second = bias(models, "nmos", sizes.l_mirror, sizes.w_second, sizes.second, vcm)
     load = bias(models, "pmos", L_SOURCE, UNIT_W * sizes.n_second, sizes.second, vdd - vcm)
@@ -349,7 +348,7 @@ class Switches:
 def switches(sizes, models, spec, ota):
     vdd, vcm = spec.vdd, spec.vcm
     cs = sizes.cs * models.cap
-    r_reset, c_reset = triode(models, "nmos", L_SWITCH["nmos"], sizes.w_reset, vdd - vcm, vcm)
+    r_reset = triode(models, "nmos", L_SWITCH["nmos"], sizes.w_reset, vdd - vcm, vcm)[0]
     overlap, junction = off_caps(models, "nmos", L_SWITCH["nmos"], sizes.w_reset, 0.01, vcm)
     c_vg = ota.cin + overlap + junction + 2 * off_caps(models, "nmos", L_SWITCH["nmos"], sizes.w_dummy, 0.01, vcm)[0] \
         + WIRE_VG
@@ -973,7 +972,7 @@ def rise_step(sizes, spec, models):
     return Step("gate rise", corner, binding, {"rise_ns": rise * 1e9}), rise
 
 
-def margin_step(sizes, spec, models, pick_corner=None):
+def margin_step(sizes, spec, models):
     """Second-stage current for PHASE_MARGIN_TARGET in hold and in track at every corner."""
     limit = spec.row("active_current").max
 
