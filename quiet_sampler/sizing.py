@@ -732,15 +732,18 @@ def _pick(values, lower=None, upper=None):
     return worst(values, lower=lower, upper=upper).corner
 
 
-def noise_step(sizes, spec, models, c_vg, ratio):
+def noise_step(sizes, spec, models):
     """Cs and the lower bound on Cc from the split of the noise budget that costs the least capacitance."""
     limit = spec.row("sampled_noise").max
     budget = (NOISE_SHARE_OF_LIMIT * limit) ** 2
-    trial = {name: noise(sizes, model, spec, ota_point(sizes, model, spec), switches(sizes, model, spec,
-                                                                                      ota_point(sizes, model, spec)))[2]
-             for name, model in models.items()}
-    corner = _pick(trial, upper=limit)
+    state = {}
+    for name, model in models.items():
+        ota = ota_point(sizes, model, spec)
+        state[name] = ota, switches(sizes, model, spec, ota)
+    corner = _pick({name: noise(sizes, models[name], spec, *state[name])[2] for name in models}, upper=limit)
     model = models[corner]
+    ota, sw = state[corner]
+    c_vg, ratio = sw.c_vg, ota.noise_ratio
     kt = equations.BOLTZMANN * equations.kelvin(model.temp)
 
     def capacitors(split):
@@ -757,9 +760,11 @@ def noise_step(sizes, spec, models, c_vg, ratio):
                 {"sampled_share": round(float(split), 2), "cs_pf": cs * 1e12, "cc_min_pf": cc * 1e12}), cs, cc
 
 
-def settling_step(sizes, spec, models, ota_by_corner, sw_by_corner):
+def settling_step(sizes, spec, models):
     """Slew rate and hold-loop crossover that meet the settling row at the least current, at its worst corner."""
     limit = spec.row("settling").max
+    ota_by_corner = {name: ota_point(sizes, model, spec) for name, model in models.items()}
+    sw_by_corner = {name: switches(sizes, model, spec, ota_by_corner[name]) for name, model in models.items()}
     budget = SETTLING_SHARE_OF_LIMIT * limit - CLOCK_GAP
     trial = {name: settling(sizes, spec, ota_by_corner[name], sw_by_corner[name],
                             *crossovers(sizes, spec, ota_by_corner[name], sw_by_corner[name]))["settling_ns"] * 1e-9
@@ -1105,19 +1110,11 @@ def _size(spec, models, sizes, skipped, iterations):
         before = {name: getattr(sizes, name) for name in SETTLED}
         steps = []
 
-        corner_ota = {name: ota_point(sizes, model, spec) for name, model in models.items()}
-        corner_sw = {name: switches(sizes, model, spec, corner_ota[name]) for name, model in models.items()}
-        noise_corner = _pick({name: noise(sizes, models[name], spec, corner_ota[name], corner_sw[name])[2]
-                              for name in models}, upper=spec.row("sampled_noise").max)
-        ota = corner_ota[noise_corner]
-        step, cs, cc = noise_step(sizes, spec, {noise_corner: models[noise_corner]}, corner_sw[noise_corner].c_vg,
-                                  ota.noise_ratio)
+        step, cs, cc = noise_step(sizes, spec, models)
         steps.append(step)
         sizes = replace(sizes, cs=cap_value(cap_side(cs)), cc=cap_value(cap_side(cc)))
 
-        corner_ota = {name: ota_point(sizes, model, spec) for name, model in models.items()}
-        corner_sw = {name: switches(sizes, model, spec, corner_ota[name]) for name, model in models.items()}
-        step, gm1, tail, second = settling_step(sizes, spec, models, corner_ota, corner_sw)
+        step, gm1, tail, second = settling_step(sizes, spec, models)
         steps.append(step)
         sizes = replace(sizes, n_tail=_count(tail, sizes.n_tail, iteration),
                         n_second=_count(second, sizes.n_second, iteration))

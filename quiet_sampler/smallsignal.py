@@ -51,13 +51,6 @@ class Network:
             if node != GROUND:
                 self.g[i, self.index[node]] += sign * gm
 
-    def solve(self, s, injected):
-        """Node voltages for currents injected into nodes (name to amps) at complex frequency s."""
-        source = np.zeros(len(self.nodes), dtype=complex)
-        for node, current in injected.items():
-            source[self.index[node]] += current
-        return np.linalg.solve(self.g + s * self.c, source)
-
     def voltage(self, s, injected, node):
         """One node's voltage at s, a number or an array of complex frequencies."""
         s = np.asarray(s, dtype=complex)

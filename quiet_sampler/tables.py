@@ -37,8 +37,9 @@ class TableError(ValueError):
 
 
 def _window(axis, value, size=4):
-    below = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
-    start = int(np.clip(below - (size // 2 - 1), 0, len(axis) - size))
+    """The size grid points around a value of a rising axis (an array or a list)."""
+    below = min(max(bisect.bisect_left(axis, value) - 1, 0), len(axis) - 2)
+    start = min(max(below - (size // 2 - 1), 0), len(axis) - size)
     return slice(start, start + size)
 
 
@@ -185,8 +186,7 @@ class Length:
 
     def _weights(self, number, value):
         axis = self._lists[number]
-        below = min(max(bisect.bisect_left(axis, value) - 1, 0), len(axis) - 2)
-        first = min(max(below - 1, 0), len(axis) - 4)
+        first = _window(axis, value).start
         key = (number, first)
         if key not in self._denominators:
             nodes = axis[first:first + 4]

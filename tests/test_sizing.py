@@ -79,7 +79,7 @@ def test_noise_shares_at_ss_hot_bcs_by_hand(design, models):
 def test_noise_step_cs_is_the_root_of_its_share(design, models):
     model, ota, sw = at(design, models, "ss_hot_bcs")
     assert step(design, "noise budget").corner == "ss_hot_bcs"
-    found, cs, cc = sizing.noise_step(design.sizes, design.spec, {"ss_hot_bcs": model}, sw.c_vg, ota.noise_ratio)
+    found, cs, cc = sizing.noise_step(design.sizes, design.spec, {"ss_hot_bcs": model})
     kt = BOLTZMANN * (125 + 273.15)
     budget = (0.9 * design.spec.row("sampled_noise").max) ** 2
     cs, cc = 0.9 * cs, 0.9 * cc
