@@ -109,6 +109,9 @@ def read_toml(path, error, kind="file"):
 def load(path=DEFAULT_DESIGN):
     path = Path(path)
     data = read_toml(path, DesignError, "design file")
+    # a sized design file keeps its cells under [cells], beside the sizing record
+    if isinstance(data.get("cells"), dict):
+        data = data["cells"]
     cells = {}
     for name, body in data.items():
         if not isinstance(body, dict) or "ports" not in body or "mos" not in body:
