@@ -21,13 +21,11 @@ FORMAT = 2
 STORED = "<f4"
 TABLES = ROOT / "build" / "tables"
 
-MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 
-# every table is swept on one reference device, so per-width figures carry its junction areas
-WIDTH = 10.0  # um, total
-FINGERS = 2
+# the skewed corners sf and fs are crossings at room temperature only
+CORNERS = tuple((process, temp) for process in ("tt", "ss", "ff") for temp in TEMPERATURES) + (("sf", 27), ("fs", 27))
 
 QUANTITIES = ("id_w", "gm_id", "gm_gds", "gds_w", "ft", "cgg_w", "cgd_w", "cdd_w", "vth", "vdsat")
 UNITS = {"id_w": "A/um", "gm_id": "1/V", "gm_gds": "", "gds_w": "S/um", "ft": "Hz", "cgg_w": "F/um",
@@ -45,6 +43,33 @@ class SweepError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Kind:
+    model: str
+    sign: int  # 1 for an nmos, -1 for a pmos
+    finger_width: float  # um
+    fingers: int
+
+    @property
+    def width(self):
+        return self.finger_width * self.fingers
+
+
+# Each kind is swept on a reference device of its own, so per-width figures carry that device's junction areas. The
+# narrow nmos serves the reset switch and its dummy, whose 1 um fingers carry up to 40% more current per width.
+KINDS = {
+    "nmos": Kind("sg13_hv_nmos", 1, 5.0, 2),
+    "pmos": Kind("sg13_hv_pmos", -1, 5.0, 2),
+    "nmos_narrow": Kind("sg13_hv_nmos", 1, 1.0, 2),
+}
+
+
+def kind_of(device):
+    if device not in KINDS:
+        raise SweepError(f"unknown device {device!r}; the tables are of {', '.join(KINDS)}")
+    return KINDS[device]
+
+
 def _steps(start, stop, step):
     count = int(round((stop - start) / step))
     return tuple(round(start + index * step, 6) for index in range(count + 1))
@@ -53,7 +78,7 @@ def _steps(start, stop, step):
 @dataclass(frozen=True)
 class Grid:
     name: str
-    lengths: dict  # um, by device
+    lengths: dict  # um, by kind
     vgs: tuple  # magnitudes in V; vgs is a uniform dc sweep
     vds: tuple
     vsb: tuple
@@ -69,11 +94,15 @@ class Grid:
 # vds is dense where the device leaves triode in weak inversion; vsb is coarser where the body effect flattens
 VDS = (0.01, 0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25) + _steps(0.3, 3.3, 0.1)
 
+# the lengths of the reset switch and its dummy; the lookup needs four lengths around a point
+NARROW_LENGTHS = (0.45, 0.5, 0.6, 0.8)
+
 GRIDS = {
     "ci": Grid(
         "ci",
         {"nmos": (0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
-         "pmos": (0.4, 0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)},
+         "pmos": (0.4, 0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
+         "nmos_narrow": NARROW_LENGTHS},
         _steps(0.0, 3.3, 0.05),
         VDS,
         _steps(0.0, 1.5, 0.15) + _steps(1.8, 3.3, 0.3),
@@ -81,7 +110,8 @@ GRIDS = {
     "full": Grid(
         "full",
         {"nmos": (0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0),
-         "pmos": (0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0)},
+         "pmos": (0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0),
+         "nmos_narrow": NARROW_LENGTHS},
         _steps(0.0, 3.3, 0.025),
         VDS,
         _steps(0.0, 3.3, 0.15),
@@ -109,7 +139,7 @@ def table_name(device, process, temp):
 
 
 def runs():
-    return [Run(device, process, temp) for device in MODELS for process in PROCESSES for temp in TEMPERATURES]
+    return [Run(device, process, temp) for device in KINDS for process, temp in CORNERS]
 
 
 def check_kit(kit):
@@ -127,20 +157,25 @@ def _volts(value):
 
 
 def _vector(index, device, name):
-    return f"@n.x{index}.n{MODELS[device]}[{name}]"
+    return f"@n.x{index}.n{KINDS[device].model}[{name}]"
+
+
+def _instance(index, kind, length):
+    return f"X{index} d g 0 b {kind.model} w={kind.width:g}u l={length:g}u ng={kind.fingers}"
 
 
 def deck(run, grid, kit=KIT):
     """The ngspice deck of one table: every length at once, vgs swept, vds and vsb stepped."""
     check_kit(kit)
-    if run.device not in MODELS:
-        raise SweepError(f"unknown device {run.device!r}")
+    kind = kind_of(run.device)
     if run.process not in PROCESSES:
         raise SweepError(f"unknown process corner {run.process!r}")
-    sign = 1 if run.device == "nmos" else -1
+    if (run.process, run.temp) not in CORNERS:
+        raise SweepError(f"{run.name}: {run.process} is not swept at {run.temp:g} C")
+    sign = kind.sign
     lines = [f"* {run.name}: {grid.name} grid of quiet-sampler tables", "Vg g 0 0", "Vd d 0 0", "Vb b 0 0"]
     for index, length in enumerate(grid.lengths[run.device], 1):
-        lines.append(f"X{index} d g 0 b {MODELS[run.device]} w={WIDTH:g}u l={length:g}u ng={FINGERS}")
+        lines.append(_instance(index, kind, length))
     saved = ["v(g)", "v(d)", "v(b)"]
     for index, _ in enumerate(grid.lengths[run.device], 1):
         saved += [_vector(index, run.device, name) for name in OPERATING_POINT]
@@ -202,10 +237,11 @@ def read_raw(path):
 
 # FROM A RUN TO A TABLE
 
-def quantities(column, width=WIDTH):
-    """The stored quantities from one device's operating-point vectors."""
+def quantities(column, kind):
+    """The stored quantities from the operating-point vectors of one device of a kind."""
+    width = kind.width
     ids, gm, gds = column("ids"), column("gm"), column("gds")
-    cgg = column("cgg") + column("cgsol") + column("cgdol") + FINGERS * column("lp_cgbov")
+    cgg = column("cgg") + column("cgsol") + column("cgdol") + kind.fingers * column("lp_cgbov")
     if np.any(ids <= 0) or np.any(gds <= 0) or np.any(cgg <= 0):
         raise SweepError("a point with no drain current, output conductance or gate capacitance")
     gm = np.where(gm > 0, gm, np.nan)
@@ -225,7 +261,8 @@ def quantities(column, width=WIDTH):
 
 def assemble(plots, run, grid):
     """Arrays indexed by (length, vsb, vds, vgs) from the plots of one run, in the deck's order."""
-    sign = 1 if run.device == "nmos" else -1
+    kind = kind_of(run.device)
+    sign = kind.sign
     lengths = grid.lengths[run.device]
     expected = len(grid.vsb) * len(grid.vds)
     if len(plots) != expected:
@@ -252,7 +289,7 @@ def assemble(plots, run, grid):
                     raise SweepError(f"{run.name}: sweep {number} saved no {key}")
                 return values[:, index[key]]
             try:
-                found = quantities(column)
+                found = quantities(column, kind)
             except SweepError as error:
                 raise SweepError(f"{run.name}, l = {lengths[position]} um, vds = {vds} V, vsb = {vsb} V: {error}") from None
             for name in QUANTITIES:
@@ -300,9 +337,9 @@ def digest(arrays, axes, meta):
 
 
 def save(path, arrays, run, grid, kit=KIT):
-    meta = {"format": FORMAT, "kit": kit, "device": run.device, "model": MODELS[run.device],
-            "process": run.process, "temp": run.temp, "grid": grid.name, "width_um": WIDTH, "fingers": FINGERS,
-            "units": UNITS}
+    kind = kind_of(run.device)
+    meta = {"format": FORMAT, "kit": kit, "device": run.device, "model": kind.model, "process": run.process,
+            "temp": run.temp, "grid": grid.name, "width_um": kind.width, "fingers": kind.fingers, "units": UNITS}
     axes = {"l": np.array(grid.lengths[run.device]), "vsb": np.array(grid.vsb),
             "vds": np.array(grid.vds), "vgs": np.array(grid.vgs)}
     meta["sha256"] = digest(arrays, axes, meta)
@@ -340,19 +377,20 @@ def simulate(run, grid, folder, kit=KIT):
 
 
 def operating_point(run, l, vgs, vds, vsb, folder, kit=KIT):
-    """The stored quantities of the reference device by a direct ngspice operating point, for checking the tables."""
+    """The stored quantities of a kind's reference device by a direct operating point, for checking the tables."""
     check_kit(kit)
-    sign = 1 if run.device == "nmos" else -1
+    kind = kind_of(run.device)
+    sign = kind.sign
     names = [f"{name}_op" for name in OPERATING_POINT]
     lines = [f"* {run.name}: operating point at l = {l:g} um",
              f"Vg g 0 {_volts(sign * vgs)}", f"Vd d 0 {_volts(sign * vds)}", f"Vb b 0 {_volts(-sign * vsb)}",
-             f"X1 d g 0 b {MODELS[run.device]} w={WIDTH:g}u l={l:g}u ng={FINGERS}",
+             _instance(1, kind, l),
              ".control", "set num_threads=1", "op"]
     lines += [f"let {label} = {_vector(1, run.device, name)}" for label, name in zip(names, OPERATING_POINT)]
     lines += [f"print {' '.join(names)}", ".endc", ".end"]
     found = _ngspice("\n".join(lines) + "\n", run, folder, names)
     values = {name: np.array([found[f"{name}_op"]]) for name in OPERATING_POINT}
-    return {name: float(value[0]) for name, value in quantities(values.__getitem__).items()}
+    return {name: float(value[0]) for name, value in quantities(values.__getitem__, kind).items()}
 
 
 def build_one(run, grid, folder, kit=KIT):

@@ -238,12 +238,14 @@ def _fail(path, why):
 def load(device, process, temp, kit=KIT, folder=DEFAULT):
     if kit != KIT:
         raise TableError(f"unknown kit {kit!r}; the tables are of {KIT}")
-    if device not in sweep.MODELS:
-        raise TableError(f"unknown device {device!r}; the tables are of {', '.join(sweep.MODELS)}")
+    if device not in sweep.KINDS:
+        raise TableError(f"unknown device {device!r}; the tables are of {', '.join(sweep.KINDS)}")
     if process not in sweep.PROCESSES:
         raise TableError(f"unknown process corner {process!r}; the tables are at {', '.join(sweep.PROCESSES)}")
-    if temp not in TEMPERATURES:
-        raise TableError(f"no table at {temp} C; the tables are at {', '.join(f'{value:g}' for value in TEMPERATURES)} C")
+    swept = [value for name, value in sweep.CORNERS if name == process]
+    if temp not in swept:
+        raise TableError(f"no table at {temp} C; the {process} tables are at "
+                         f"{', '.join(f'{value:g}' for value in swept)} C")
     path = path_of(device, process, temp, folder)
     if not path.exists():
         raise TableError(f"{path}: no such table; run `make tables` first")
@@ -255,7 +257,9 @@ def load(device, process, temp, kit=KIT, folder=DEFAULT):
         _fail(path, "garbled or truncated table")
     if not isinstance(meta, dict):
         _fail(path, "garbled or truncated table")
-    expected = {"format": sweep.FORMAT, "kit": kit, "device": device, "process": process, "temp": temp}
+    kind = sweep.KINDS[device]
+    expected = {"format": sweep.FORMAT, "kit": kit, "device": device, "model": kind.model, "process": process,
+                "temp": temp, "width_um": kind.width, "fingers": kind.fingers}
     wrong = [key for key, value in expected.items() if meta.get(key) != value]
     if wrong:
         _fail(path, f"it holds another {' and '.join(wrong)} than its name says")

@@ -7,8 +7,9 @@ from quiet_sampler import sweep, tables
 from quiet_sampler.equations import EquationError
 from quiet_sampler.smallsignal import Network, unity_frequency
 
-LENGTHS = {"nmos": 0.6, "pmos": 0.5}
-TABLES = [("nmos", "tt", 27), ("nmos", "ss", 125), ("pmos", "tt", 27), ("pmos", "ss", 125)]
+LENGTHS = {"nmos": 0.6, "pmos": 0.5, "nmos_narrow": 0.6}
+TABLES = [("nmos", "tt", 27), ("nmos", "ss", 125), ("pmos", "tt", 27), ("pmos", "ss", 125),
+          ("nmos_narrow", "tt", 27), ("nmos_narrow", "sf", 27), ("pmos", "fs", 27)]
 
 
 def drawn(count=20):
@@ -46,7 +47,12 @@ def exact_cubic(table, quantity, l, vgs, vds, vsb):
 
 @pytest.mark.parametrize("device, process, temp", [
     pytest.param(*TABLES[0], marks=pytest.mark.xfail(strict=True, reason=SLOW_SOLVER)),
-    *TABLES[1:],
+    *TABLES[1:4],
+    pytest.param(*TABLES[4], marks=pytest.mark.xfail(strict=True, reason=SLOW_SOLVER + "; gds_w 1.34e-3 off at the "
+                                                     "same point in nmos_narrow tt 27 C")),
+    TABLES[5],
+    pytest.param(*TABLES[6], marks=pytest.mark.xfail(strict=True, reason=SLOW_SOLVER + "; gds_w 1.02e-3 off at the "
+                                                     "same vgs, vds and vsb with l = 0.5 um in pmos fs 27 C")),
 ])
 def test_fast_lookup_matches_the_slow_one(loaded, device, process, temp):
     table = loaded(device, process, temp)
@@ -116,7 +122,8 @@ def test_fast_lookup_refuses_where_the_slow_one_does(loaded):
 
 # OUTSIDE THE GRID
 
-@pytest.mark.parametrize("device, l", [("nmos", 0.7), ("pmos", 0.7), ("nmos", 0.4), ("pmos", 12.0)])
+@pytest.mark.parametrize("device, l", [("nmos", 0.7), ("pmos", 0.7), ("nmos", 0.4), ("pmos", 12.0),
+                                       ("nmos_narrow", 1.0), ("nmos_narrow", 0.55)])
 def test_a_length_off_the_grid_fails(loaded, device, l):
     with pytest.raises(tables.TableError, match="not a length of the grid"):
         loaded(device).at_length(l)

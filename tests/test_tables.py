@@ -8,16 +8,30 @@ import pytest
 from quiet_sampler import simulate, sweep, tables
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "table_points.toml").read_text())
+KNOWN_MISSES = {(entry["device"], *entry["corner"], *entry["point"]): entry["reason"]
+                for entry in CASES.get("known_misses", [])}
 COMPARED = [(device, process, temp, tuple(point)) for process, temp in CASES["corners"]
-            for device in sweep.MODELS for point in CASES[device]]
+            for device in sweep.KINDS for point in CASES[device]]
+
+# a length of every kind's grid, for checks at one length
+LENGTH = {"nmos": 1.0, "pmos": 1.0, "nmos_narrow": 0.6}
 
 
 # LOOKUP AGAINST A DIRECT OPERATING POINT
 
-@pytest.mark.parametrize("device, process, temp, point", COMPARED, ids=lambda value: str(value))
+def marked(case):
+    reason = KNOWN_MISSES.get((*case[:3], *case[3]))
+    return pytest.param(*case, marks=pytest.mark.xfail(strict=True, reason=reason) if reason else ())
+
+
+@pytest.mark.parametrize("device, process, temp, point", [marked(case) for case in COMPARED], ids=str)
 def test_lookup_against_an_operating_point(loaded, tmp_path, device, process, temp, point):
     missed = tables.misses(tables.compare(loaded(device, process, temp), point, tmp_path))
     assert not missed, f"{device} {process} {temp} C at {point}: {missed}"
+
+
+def test_every_known_miss_is_a_compared_point():
+    assert set(KNOWN_MISSES) <= {(*case[:3], *case[3]) for case in COMPARED}
 
 
 def test_misses_are_judged_just_past_each_limit():
@@ -32,7 +46,7 @@ AC_DECK = """* {device} at l = {l} um, capacitances at 1 MHz
 Vg g 0 dc {vg} ac 1
 Vd d 0 dc {vd} ac 0
 Vb b 0 {vb}
-X1 d g 0 b sg13_hv_{device} w={width}u l={l}u ng={fingers}
+X1 d g 0 b {model} w={width}u l={l}u ng={fingers}
 .control
 set num_threads=1
 ac lin 1 1e6 1e6
@@ -50,15 +64,17 @@ print cdd_ac cgd_ac
 """
 
 
-@pytest.mark.parametrize("device, point", [("nmos", (1.0, 1.2, 1.5, 0.3)), ("pmos", (1.0, 1.2, 1.5, 0.3))])
+@pytest.mark.parametrize("device, point", [("nmos", (1.0, 1.2, 1.5, 0.3)), ("pmos", (1.0, 1.2, 1.5, 0.3)),
+                                           ("nmos_narrow", (0.6, 1.2, 1.5, 0.3))])
 def test_capacitances_and_ft_against_an_ac_run(loaded, tmp_path, device, point):
     l, vgs, vds, vsb = point
-    sign = 1 if device == "nmos" else -1
-    deck = AC_DECK.format(device=device, l=l, vg=sign * vgs, vd=sign * vds, vb=-sign * vsb,
-                          width=sweep.WIDTH, fingers=sweep.FINGERS)
+    kind = sweep.KINDS[device]
+    sign = kind.sign
+    deck = AC_DECK.format(device=device, model=kind.model, l=l, vg=sign * vgs, vd=sign * vds, vb=-sign * vsb,
+                          width=kind.width, fingers=kind.fingers)
     measured = simulate.run(deck, simulate.Corner("tt", "tt", 3.3, 27), tmp_path, ["cgg_ac", "gm_ac", "cdd_ac", "cgd_ac"])
     table = loaded(device)
-    width = sweep.WIDTH
+    width = kind.width
     pairs = {"cgg": (table.lookup("cgg_w", *point) * width, measured["cgg_ac"]),
              "cgd": (table.lookup("cgd_w", *point) * width, measured["cgd_ac"]),
              "cdd": (table.lookup("cdd_w", *point) * width, measured["cdd_ac"]),
@@ -72,15 +88,27 @@ def test_capacitances_and_ft_against_an_ac_run(loaded, tmp_path, device, point):
 # SENSE OF CORNERS, TEMPERATURES AND DEVICES
 
 def test_fast_corner_conducts_more_than_slow(loaded):
-    for device in sweep.MODELS:
-        assert loaded(device, "ff", 27).lookup("id_w", 1.0, 1.5, 1.5) > loaded(device, "ss", 27).lookup("id_w", 1.0, 1.5, 1.5)
+    for device in sweep.KINDS:
+        point = (LENGTH[device], 1.5, 1.5)
+        assert loaded(device, "ff", 27).lookup("id_w", *point) > loaded(device, "ss", 27).lookup("id_w", *point)
+
+
+@pytest.mark.parametrize("device", sweep.KINDS)
+def test_skewed_corners_slow_one_device_and_speed_up_the_other(loaded, device):
+    point = (LENGTH[device], 1.5, 1.5)
+    current = {process: loaded(device, process, 27).lookup("id_w", *point) for process in sweep.PROCESSES}
+
+    # sf is the slow nmos with the fast pmos
+    slow, fast = ("sf", "fs") if sweep.KINDS[device].sign > 0 else ("fs", "sf")
+    assert current["ss"] < current[slow] < current["tt"] < current[fast] < current["ff"]
 
 
 def test_threshold_falls_with_temperature_and_rises_with_body_bias(loaded):
-    for device in sweep.MODELS:
-        assert loaded(device, "tt", -40).lookup("vth", 1.0, 1.2, 1.0) > loaded(device, "tt", 125).lookup("vth", 1.0, 1.2, 1.0)
+    for device in sweep.KINDS:
+        point = (LENGTH[device], 1.2, 1.0)
+        assert loaded(device, "tt", -40).lookup("vth", *point) > loaded(device, "tt", 125).lookup("vth", *point)
         table = loaded(device)
-        assert table.lookup("vth", 1.0, 1.2, 1.0, 1.5) > table.lookup("vth", 1.0, 1.2, 1.0, 0.0)
+        assert table.lookup("vth", *point, 1.5) > table.lookup("vth", *point, 0.0)
 
 
 def test_nmos_carries_more_current_than_pmos(loaded):
@@ -89,14 +117,15 @@ def test_nmos_carries_more_current_than_pmos(loaded):
 
 # INVERSE LOOKUPS
 
-@pytest.mark.parametrize("device", sweep.MODELS)
+@pytest.mark.parametrize("device", sweep.KINDS)
 def test_vgs_at_a_gm_id_against_an_operating_point(loaded, tmp_path, device):
     table = loaded(device)
-    vgs = table.vgs_at("gm_id", 12.0, 1.0, 1.0)
-    assert table.lookup("gm_id", 1.0, vgs, 1.0) == pytest.approx(12.0, rel=1e-4)
-    direct = sweep.operating_point(sweep.Run(device, "tt", 27), 1.0, vgs, 1.0, 0.0, tmp_path)
+    l = LENGTH[device]
+    vgs = table.vgs_at("gm_id", 12.0, l, 1.0)
+    assert table.lookup("gm_id", l, vgs, 1.0) == pytest.approx(12.0, rel=1e-4)
+    direct = sweep.operating_point(sweep.Run(device, "tt", 27), l, vgs, 1.0, 0.0, tmp_path)
     assert direct["gm_id"] == pytest.approx(12.0, rel=0.02)
-    assert table.at("id_w", "gm_id", 12.0, 1.0, 1.0) == pytest.approx(direct["id_w"], rel=0.02, abs=0)
+    assert table.at("id_w", "gm_id", 12.0, l, 1.0) == pytest.approx(direct["id_w"], rel=0.02, abs=0)
 
 
 def test_inverse_of_current_density(loaded):
@@ -143,9 +172,13 @@ def test_off_device_has_no_gm_id(loaded):
 
 @pytest.mark.parametrize("arguments, message", [
     (("nmos", "tt", 27, "nokit"), "unknown kit 'nokit'"),
-    (("nmos", "sf", 27), "unknown process corner 'sf'"),
+    (("nmos", "nocorner", 27), "unknown process corner 'nocorner'"),
     (("npn", "tt", 27), "unknown device"),
     (("nmos", "tt", 85), "no table at 85 C"),
+    (("nmos", "sf", 125), "no table at 125 C; the sf tables are at 27 C"),
+    (("pmos", "fs", -40), "no table at -40 C; the fs tables are at 27 C"),
+    (("nmos_narrow", "tt", 27, "nokit"), "unknown kit 'nokit'"),
+    (("nmos_narrow", "sf", 125), "no table at 125 C"),
 ])
 def test_unknown_kit_corner_device_or_temperature_fails(arguments, message):
     with pytest.raises(tables.TableError, match=message):
@@ -160,8 +193,10 @@ def test_unknown_quantity_fails(loaded):
 def test_corner_of_the_specification_picks_its_table():
     table = tables.for_corner("nmos", simulate.load()["ss_hot"])
     assert (table.process, table.temp) == ("ss", 125)
-    with pytest.raises(tables.TableError, match="'sf'"):
-        tables.for_corner("nmos", simulate.CROSSINGS["sf"])
+    table = tables.for_corner("nmos_narrow", simulate.CROSSINGS["sf"])
+    assert (table.device, table.process, table.temp) == ("nmos_narrow", "sf", 27)
+    with pytest.raises(tables.TableError, match="no table at 125 C"):
+        tables.for_corner("nmos", simulate.Corner("sf_hot", "sf", 3.3, 125))
 
 
 def test_a_missing_table_names_make_tables(tmp_path):
