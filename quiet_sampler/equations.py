@@ -4,10 +4,18 @@ Equation numbers are those of the reference chapter, CMOS Operational
 Amplifiers. Every quantity is in SI units (temperatures in degrees Celsius),
 and angular frequencies are in rad/s with the chapter's signs: poles are
 negative, and a positive zero lies in the right half-plane.
+
+Every frequency and angle that a function takes or returns carries its unit in
+its name (gbw_hz, wt_rad_s, margin_deg). It is passed as a keyword-only
+argument and returned as a field of a frozen record, which can be neither
+indexed nor unpacked. A wrong unit name or a bare number then fails instead of
+giving a result off by 2*pi or 180/pi. The complex variable s of the transfer
+functions is in rad/s.
 """
 
 import cmath
 import math
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
@@ -92,15 +100,15 @@ def ron_for_track(cs, time, error):
     return time / (cs * math.log(1 / error))
 
 
-def rc_second_harmonic(ron_span, cs, tone):
+def rc_second_harmonic(ron_span, cs, *, tone_hz):
     """Second harmonic over the fundamental when Ron moves linearly by ron_span over the input range.
 
     The tracking error is Ron(v)*Cs*dv/dt. With Ron = R0 + (ron_span/2)*sin(wt)
     its product with A*w*cos(wt) has a term (ron_span/2)*Cs*A*w/2 at 2w.
     """
-    _positive(cs=cs, tone=tone)
+    _positive(cs=cs, tone_hz=tone_hz)
     _not_negative(ron_span=abs(ron_span))
-    return math.pi * tone * cs * abs(ron_span) / 2
+    return math.pi * tone_hz * cs * abs(ron_span) / 2
 
 
 # BOOTSTRAP
@@ -146,16 +154,35 @@ def wl6_for_zero_offset(wl3, wl5, wl7):
 
 # FREQUENCY RESPONSE
 
-def admittance(c, frequency):
+@dataclass(frozen=True, slots=True)
+class MillerRoots:
+    p1_rad_s: float
+    p2_rad_s: float
+    z_rad_s: float
+    wt_rad_s: float
+
+
+@dataclass(frozen=True, slots=True)
+class Poles:
+    p1_rad_s: complex
+    p2_rad_s: complex
+
+
+@dataclass(frozen=True, slots=True)
+class Zero:
+    z_rad_s: float
+
+
+def admittance(c, *, frequency_hz):
     """Admittance of a capacitor, 2*pi*f*C."""
-    _not_negative(c=c, frequency=frequency)
-    return 2 * math.pi * frequency * c
+    _not_negative(c=c, frequency_hz=frequency_hz)
+    return 2 * math.pi * frequency_hz * c
 
 
-def gm_for_gbw(gbw, cc):
-    """Input-pair gm for a unity-gain frequency gbw in Hz (5.42)."""
-    _positive(gbw=gbw, cc=cc)
-    return admittance(cc, gbw)
+def gm_for_gbw(*, gbw_hz, cc):
+    """Input-pair gm for a unity-gain frequency gbw_hz (5.42)."""
+    _positive(gbw_hz=gbw_hz, cc=cc)
+    return admittance(cc, frequency_hz=gbw_hz)
 
 
 def miller_response(s, gm1, gm2, g1, g2, c1, c2, cc):
@@ -175,12 +202,10 @@ def miller_roots(gm1, gm2, g1, g2, c1, c2, cc):
     """Poles (5.39, 5.40), the right half-plane zero (5.41) and the unity-gain frequency (5.42)."""
     _positive(gm1=gm1, gm2=gm2, g1=g1, g2=g2, cc=cc)
     _not_negative(c1=c1, c2=c2)
-    return {
-        "p1": -g1 * g2 / (gm2 * cc),
-        "p2": -gm2 * cc / (c1 * c2 + (c1 + c2) * cc),
-        "z": gm2 / cc,
-        "wt": gm1 / cc,
-    }
+    return MillerRoots(p1_rad_s=-g1 * g2 / (gm2 * cc),
+                       p2_rad_s=-gm2 * cc / (c1 * c2 + (c1 + c2) * cc),
+                       z_rad_s=gm2 / cc,
+                       wt_rad_s=gm1 / cc)
 
 
 def nulling_zero(gm2, cc, rz):
@@ -188,7 +213,7 @@ def nulling_zero(gm2, cc, rz):
     _positive(gm2=gm2, cc=cc)
     _not_negative(rz=rz)
     gap = 1 / gm2 - rz
-    return math.inf if gap == 0 else 1 / (cc * gap)
+    return Zero(z_rad_s=math.inf if gap == 0 else 1 / (cc * gap))
 
 
 def current_buffer_response(s, gm1, gm2, g1, g2, c1, c2, cc):
@@ -210,15 +235,30 @@ def current_buffer_poles(gm2, g1, g2, c1, c2, cc):
     b = g1 * (c2 + cc) + g2 * c1 + gm2 * cc
     root = cmath.sqrt(b * b - 4 * a * g1 * g2)
     poles = sorted(((-b + root) / (2 * a), (-b - root) / (2 * a)), key=abs)
-    return tuple(pole.real if abs(pole.imag) < 1e-12 * abs(pole) else pole for pole in poles)
+    slow, fast = (pole.real if abs(pole.imag) < 1e-12 * abs(pole) else pole for pole in poles)
+    return Poles(p1_rad_s=slow, p2_rad_s=fast)
 
 
-def phase_margin(loop, low=1e2, high=1e14):
-    """Phase margin in degrees of a loop gain loop(s), positive at DC, from its single crossover.
+# PHASE MARGIN
+
+@dataclass(frozen=True, slots=True)
+class Margin:
+    margin_deg: float
+    crossover_rad_s: float
+
+
+@dataclass(frozen=True, slots=True)
+class SecondPole:
+    p2_rad_s: float
+
+
+def phase_margin(loop, *, low_rad_s=1e2, high_rad_s=1e14):
+    """Phase margin of a loop gain loop(s), positive at DC, and its single crossover.
 
     A loop with a true attribute `vectorized` is called once with the whole grid.
     """
-    w = np.logspace(math.log10(low), math.log10(high), 4000)
+    _positive(low_rad_s=low_rad_s, high_rad_s=high_rad_s)
+    w = np.logspace(math.log10(low_rad_s), math.log10(high_rad_s), 4000)
     if getattr(loop, "vectorized", False):
         values = np.asarray(loop(1j * w), dtype=complex)
     else:
@@ -240,25 +280,25 @@ def phase_margin(loop, low=1e2, high=1e14):
     crossing = brentq(lambda x: abs(loop(1j * 10**x)) - 1, math.log10(w[edge]), math.log10(w[edge + 1]), xtol=1e-12)
     step = math.log10(w[edge + 1]) - math.log10(w[edge])
     angle = phase[edge] + (phase[edge + 1] - phase[edge]) * (crossing - math.log10(w[edge])) / step
-    return 180 + math.degrees(angle)
+    return Margin(margin_deg=180 + math.degrees(angle), crossover_rad_s=10**crossing)
 
 
-def two_pole_margin(wu, p2):
-    """Phase margin of the loop wu/(s*(1 + s/|p2|)), in degrees, and its crossover."""
-    _positive(wu=wu, p2=abs(p2))
-    p2 = abs(p2)
-    wc = p2 * math.sqrt((math.sqrt(1 + 4 * (wu / p2) ** 2) - 1) / 2)
-    return 90 - math.degrees(math.atan(wc / p2)), wc
+def two_pole_margin(*, wu_rad_s, p2_rad_s):
+    """Phase margin of the loop wu/(s*(1 + s/|p2|)) and its crossover."""
+    _positive(wu_rad_s=wu_rad_s, p2_rad_s=abs(p2_rad_s))
+    p2 = abs(p2_rad_s)
+    wc = p2 * math.sqrt((math.sqrt(1 + 4 * (wu_rad_s / p2) ** 2) - 1) / 2)
+    return Margin(margin_deg=90 - math.degrees(math.atan(wc / p2)), crossover_rad_s=wc)
 
 
-def p2_for_margin(wu, margin):
+def p2_for_margin(*, wu_rad_s, margin_deg):
     """Magnitude of the second pole that gives the loop wu/(s*(1 + s/p2)) the wanted phase margin."""
-    _positive(wu=wu)
-    if not 0 < margin < 90:
-        raise EquationError(f"a two-pole loop has a phase margin between 0 and 90 degrees: {margin!r}")
-    ratio = math.tan(math.radians(90 - margin))  # wc/p2
-    wc = wu / math.sqrt(1 + ratio**2)
-    return wc / ratio
+    _positive(wu_rad_s=wu_rad_s)
+    if not 0 < margin_deg < 90:
+        raise EquationError(f"a two-pole loop has a phase margin between 0 and 90 degrees: {margin_deg!r}")
+    ratio = math.tan(math.radians(90 - margin_deg))  # wc/p2
+    wc = wu_rad_s / math.sqrt(1 + ratio**2)
+    return SecondPole(p2_rad_s=wc / ratio)
 
 
 # SLEW RATE
@@ -288,15 +328,15 @@ def i6_for_symmetric_slew(i7, cc, cl):
     return i7 * (cc + cl) / cc
 
 
-def slew_from_overdrive(i1, gm1, ft):
+def slew_from_overdrive(i1, gm1, *, ft_hz):
     """Slew rate (I1/gm1)*2*pi*fT, the first form of (5.59) as printed, with I1 the current of one input device.
 
     With (5.19), I1/gm1 is half the overdrive in saturation, so this form is half
     of I7/Cc (5.56) for the same OTA, where I7 = 2*I1 and Cc = gm1/(2*pi*fT).
     Example 5.3 uses it; the sizing engine sizes the tail from (5.56).
     """
-    _positive(i1=i1, gm1=gm1, ft=ft)
-    return i1 / gm1 * 2 * math.pi * ft
+    _positive(i1=i1, gm1=gm1, ft_hz=ft_hz)
+    return i1 / gm1 * 2 * math.pi * ft_hz
 
 
 # SETTLING
@@ -307,22 +347,22 @@ def _closed_loop_roots(wu, p2):
     return (-p2 + root) / 2, (-p2 - root) / 2
 
 
-def step_error(t, wu, p2):
+def step_error(t, *, wu_rad_s, p2_rad_s):
     """Error left at time t after a unit step in the loop wu/(s*(1 + s/|p2|)) closed with unity feedback."""
-    r1, r2 = _closed_loop_roots(wu, abs(p2))
+    r1, r2 = _closed_loop_roots(wu_rad_s, abs(p2_rad_s))
     t = np.asarray(t, dtype=float)
     if abs(r1 - r2) < 1e-9 * abs(r1):
         return (-(1 - r1 * t) * np.exp(r1 * t)).real
     return ((r2 * np.exp(r1 * t) - r1 * np.exp(r2 * t)) / (r1 - r2)).real
 
 
-def linear_settling(wu, p2, tolerance):
+def linear_settling(tolerance, *, wu_rad_s, p2_rad_s):
     """Time after which a small step stays within tolerance (a fraction of the step) in that loop."""
-    _positive(wu=wu, p2=abs(p2), tolerance=tolerance)
+    _positive(wu_rad_s=wu_rad_s, p2_rad_s=abs(p2_rad_s), tolerance=tolerance)
     if tolerance >= 1:
         return 0.0
-    p2 = abs(p2)
-    r1, r2 = _closed_loop_roots(wu, p2)
+    loop = dict(wu_rad_s=wu_rad_s, p2_rad_s=abs(p2_rad_s))
+    r1, r2 = _closed_loop_roots(wu_rad_s, abs(p2_rad_s))
     decay = min(-r1.real, -r2.real)
     spread = abs(r1 - r2)
     if spread < 1e-9 * abs(r1):
@@ -338,24 +378,25 @@ def linear_settling(wu, p2, tolerance):
         end *= 2
     ring = 2 * math.pi / abs(r1.imag) if r1.imag else math.inf
     t = np.linspace(0, end, int(end / min(ring, 1 / decay) * 200) + 2)
-    outside = np.nonzero(np.abs(step_error(t, wu, p2)) >= tolerance)[0]
+    outside = np.nonzero(np.abs(step_error(t, **loop)) >= tolerance)[0]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
-    return brentq(lambda x: abs(step_error(x, wu, p2)) - tolerance, t[last], t[last + 1], xtol=1e-15)
+    return brentq(lambda x: abs(step_error(x, **loop)) - tolerance, t[last], t[last + 1], xtol=1e-15)
 
 
-def settling(step, slew, wu, p2, tolerance):
+def settling(step, slew, tolerance, *, wu_rad_s, p2_rad_s):
     """(slewing time, linear time) for an output step, split as in the reference's section 5.6.
 
     The output slews until the linear slope wu*(remaining error) falls to the
     slew rate, and settles linearly from that remaining error.
     """
-    _positive(step=abs(step), slew=slew, wu=wu, tolerance=tolerance)
-    knee = slew / wu
+    _positive(step=abs(step), slew=slew, wu_rad_s=wu_rad_s, tolerance=tolerance)
+    loop = dict(wu_rad_s=wu_rad_s, p2_rad_s=p2_rad_s)
+    knee = slew / wu_rad_s
     if abs(step) <= knee:
-        return 0.0, linear_settling(wu, p2, tolerance)
-    return (abs(step) - knee) / slew, linear_settling(wu, p2, tolerance * abs(step) / knee)
+        return 0.0, linear_settling(tolerance, **loop)
+    return (abs(step) - knee) / slew, linear_settling(tolerance * abs(step) / knee, **loop)
 
 
 # COUPLING

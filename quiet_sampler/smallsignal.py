@@ -85,11 +85,12 @@ class Network:
     def trace(self, initial, times, node):
         return self.free_response(initial, times)[:, self.index[node]].real
 
-def unity_frequency(gain, low=1e3, high=1e11):
-    """The frequency in Hz at which |gain(s)| falls through 1, for a gain above 1 at low."""
+def unity_frequency(gain, *, low_hz=1e3, high_hz=1e11):
+    """The frequency in Hz at which |gain(s)| falls through 1, for a gain above 1 at low_hz."""
     def excess(log_f):
         return math.log(abs(gain(2j * math.pi * 10**log_f)))
 
+    low, high = low_hz, high_hz
     if excess(math.log10(low)) <= 0:
         raise EquationError(f"the gain is not above 1 at {low:g} Hz")
     grid = np.linspace(math.log10(low), math.log10(high), 400)

@@ -183,7 +183,7 @@ def test_a_quantity_of_the_wrong_sign_fails(call):
 def test_slew_from_overdrive_agrees_with_i7_over_cc():
     # one OTA: I7 = 100 uA, so I1 = 50 uA, gm1 = 1 mS and fT = 75 MHz set Cc = gm1/(2*pi*fT)
     cc = 1e-3 / (2 * math.pi * 75e6)
-    assert eq.slew_from_overdrive(50e-6, 1e-3, 75e6) == pytest.approx(eq.slew_negative(100e-6, cc), rel=1e-9, abs=0)
+    assert eq.slew_from_overdrive(50e-6, 1e-3, ft_hz=75e6) == pytest.approx(eq.slew_negative(100e-6, cc), rel=1e-9, abs=0)
 
 
 # EQUATIONS: PHASE MARGIN
