@@ -44,29 +44,48 @@ def _compare_tables(args):
     import tomllib
 
     cases = tomllib.loads(Path(args.cases).read_text())
+    known = {(entry["device"], *entry["corner"], *entry["point"]) for entry in cases.get("known_misses", [])}
     print("| device | corner | l (um) | vgs (V) | vds (V) | vsb (V) | " + " | ".join(sweep.QUANTITIES) + " |")
     print("|" + " --- |" * (6 + len(sweep.QUANTITIES)))
-    worst, missed = {}, 0
+    worst, missed, expected, met, passing = {}, 0, 0, set(), []
     for process, temp in cases["corners"]:
-        for device in sweep.MODELS:
+        for device in sweep.KINDS:
+            if device not in cases:
+                raise tables.TableError(f"{args.cases}: no points of {device}")
             table = tables.load(device, process, temp, folder=args.folder)
             for number, point in enumerate(cases[device]):
                 folder = Path(args.work) / f"{table.path.stem}_{number}"
                 errors = tables.compare(table, tuple(point), folder)
-                missed += len(tables.misses(errors))
+                found = len(tables.misses(errors))
+                key = (device, process, temp, *point)
+                if key in known:
+                    met.add(key)
+                    expected += found
+                    if not found:
+                        passing.append(f"{device} {process} {temp:g} C at {point}")
+                else:
+                    missed += found
                 for name, error in errors.items():
                     worst[name] = max(worst.get(name, 0.0), abs(error))
                 cells = " | ".join(f"{100 * errors[name]:+.2f}%" for name in sweep.QUANTITIES)
                 print(f"| {device} | {process} {temp:g} C | " + " | ".join(f"{value:g}" for value in point) + f" | {cells} |")
     print("| worst | | | | | | " + " | ".join(f"{100 * worst[name]:.2f}%" for name in sweep.QUANTITIES) + " |")
-    print(f"misses = {missed}")
+    print(f"misses = {missed}, known misses = {expected}")
+    if known - met:
+        raise tables.TableError(f"{args.cases}: known misses that match no compared point: {sorted(known - met)}")
+    if passing:
+        raise tables.TableError(f"known misses now within their tolerance, to be taken off {args.cases}: "
+                                f"{', '.join(passing)}")
     if missed:
         raise tables.TableError(f"{missed} lookups lie outside their tolerance")
 
 
-def _size_style(spec_path, style, folder, rz_device):
-    models, missing = sizing.load_models(folder)
-    return sizing.size(spec.load(spec_path), models, style, rz_device, missing)
+def _size_style(spec_path, style, folder, rz_device, workers):
+    from . import simulated
+
+    models = sizing.load_models(folder)
+    return sizing.size(spec.load(spec_path), models, style, rz_device,
+                       simulation=simulated.Simulation(design.ROOT / "build" / "sizing" / style, workers))
 
 
 def _size(args):
@@ -83,10 +102,13 @@ def _size(args):
 
     # the tables are read here first, so that a missing table stops the command before any worker starts
     sizing.load_models(args.tables, progress)
-    workers = max(1, min(len(styles), args.workers or os.cpu_count() or 1))
+    cores = args.workers or len(os.sched_getaffinity(0))
+    workers = max(1, min(len(styles), cores))
     results, refused = {}, {}
     with ProcessPoolExecutor(workers) as pool:
-        futures = {style: pool.submit(_size_style, args.spec, style, args.tables, args.rz_device) for style in styles}
+        # each style's ngspice runs share the cores that are left to it
+        futures = {style: pool.submit(_size_style, args.spec, style, args.tables, args.rz_device,
+                                      max(1, cores // workers)) for style in styles}
         for style, future in futures.items():
             try:
                 results[style] = future.result()
@@ -126,7 +148,7 @@ def main(argv=None):
     command.add_argument("--folder", default=str(design.ROOT / "build" / "characterise"))
     command.set_defaults(run=_characterise)
 
-    command = commands.add_parser("tables", help="sweep the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos")
+    command = commands.add_parser("tables", help="sweep the gm/ID tables of every device kind")
     command.add_argument("--grid", default="ci", help="ci (coarse, for CI) or full (for design work)")
     command.add_argument("--folder", help="where the tables go (default: build/tables/GRID)")
     command.add_argument("--workers", type=int, help="runs at once (default: one a core)")
@@ -150,7 +172,7 @@ def main(argv=None):
     command.add_argument("--tables", default=str(sweep.TABLES / "ci"), help="the device tables")
     command.add_argument("--style", action="append", choices=sizing.STYLES, help="a compensation style (default: both)")
     command.add_argument("--rz-device", default="nmos", help="device of Rz (only nmos is accepted)")
-    command.add_argument("--workers", type=int, help="styles sized at once (default: one a core)")
+    command.add_argument("--workers", type=int, help="cores for the styles and their ngspice runs (default: all)")
     command.set_defaults(run=_size)
 
     args = parser.parse_args(argv)

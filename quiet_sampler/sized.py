@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import sizing
 from .corners import worst
-from .design import ROOT
+from .design import ROOT, Cap, Cell, Mos
 
 STYLE_NAMES = {"rz": "Cc with the NMOS Rz and its replica (Fig. 5.23)", "buffer": "current buffer (Fig. 5.25)"}
 CHOSEN_STYLE = "rz"
@@ -40,7 +40,6 @@ PREDICTIONS = [
 
 SIZES = {  # field: (unit, scale)
     "cs": ("pF", 1e12), "cc": ("pF", 1e12), "cb": ("pF", 1e12), "rise": ("ns", 1e9), "boost": ("V", 1.0),
-    "dummy_ratio": ("", 1.0),
 }
 
 
@@ -53,7 +52,7 @@ def _number(value):
 
 # sizes that belong to one style only
 OWN = {"rz": {"w_buffer", "w_sink", "n_buffer", "l_buffer_source"},
-       "buffer": {"w_rz", "w_replica_diode", "w_replica_top"}}
+       "buffer": {"n_rz", "n_top", "n_replica"}}
 
 
 def _sizes(result):
@@ -111,50 +110,43 @@ def report(result):
             pick = worst(values, lower=lower, upper=upper)
             least = f"{_number(pick.value)} ({pick.corner})"
         rows.append((label, unit, *(_number(values[name]) for name in names), least))
-    lines += [_table(rows)]
-    if result.skipped:
-        lines += ["", f"not predicted at {', '.join(result.skipped)}: the device tables hold tt, ss and ff only"]
+    lines += [_table(rows), "", f"pedestal: {result.pedestal_source}"]
+    if result.simulated:
+        from . import op_compare
+
+        for corner, found in result.simulated.items():
+            lines += ["", f"miller_ota at {corner}: engine against an ngspice operating point", "",
+                      op_compare.table(found.predicted, found.simulated)]
+            misses = op_compare.compare(found.predicted, found.simulated)
+            lines += ["", f"misses = {len(misses)}"] + [f"- {miss}" for miss in misses]
+    else:
+        lines += ["", "miller_ota's operating point was not simulated: the current-buffer style has no netlist yet"]
     return "\n".join(lines)
-
-
-def _fingers(total, finger_max=5.0, even=False):
-    width, count = sizing.fingers_for(total, finger_max)
-    if even and count % 2:
-        count += 1
-        width = math.ceil(total / count * 100 - 1e-9) / 100
-    return width, count
 
 
 def miller_ota(sizes):
     """Device list of miller_ota with Cc, Rz and the Rz replica, in the format of the design files."""
-    ratio = math.gcd(2 * sizes.n_second, sizes.n_tail)
-    mirror_step = sizes.n_tail // ratio          # m3 fingers come in these steps so that m5 is a whole multiple
-    second_step = 2 * sizes.n_second // ratio
-    count = mirror_step * max(1, math.ceil(sizes.w_mirror / (5.0 * mirror_step) - 1e-9))
-    finger = math.ceil(sizes.w_mirror / count * 100 - 1e-9) / 100
-    second = count * second_step // mirror_step
-    pair_w, pair_n = _fingers(sizes.w_pair, even=True)
-    rz_w, rz_n = _fingers(sizes.w_rz)
-    replica_w, replica_n = _fingers(sizes.w_replica_diode)
-    top_w, top_n = _fingers(max(sizes.w_replica_top, 0.3))
-    unit = sizing.UNIT_W
+    if sizes.n_m5 != round(sizes.n_m5):
+        raise sizing.SizingError(f"m5 is not a whole number of mirror fingers ({sizes.n_m5:g})")
+    finger, unit = sizing.FINGER, sizing.UNIT_W
     n, p, l_source, l_mirror = sizing.L_SWITCH["nmos"], sizing.L_SWITCH["pmos"], sizing.L_SOURCE, sizes.l_mirror
+    pair = round(sizes.w_pair / finger)
     side = sizing.cap_side(sizes.cc)
     mos = [
-        ("m1", "pmos", "n1a", "inn", "tail", "tail", pair_w, sizing.L_PAIR, pair_n),
-        ("m2", "pmos", "n1", "inp", "tail", "tail", pair_w, sizing.L_PAIR, pair_n),
-        ("m3", "nmos", "n1a", "n1a", "vss", "vss", finger, l_mirror, count),
-        ("m4", "nmos", "n1", "n1a", "vss", "vss", finger, l_mirror, count),
-        ("m5", "nmos", "out", "n1", "vss", "vss", finger, l_mirror, second),
+        ("m1", "pmos", "n1a", "inn", "tail", "tail", finger, sizing.L_PAIR, pair),
+        ("m2", "pmos", "n1", "inp", "tail", "tail", finger, sizing.L_PAIR, pair),
+        ("m3", "nmos", "n1a", "n1a", "vss", "vss", finger, l_mirror, sizes.n_mirror),
+        ("m4", "nmos", "n1", "n1a", "vss", "vss", finger, l_mirror, sizes.n_mirror),
+        ("m5", "nmos", "out", "n1", "vss", "vss", finger, l_mirror, round(sizes.n_m5)),
         ("m6", "pmos", "out", "pbias", "vdd", "vdd", unit, l_source, sizes.n_second),
         ("m7", "pmos", "tail", "pbias", "vdd", "vdd", unit, l_source, sizes.n_tail),
         ("mb", "pmos", "pbias", "pbias", "vdd", "vdd", unit, l_source, sizing.BIAS_FINGERS),
-        ("mbn1", "nmos", "ibias", "ibias", "vss", "vss", 2.0, 2.0, 2),
-        ("mbn2", "nmos", "pbias", "ibias", "vss", "vss", 2.0, 2.0, 4),
-        ("mz", "nmos", "n1", "rzg", "nz", "vss", rz_w, sizing.L_RZ, rz_n),
-        ("mr3", "pmos", "rzg", "pbias", "vdd", "vdd", unit, l_source, 1),
-        ("mr2", "nmos", "rzg", "rzg", "rr", "vss", top_w, sizing.L_RZ, top_n),
-        ("mr1", "nmos", "rr", "rr", "vss", "vss", replica_w, l_mirror, replica_n),
+        ("mbn1", "nmos", "ibias", "ibias", "vss", "vss", finger, sizing.L_BIAS, 1),
+        ("mbn2", "nmos", "pbias", "ibias", "vss", "vss", finger, sizing.L_BIAS, sizing.BIAS_FINGERS),
+        ("mz", "nmos", "n1", "rzg", "nz", "vss", finger, sizing.L_RZ, sizes.n_rz),
+        ("mr3", "pmos", "rzg", "pbias", "vdd", "vdd", unit, l_source, sizes.n_replica),
+        ("mr2", "nmos", "rzg", "rzg", "rr", "vss", finger, sizing.L_RZ, sizes.n_top),
+        ("mr1", "nmos", "rr", "rr", "vss", "vss", finger, l_mirror, 1),
         ("mpd1", "pmos", "pbias", "pdb", "vdd", "vdd", 1.0, p, 1),
         ("mpd2", "nmos", "ibias", "pd", "vss", "vss", 1.0, n, 1),
         ("mpd3", "nmos", "n1", "pd", "vss", "vss", 1.0, n, 1),
@@ -162,6 +154,13 @@ def miller_ota(sizes):
         ("minvn", "nmos", "pdb", "pd", "vss", "vss", 1.0, n, 1),
     ]
     return mos, [("cc", "nz", "out", side, side)]
+
+
+def cell(sizes):
+    """miller_ota of a sized design as a cell, for the engine's ngspice runs."""
+    mos, caps = miller_ota(sizes)
+    return Cell("miller_ota", ("inp", "inn", "out", "ibias", "pd", "vdd", "vss"),
+                tuple(Mos(*entry) for entry in mos), tuple(Cap(*entry) for entry in caps))
 
 
 def write(results, spec_path, path, tables_folder, refused=None):
@@ -175,8 +174,7 @@ def write(results, spec_path, path, tables_folder, refused=None):
              f"{Path(tables_folder).name}; do not edit.", ""]
     chosen = results[CHOSEN_STYLE] if CHOSEN_STYLE in results else next(iter(results.values()))
     lines += ["[sizing]", f'specification = "{spec_name}"', f'style = "{chosen.sizes.style}"',
-              "corners = [" + ", ".join(f'"{name}"' for name in chosen.figures) + "]",
-              "not_covered = [" + ", ".join(f'"{name}"' for name in chosen.skipped) + "]", ""]
+              "corners = [" + ", ".join(f'"{name}"' for name in chosen.figures) + "]", ""]
     for style, result in results.items():
         lines += [f"[style.{style}]", f'name = "{STYLE_NAMES[style]}"', f"passes = {result.iterations}", ""]
         lines += [f"[style.{style}.sizes]"]
@@ -193,6 +191,9 @@ def write(results, spec_path, path, tables_folder, refused=None):
             lines += [f"[style.{style}.prediction.{corner}]"]
             lines += [f"{name} = {_number(value)}" for name, value in figures.items()]
             lines += [""]
+        for corner, found in result.simulated.items():
+            lines += [f"[style.{style}.ngspice.{corner}]", f"gain_db = {_number(found.simulated.gain_db)}",
+                      f"rz_gm2 = {_number(found.simulated.rz_gm2)}", ""]
     for style, why in (refused or {}).items():
         lines += [f"[style.{style}]", f'name = "{STYLE_NAMES[style]}"', f'refused = "{why}"', ""]
     mos, caps = miller_ota(chosen.sizes)

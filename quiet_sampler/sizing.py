@@ -1,6 +1,7 @@
 """Sizing of the sample-and-hold from its specification and the device tables."""
 
 import math
+from contextlib import contextmanager
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -28,6 +29,7 @@ CHARGE_RAIL = 3.1                   # V, Cb's charge level and the protection ga
 RZ_WINDOW = (0.7, 1.4)              # Rz*gm2 at every corner
 RZ_GATE_MAX = 2.7                   # V (design review finding 21)
 CLOCK_GAP = 2e-9                    # s, from the clk edge to the switch that starts a phase
+PEDESTAL_EVALUATIONS = 20000        # of the lumped pedestal model's slope, for one edge and its settling
 RESET_EDGE = 0.3e-9                 # s, fall time of the reset gate and rise of its dummy
 WAKE_STEP_START = 0.0               # V, cs_bot before the first track after a wake-up
 
@@ -38,17 +40,25 @@ MIRROR_LENGTHS = (0.6, 0.8, 1.0, 1.5)  # m3, m4, m5 and the replica diode, the s
 L_SOURCE = 2.0
 L_RZ = 1.0
 
-# the PMOS unit of the current mirrors (one finger of 4/2 um) and what the bias gives it
-UNIT_W = 4.0
+# UNIT FINGERS
+# Every device that the engine models is drawn from the 5 um finger on which the tables are swept, because the current
+# per width of the hv devices moves by more than the lookup tolerance half a micron either side of it. The reset switch
+# and its dummy need a fine width ratio, so they are drawn from a 1 um finger that has a table of its own.
+FINGER = tables.sweep.KINDS["nmos"].finger_width
+RESET_KIND = "nmos_narrow"
+RESET_FINGER = tables.sweep.KINDS[RESET_KIND].finger_width
+
+# the PMOS unit of the current mirrors (one 5/2 um finger) and what the bias gives it
+UNIT_W = tables.sweep.KINDS["pmos"].finger_width
 UNIT_CURRENT = 10e-6
 BIAS_FINGERS = 2
+L_BIAS = 2.0                        # the NMOS input mirror of ibias
 
 PAIR_GM_ID = (6.0, 10.0)            # 1/V, the range the input pair may take
 MIRROR_GM_ID = 8.0                  # m3, m4, m5 and the replica diode
-REPLICA_CURRENT = 10e-6
 KEEPER_CURRENT = 0.1e-6             # holds the protection node in track
-PROTECTION_W = 2.0
-CHARGE_PMOS_W = 2.0
+PROTECTION_W = FINGER
+CHARGE_PMOS_W = FINGER
 BUFFER_GM_RATIO = 4.0               # gm of the current buffer over the Cc admittance at the track crossover
 BUFFER_NODE = 0.45                  # V at the buffer's source
 BUFFER_GM_ID = 12.0                 # the buffer device, for a small VDSAT under node n1
@@ -73,6 +83,48 @@ class SizingError(ValueError):
     pass
 
 
+# REFUSALS
+
+# what a lookup, an equation or a root finder raises when a step asks for something out of its reach
+FAILURES = (EquationError, tables.TableError, ArithmeticError, ValueError)
+
+
+@contextmanager
+def refusing(step, constraint):
+    """Turn whatever a step raises into a refusal that names the step and its constraint.
+
+    The error's own text says the corner (lookups name it, and so do the steps' own refusals) and by how much.
+    """
+    try:
+        yield
+    except FAILURES as error:
+        why = str(error)
+        if why.startswith(f"{step} "):
+            raise
+        raise SizingError(f"{step} ({constraint}): {why}") from None
+
+
+class _Named:
+    """One table length whose failed lookups name the corner they were made at."""
+
+    def __init__(self, length, corner):
+        self.length = length
+        self.table = length.table
+        self.corner = corner
+
+    def lookup(self, *args):
+        try:
+            return self.length.lookup(*args)
+        except tables.TableError as error:
+            raise tables.TableError(f"at {self.corner}: {error}") from None
+
+    def vgs_at(self, *args, **kwargs):
+        try:
+            return self.length.vgs_at(*args, **kwargs)
+        except tables.TableError as error:
+            raise tables.TableError(f"at {self.corner}: {error}") from None
+
+
 # CAPACITORS
 
 def cap_value(side, factor=1.0):
@@ -93,6 +145,8 @@ class Models:
     corner: simulate.Corner
     nmos: tables.Table
     pmos: tables.Table
+    narrow: tables.Table = None
+    _named: dict = field(default_factory=dict, repr=False, compare=False)
 
     @property
     def name(self):
@@ -107,24 +161,29 @@ class Models:
         return CAP_FACTOR[self.corner.cap]
 
     def device(self, kind, l):
-        return (self.nmos if kind == "nmos" else self.pmos).at_length(l)
+        table = {"nmos": self.nmos, "pmos": self.pmos, RESET_KIND: self.narrow}.get(kind)
+        if table is None:
+            raise tables.TableError(f"no {kind} table at {self.name}")
+        key = (kind, l)
+        if key not in self._named:
+            self._named[key] = _Named(table.at_length(l), self.name)
+        return self._named[key]
+
+
+KINDS = ("nmos", "pmos", RESET_KIND)
 
 
 def load_models(folder=tables.DEFAULT, progress=None, limits=simulate.LIMITS):
-    """The tables of every corner and crossing that they cover, and the names of those they do not."""
+    """The tables of every corner and crossing; a missing table fails and names `make tables`."""
     corners = simulate.load(limits, crossings=True)
-    covered = [corner for corner in corners.values()
-               if corner.process in tables.sweep.PROCESSES and corner.temp in tables.TEMPERATURES]
-    needed = sorted({(device, corner.process, corner.temp) for corner in covered for device in ("nmos", "pmos")})
+    needed = sorted({(kind, corner.process, corner.temp) for corner in corners.values() for kind in KINDS})
     loaded = {}
     for number, key in enumerate(needed, 1):
         if progress:
             progress(number, len(needed))
         loaded[key] = tables.load(*key, folder=folder)
-    models = {corner.name: Models(corner, loaded["nmos", corner.process, corner.temp],
-                                  loaded["pmos", corner.process, corner.temp]) for corner in covered}
-    missing = [name for name in corners if name not in models]
-    return models, missing
+    return {corner.name: Models(corner, *(loaded[kind, corner.process, corner.temp] for kind in KINDS))
+            for corner in corners.values()}
 
 
 # OPERATING POINTS
@@ -143,6 +202,13 @@ class Point:
     vdsat: float
 
 
+def _point(device, w, current, vgs, vds, vsb):
+    return Point(vgs, vds, current, device.lookup("gm_id", vgs, vds, vsb) * current,
+                 device.lookup("gds_w", vgs, vds, vsb) * w, device.lookup("cgg_w", vgs, vds, vsb) * w,
+                 device.lookup("cgd_w", vgs, vds, vsb) * w, device.lookup("cdd_w", vgs, vds, vsb) * w,
+                 device.lookup("vth", vgs, vds, vsb), device.lookup("vdsat", vgs, vds, vsb))
+
+
 def bias(models, kind, l, w, current, vds, vsb=0.0, diode=False):
     """The operating point of a device carrying a current; a diode has vds = vgs."""
     device = models.device(kind, l)
@@ -152,10 +218,13 @@ def bias(models, kind, l, w, current, vds, vsb=0.0, diode=False):
         if not diode or abs(vgs - vds) < 1e-6:
             break
         vds = vgs
-    return Point(vgs, vds, current, device.lookup("gm_id", vgs, vds, vsb) * current,
-                 device.lookup("gds_w", vgs, vds, vsb) * w, device.lookup("cgg_w", vgs, vds, vsb) * w,
-                 device.lookup("cgd_w", vgs, vds, vsb) * w, device.lookup("cdd_w", vgs, vds, vsb) * w,
-                 device.lookup("vth", vgs, vds, vsb), device.lookup("vdsat", vgs, vds, vsb))
+    return _point(device, w, current, vgs, vds, vsb)
+
+
+def mirrored(models, kind, l, w, vgs, vds, vsb=0.0):
+    """The operating point of a device whose gate sits at vgs, carrying what the table gives there."""
+    device = models.device(kind, l)
+    return _point(device, w, device.lookup("id_w", vgs, vds, vsb) * w, vgs, vds, vsb)
 
 
 def triode(models, kind, l, w, vgs, vsb):
@@ -183,6 +252,11 @@ def fingers_for(w, finger_max):
     return math.ceil(w / count * 100 - 1e-9) / 100, count
 
 
+def whole(w, unit=FINGER, step=1):
+    """The least width of at least w that is a whole number of unit fingers, in steps of step fingers."""
+    return unit * step * max(1, math.ceil(w / (unit * step) - 1e-9))
+
+
 # THE SIZED DESIGN
 
 @dataclass(frozen=True)
@@ -193,19 +267,18 @@ class Sizes:
     cs: float = 1e-12              # typical values
     cc: float = 0.8e-12
     cb: float = 0.5e-12
-    w_pair: float = 40.0           # um, each side
-    w_mirror: float = 6.0
-    w_second: float = 30.0
-    n_tail: int = 6                # unit fingers
+    w_pair: float = 40.0           # um, each side, in pairs of fingers
+    n_tail: int = 6                # PMOS unit fingers
     n_second: int = 18
-    w_rz: float = 5.0
-    w_replica_diode: float = 1.0   # the diode that copies m5's density
-    w_replica_top: float = 1.0     # the diode whose vgs becomes Rz's overdrive
+    n_mirror: int = 1              # NMOS fingers of m3 and of m4; m5 is a whole number of the same fingers
+    n_replica: int = 3             # PMOS unit fingers of the Rz replica's current
+    n_top: int = 1                 # fingers of the replica diode whose vgs becomes Rz's overdrive
+    n_rz: int = 5
     w_buffer: float = 20.0         # current buffer device (style buffer)
     w_sink: float = 50.0           # its current sink, at L_SOURCE
     n_buffer: int = 10             # unit fingers of its current
-    w_reset: float = 10.0
-    dummy_ratio: float = 0.5       # the dummy's width over the reset switch's
+    w_reset: float = 10.0          # um, in RESET_FINGER fingers
+    w_dummy: float = 5.0
     w_flip_n: float = 5.0
     w_flip_p: float = 10.0
     w_switch: float = 10.0
@@ -225,12 +298,41 @@ class Sizes:
         return self.n_buffer * UNIT_CURRENT if self.style == "buffer" else 0.0
 
     @property
-    def w_dummy(self):
-        return self.w_reset * self.dummy_ratio
+    def replica_current(self):
+        return self.n_replica * UNIT_CURRENT if self.style == "rz" else 0.0
+
+    @property
+    def w_mirror(self):
+        return self.n_mirror * FINGER
+
+    @property
+    def n_m5(self):
+        """m5's fingers: the second-stage current at the current of one mirror finger (whole once sized)."""
+        return 2 * self.n_mirror * self.n_second / self.n_tail
+
+    @property
+    def w_second(self):
+        return self.n_m5 * FINGER
+
+    @property
+    def w_replica_diode(self):
+        return FINGER
+
+    @property
+    def w_replica_top(self):
+        return self.n_top * FINGER
+
+    @property
+    def w_rz(self):
+        return self.n_rz * FINGER
+
+    @property
+    def dummy_ratio(self):
+        return self.w_dummy / self.w_reset
 
     @property
     def w_bottom(self):
-        return self.w_switch / 4
+        return whole(self.w_switch / 4)
 
 
 @dataclass
@@ -259,6 +361,7 @@ class Ota:
     c_buffer_node: float = 0.0
     headroom: float = 0.0
     noise_ratio: float = 0.0       # noise current at n1 over that of the pair, as gm3/gm1 in the OTA share
+    devices: dict = field(default_factory=dict)   # operating point of every conducting device, by instance name
 
 
 def _remembered(function):
@@ -279,41 +382,67 @@ def _remembered(function):
     return cached
 
 
+def bias_gate(models, spec):
+    """(mbn1, mbn2, mb): ibias into its NMOS diode, mirrored into the PMOS diode that sets pbias."""
+    vdd = spec.vdd
+    diode = bias(models, "nmos", L_BIAS, FINGER, spec.ibias, 1.0, diode=True)
+    vsg = vdd / 2
+    for _ in range(30):
+        sink = mirrored(models, "nmos", L_BIAS, BIAS_FINGERS * FINGER, diode.vgs, vdd - vsg)
+        reference = bias(models, "pmos", L_SOURCE, BIAS_FINGERS * UNIT_W, sink.current, 1.0, diode=True)
+        if abs(reference.vgs - vsg) < 1e-6:
+            break
+        vsg = reference.vgs
+    return diode, sink, reference
+
+
 @_remembered
 def ota_point(sizes, models, spec):
     vdd, vcm = spec.vdd, spec.vcm
-    half = sizes.tail / 2
-    mirror = bias(models, "nmos", sizes.l_mirror, sizes.w_mirror, half, 1.0, diode=True)
-    v_n1 = mirror.vgs
-    v_tail = vcm + 1.0
-    for _ in range(20):
-        pair = bias(models, "pmos", L_PAIR, sizes.w_pair, half, max(v_tail - v_n1, 0.05))
-        if abs(vcm + pair.vgs - v_tail) < 1e-6:
+    devices = dict(zip(("mbn1", "mbn2", "mb"), bias_gate(models, spec)))
+    vsg = devices["mb"].vgs
+
+    # the PMOS units carry what pbias gives them at their own vds
+    v_tail, v_n1 = vcm + 1.0, 1.0
+    for _ in range(30):
+        tail = mirrored(models, "pmos", L_SOURCE, UNIT_W * sizes.n_tail, vsg, max(vdd - v_tail, 0.05))
+        pair = bias(models, "pmos", L_PAIR, sizes.w_pair, tail.current / 2, max(v_tail - v_n1, 0.05))
+        mirror = bias(models, "nmos", sizes.l_mirror, sizes.w_mirror, tail.current / 2, 1.0, diode=True)
+        load = mirrored(models, "pmos", L_SOURCE, UNIT_W * sizes.n_second, vsg, vdd - vcm)
+        second = bias(models, "nmos", sizes.l_mirror, sizes.w_second, load.current, vcm)
+        moved = abs(vcm + pair.vgs - v_tail) + abs(second.vgs - v_n1)
+        v_tail, v_n1 = vcm + pair.vgs, second.vgs
+        if moved < 1e-6:
             break
-        v_tail = vcm + pair.vgs
-    tail = bias(models, "pmos", L_SOURCE, UNIT_W * sizes.n_tail, sizes.tail, max(vdd - v_tail, 0.05))
-    second = bias(models, "nmos", sizes.l_mirror, sizes.w_second, sizes.second, vcm)
-    load = bias(models, "pmos", L_SOURCE, UNIT_W * sizes.n_second, sizes.second, vdd - vcm)
-    mirror_out = bias(models, "nmos", sizes.l_mirror, sizes.w_mirror, half, v_n1)
+    mirror_out = mirrored(models, "nmos", sizes.l_mirror, sizes.w_mirror, mirror.vgs, v_n1)
+    devices.update(m1=bias(models, "pmos", L_PAIR, sizes.w_pair, tail.current / 2, max(v_tail - mirror.vgs, 0.05)),
+                   m2=pair, m3=mirror, m4=mirror_out, m5=second, m6=load, m7=tail)
     c_cap = sizes.cc * models.cap
     g1 = pair.gds + mirror_out.gds
     c1 = second.cgg + mirror_out.cdd + pair.cdd
     c2 = second.cdd + load.cdd
     ota = Ota(v_n1, v_tail, pair, mirror, second, load, tail, pair.gm, second.gm, g1, second.gds + load.gds,
-              c1, c2, pair.cgg, c_cap, 0.0, headroom=vdd - v_tail - tail.vdsat)
+              c1, c2, pair.cgg, c_cap, 0.0, headroom=vdd - v_tail - tail.vdsat, devices=devices)
     if sizes.style == "rz":
-        replica = bias(models, "nmos", sizes.l_mirror, sizes.w_replica_diode, REPLICA_CURRENT, 1.0, diode=True)
-        top = bias(models, "nmos", L_RZ, sizes.w_replica_top, REPLICA_CURRENT, 1.0, vsb=replica.vgs, diode=True)
-        ota.v_rz_gate = replica.vgs + top.vgs
+        v_gate = 2.0
+        for _ in range(30):
+            source = mirrored(models, "pmos", L_SOURCE, UNIT_W * sizes.n_replica, vsg, max(vdd - v_gate, 0.05))
+            replica = bias(models, "nmos", sizes.l_mirror, sizes.w_replica_diode, source.current, 1.0, diode=True)
+            top = bias(models, "nmos", L_RZ, sizes.w_replica_top, source.current, 1.0, vsb=replica.vgs, diode=True)
+            if abs(replica.vgs + top.vgs - v_gate) < 1e-6:
+                break
+            v_gate = replica.vgs + top.vgs
+        devices.update(mr1=replica, mr2=top, mr3=source)
+        ota.v_rz_gate = v_gate
         ota.rz, c_rz = triode(models, "nmos", L_RZ, sizes.w_rz, ota.v_rz_gate - v_n1, v_n1)
         ota.c1 += c_rz / 2
     else:
         buffer = bias(models, "nmos", sizes.l_mirror, sizes.w_buffer, sizes.buffer_current, v_n1 - BUFFER_NODE,
                       vsb=BUFFER_NODE)
         sink = bias(models, "nmos", L_SOURCE, sizes.w_sink, sizes.buffer_current, BUFFER_NODE)
-        # the buffer's current source keeps the W/L of the mirror unit at its own length
-        source = bias(models, "pmos", sizes.l_buffer_source, UNIT_W * sizes.n_buffer * sizes.l_buffer_source / L_SOURCE,
-                      sizes.buffer_current, vdd - v_n1)
+        # the buffer's current source keeps the W/L of the mirror unit at its own length, in whole fingers
+        width = whole(UNIT_W * sizes.n_buffer * sizes.l_buffer_source / L_SOURCE)
+        source = bias(models, "pmos", sizes.l_buffer_source, width, sizes.buffer_current, vdd - v_n1)
         ota.gm_buffer = buffer.gm
         ota.noise_ratio += (sink.gm + source.gm) / ota.gm1
         ota.g_buffer_node = buffer.gm + buffer.gds + sink.gds
@@ -322,7 +451,7 @@ def ota_point(sizes, models, spec):
         ota.c1 += source.cdd + buffer.cdd
         ota.headroom = min(ota.headroom, BUFFER_NODE - sink.vdsat, v_n1 - BUFFER_NODE - buffer.vdsat)
     ota.noise_ratio += mirror.gm / ota.gm1
-    ota.gain_db = equations.db(equations.two_stage_gain(ota.gm1, ota.gm5, pair.gds, ota.g1 - pair.gds,
+    ota.gain_db = equations.db(equations.two_stage_gain(ota.gm1, ota.gm5, pair.gds, mirror_out.gds,
                                                         second.gds, load.gds))
     return ota
 
@@ -348,10 +477,10 @@ class Switches:
 def switches(sizes, models, spec, ota):
     vdd, vcm = spec.vdd, spec.vcm
     cs = sizes.cs * models.cap
-    r_reset = triode(models, "nmos", L_SWITCH["nmos"], sizes.w_reset, vdd - vcm, vcm)[0]
-    overlap, junction = off_caps(models, "nmos", L_SWITCH["nmos"], sizes.w_reset, 0.01, vcm)
-    c_vg = ota.cin + overlap + junction + 2 * off_caps(models, "nmos", L_SWITCH["nmos"], sizes.w_dummy, 0.01, vcm)[0] \
-        + WIRE_VG
+    r_reset = triode(models, RESET_KIND, L_SWITCH["nmos"], sizes.w_reset, vdd - vcm, vcm)[0]
+    overlap, junction = off_caps(models, RESET_KIND, L_SWITCH["nmos"], sizes.w_reset, 0.01, vcm)
+    dummy = off_caps(models, RESET_KIND, L_SWITCH["nmos"], sizes.w_dummy, 0.01, vcm)
+    c_vg = ota.cin + overlap + junction + 2 * dummy[0] + 2 * dummy[1] + WIRE_VG
     inputs = np.linspace(spec.vin_min, spec.vin_max, 9)
     flip = [transmission_gate(models, sizes.w_flip_n, sizes.w_flip_p, v, vdd) for v in inputs]
     r_flip = transmission_gate(models, sizes.w_flip_n, sizes.w_flip_p, vcm, vdd)
@@ -465,9 +594,9 @@ def open_loop(sizes, ota, load):
 
 def margin_and_crossover(loop):
     """Phase margin in degrees and crossover in Hz; a loop that crosses unity more than once has no margin."""
-    crossover = unity_frequency(loop, low=1e1, high=1e11)
+    crossover = unity_frequency(loop, low_hz=1e1, high_hz=1e11)
     try:
-        margin = equations.phase_margin(loop, low=1e2, high=1e12)
+        margin = equations.phase_margin(loop, low_rad_s=1e2, high_rad_s=1e12).margin_deg
     except EquationError:
         margin = 0.0
     return margin, crossover
@@ -487,18 +616,19 @@ def settle_time(net, node, start, target, tolerance, span):
 
 # PEDESTAL
 
-def pedestal(sizes, models, spec, ota, sw, dummy=True, edge=RESET_EDGE):
+def pedestal(sizes, models, spec, ota, sw, dummy=True, edge=RESET_EDGE, evaluations=PEDESTAL_EVALUATIONS):
     """Held output minus input from the reset switch's charge when it opens, in V.
 
     A lumped model of the switch: half the channel charge goes to each side
     while the channel conducts between vout and vg, and the overlaps couple the
-    gate edge. The dummy (half width, both ends on vg) forms its channel from vg
-    alone on the complementary edge. vout is taken as its node capacitance,
-    because the edge is far faster than the OTA.
+    gate edge. The dummy (both ends on vg) forms its channel from vg alone on
+    the complementary edge. vout is taken as its node capacitance, because the
+    edge is far faster than the OTA. The sizing engine sizes the dummy against
+    ngspice instead; this model is its first estimate and its hand check.
     """
     vdd, vcm = spec.vdd, spec.vcm
     l = L_SWITCH["nmos"]
-    device = models.device("nmos", l)
+    device = models.device(RESET_KIND, l)
     vth = device.lookup("vth", vdd - vcm, 0.01, vcm)
     overdrive = vdd - vcm - vth
     channel_w = device.lookup("cgg_w", vdd - vcm, 0.01, vcm) - device.lookup("cgg_w", 0.0, 0.01, vcm)
@@ -512,7 +642,14 @@ def pedestal(sizes, models, spec, ota, sw, dummy=True, edge=RESET_EDGE):
     d_channel = channel * sizes.dummy_ratio if dummy else 0.0
     d_overlap = 2 * overlap * sizes.dummy_ratio if dummy else 0.0
 
+    count = 0
+
     def slope(t, state):
+        nonlocal count
+        count += 1
+        if count > evaluations:
+            raise SizingError(f"pedestal: the switch model took more than {evaluations} evaluations and did not finish "
+                              f"(edge {edge:g} s)")
         vg, vout = state
         on = t < edge
         gate = vdd - rate * t if on else 0.0
@@ -545,7 +682,7 @@ def pedestal_by_hand(sizes, models, spec, sw, overlap_swing=None):
     The swing defaults to the part of the edge below the turn-off point (vcm + VTH).
     """
     vdd, vcm = spec.vdd, spec.vcm
-    device = models.device("nmos", L_SWITCH["nmos"])
+    device = models.device(RESET_KIND, L_SWITCH["nmos"])
     vth = device.lookup("vth", vdd - vcm, 0.01, vcm)
     cox = (device.lookup("cgg_w", vdd - vcm, 0.01, vcm) - device.lookup("cgg_w", 0.0, 0.01, vcm)) / L_SWITCH["nmos"]
     overlap = device.lookup("cgd_w", 0.0, 0.01, vcm) * sizes.w_reset
@@ -598,10 +735,10 @@ def noise(sizes, models, spec, ota, sw):
 def supply_current(sizes, models, spec, sw):
     """(static, switching) current into vdd and ibias; clock_gen's own logic is not counted."""
     static = spec.ibias + UNIT_CURRENT * BIAS_FINGERS + sizes.tail + sizes.second + KEEPER_CURRENT
-    static += REPLICA_CURRENT if sizes.style == "rz" else sizes.buffer_current
+    static += sizes.replica_current + sizes.buffer_current
     n, p = L_SWITCH["nmos"], L_SWITCH["pmos"]
-    gates = sum(triode(models, "nmos", n, w, spec.vdd - spec.vcm, spec.vcm)[1]
-                for w in (sizes.w_reset, sizes.w_dummy, sizes.w_flip_n))
+    gates = sum(triode(models, RESET_KIND, n, w, spec.vdd - spec.vcm, spec.vcm)[1] for w in (sizes.w_reset, sizes.w_dummy))
+    gates += triode(models, "nmos", n, sizes.w_flip_n, spec.vdd - spec.vcm, spec.vcm)[1]
     gates += triode(models, "pmos", p, sizes.w_flip_p, spec.vcm, spec.vdd - spec.vcm)[1]
     boost = sw.boost[round(spec.vcm, 6)]
     switching = spec.clock * (spec.vdd * gates + sw.c_gate * boost)
@@ -655,7 +792,7 @@ def switch_figures(sizes, models, spec, sw):
     """The input switch's HD2 below the tone in dB, and the full-scale tracking error at the end of track."""
     ron = {v: triode(models, "nmos", L_SWITCH["nmos"], sizes.w_switch, vgs, v)[0] for v, vgs in sw.boost.items()}
     span = ron[round(spec.vin_max, 6)] - ron[round(spec.vin_min, 6)]
-    return {"switch_hd2_db": -equations.db(equations.rc_second_harmonic(span, sw.cs, spec.tone)),
+    return {"switch_hd2_db": -equations.db(equations.rc_second_harmonic(span, sw.cs, tone_hz=spec.tone)),
             "track_error": equations.track_error(max(ron.values()), sw.cs + sw.c_cs_bot, track_time(spec) - sizes.rise)}
 
 
@@ -779,10 +916,10 @@ def settling_step(sizes, spec, models):
     c_track = spec.load + ota.c2 + sw.cs + sw.c_vg
     best = None
     for wc in 2 * math.pi * np.geomspace(5e6, 300e6, 120):
-        p2 = equations.p2_for_margin(wc, PHASE_MARGIN_TARGET)
+        p2 = equations.p2_for_margin(wu_rad_s=wc, margin_deg=PHASE_MARGIN_TARGET).p2_rad_s
 
         def total(slew):
-            return sum(equations.settling(step, slew, wc, p2, tolerance))
+            return sum(equations.settling(step, slew, tolerance, wu_rad_s=wc, p2_rad_s=p2))
 
         if total(1e10) > budget:
             continue
@@ -808,8 +945,8 @@ def settling_step(sizes, spec, models):
 
 
 def crossovers(sizes, spec, ota, sw):
-    fc_hold = unity_frequency(loop_gain(sizes, ota, sw, spec.load, "hold"), low=1e1)
-    fc_track = unity_frequency(loop_gain(sizes, ota, sw, spec.load, "track"), low=1e1)
+    fc_hold = unity_frequency(loop_gain(sizes, ota, sw, spec.load, "hold"), low_hz=1e1)
+    fc_track = unity_frequency(loop_gain(sizes, ota, sw, spec.load, "track"), low_hz=1e1)
     return fc_hold, fc_track
 
 
@@ -821,49 +958,65 @@ def pair_step(sizes, spec, models, gm1):
     corner = _pick(values, lower=gm1)
     model = models[corner]
     ota = ota_point(sizes, model, spec)
-    # above the pair's gm/ID range the tail current grows instead
-    count = max(sizes.n_tail, math.ceil(2 * gm1 / PAIR_GM_ID[1] / UNIT_CURRENT - 1e-9))
+    # above the pair's gm/ID range the tail current grows instead; the tail keeps an even count of units
+    count = even(max(sizes.n_tail, math.ceil(2 * gm1 / PAIR_GM_ID[1] / UNIT_CURRENT - 1e-9)))
     half = count * UNIT_CURRENT / 2
     gm_id = max(gm1 / half, PAIR_GM_ID[0])
     density = density_for_gm_id(model, "pmos", L_PAIR, gm_id, max(ota.v_tail - ota.v_n1, 0.1))
+    # a whole pair of fingers on each side, for the common-centroid rows
+    w = whole(half / density, step=2)
     return Step("input pair", corner, f"gm1 = {gm1 * 1e3:.3f} mS at {corner}",
-                {"gm_id": gm_id, "w_um": half / density, "tail_ua": 2 * half * 1e6}), half / density, count
+                {"gm_id": gm_id, "w_exact_um": half / density, "w_um": w, "tail_ua": 2 * half * 1e6}), w, count
 
 
-def mirror_widths(sizes, spec, models):
+def even(count):
+    return count + count % 2
+
+
+def mirror_fingers(sizes, spec, models):
+    """m3 and m4 in whole fingers near MIRROR_GM_ID at tt, and the second stage raised to a whole number of them.
+
+    m5 is drawn from the same finger at the same current, so its vgs equals that of m3, and the Rz replica's diode
+    copies one of its fingers.
+    """
     model = models["tt"] if "tt" in models else next(iter(models.values()))
     density = density_for_gm_id(model, "nmos", sizes.l_mirror, MIRROR_GM_ID, 1.0)
-    w_mirror = sizes.tail / 2 / density
-    return w_mirror, w_mirror * sizes.second / (sizes.tail / 2)
+    per_side = max(1, round(sizes.tail / 2 / density / FINGER))
+    count = sizes.n_second
+    while (2 * per_side * count) % sizes.n_tail:
+        count += 1
+    # the replica carries one finger's current in whole PMOS units where it can
+    replica = max(1, round(sizes.tail / 2 / per_side / UNIT_CURRENT))
+    return replace(sizes, n_mirror=per_side, n_second=count, n_replica=replica)
 
 
 def replica_step(sizes, spec, models, rz_device="nmos"):
-    """The Rz replica: its gate at most RZ_GATE_MAX, and Rz*gm2 centred in its window over the corners."""
+    """The Rz replica: its gate at most RZ_GATE_MAX at every corner, and Rz*gm2 centred in its window over them."""
     if rz_device != "nmos":
         refuse_rz(rz_device, spec, models)
-    w_diode = sizes.w_second * REPLICA_CURRENT / sizes.second
     target = RZ_GATE_MAX - 0.1
-    widths = {}
-    for name, model in models.items():
-        diode = bias(model, "nmos", sizes.l_mirror, w_diode, REPLICA_CURRENT, 1.0, diode=True)
-        vgs = target - diode.vgs
-        widths[name] = REPLICA_CURRENT / model.device("nmos", L_RZ).lookup("id_w", vgs, vgs, diode.vgs)
-    corner = max(widths, key=widths.get)
-    w_top = widths[corner]
-    trial = replace(sizes, w_replica_diode=w_diode, w_replica_top=w_top, w_rz=1.0)
-    products = {}
-    for name, model in models.items():
-        ota = ota_point(trial, model, spec)
-        products[name] = ota.rz * ota.gm5
+    top = 1
+    while True:
+        trial = replace(sizes, n_top=top, n_rz=1)
+        gates = {name: ota_point(trial, model, spec).v_rz_gate for name, model in models.items()}
+        corner = _pick(gates, upper=target)
+        if gates[corner] <= target:
+            break
+        if top >= 20:
+            raise SizingError(f"Rz: the replica gate stays at {gates[corner]:.2f} V at {corner} with {top} top fingers, "
+                              f"{gates[corner] - target:.2f} V above {target:g} V")
+        top += 1
+    products = {name: (lambda ota: ota.rz * ota.gm5)(ota_point(trial, model, spec)) for name, model in models.items()}
     centre = math.sqrt(RZ_WINDOW[0] * RZ_WINDOW[1])
-    w_rz = math.sqrt(max(products.values()) * min(products.values())) / centre
+    # Rz goes with 1/W, so each product falls with the finger count
+    n_rz = max(1, round(math.sqrt(max(products.values()) * min(products.values())) / centre))
     spread = max(products.values()) / min(products.values())
     if spread > RZ_WINDOW[1] / RZ_WINDOW[0]:
         raise SizingError(f"Rz: Rz*gm2 spreads {spread:.2f} times over the corners, more than the window's "
                           f"{RZ_WINDOW[1] / RZ_WINDOW[0]:.2f}")
     return Step("Rz and its replica", corner, f"Rz gate at most {target:g} V at {corner}",
-                {"w_replica_diode_um": w_diode, "w_replica_top_um": w_top, "w_rz_um": w_rz,
-                 "rz_gm2_spread": spread}), w_diode, w_top, w_rz
+                {"replica_ua": sizes.replica_current * 1e6, "n_top": top, "n_rz": n_rz, "rz_gm2_spread": spread,
+                 "rz_gate_v": gates[corner]}), top, n_rz
 
 
 def refuse_rz(kind, spec, models):
@@ -887,7 +1040,7 @@ def reset_step(sizes, spec, models, points):
     """Reset switch width: its pole at least RESET_POLE_RATIO times the track-loop crossover at every corner."""
     ratios = {name: figures["reset_pole_ratio"] for name, figures in points.items()}
     corner = _pick(ratios, lower=RESET_POLE_DESIGN)
-    w = sizes.w_reset * RESET_POLE_DESIGN / ratios[corner]
+    w = whole(sizes.w_reset * RESET_POLE_DESIGN / ratios[corner], RESET_FINGER)
     return Step("reset switch", corner, f"reset pole {RESET_POLE_DESIGN:g} times the track crossover",
                 {"w_um": w}), w
 
@@ -895,7 +1048,7 @@ def reset_step(sizes, spec, models, points):
 def flip_step(sizes, spec, models, points):
     ratios = {name: figures["flip_pole_ratio"] for name, figures in points.items()}
     corner = _pick(ratios, lower=FLIP_POLE_RATIO)
-    w = sizes.w_flip_n * FLIP_POLE_RATIO / ratios[corner]
+    w = whole(sizes.w_flip_n * FLIP_POLE_RATIO / ratios[corner])
     return Step("flip transmission gate", corner, f"flip pole {FLIP_POLE_RATIO:g} times the hold crossover",
                 {"w_n_um": w, "w_p_um": 2 * w}), w
 
@@ -915,6 +1068,10 @@ def boost_step(sizes, spec, models):
                 break
             vgs = bound
         gate = gate_capacitance(sizes, model, bound, spec.vin_max)
+        if bound >= CHARGE_RAIL:
+            raise SizingError(f"bootstrap capacitor at {name}: the {bound:.3f} V boost that the {STRESS_TARGET:g} V "
+                              f"stress target allows at vin = {spec.vin_max:g} V needs more than the {CHARGE_RAIL:g} V "
+                              f"charge rail, by {bound - CHARGE_RAIL:.3f} V")
         allowed[name] = bound
         needed[name] = equations.cb_for_vgs(bound, CHARGE_RAIL, gate) / model.cap
     corner = min(needed, key=needed.get)
@@ -940,7 +1097,7 @@ def switch_step(sizes, spec, models, points):
     binding = f"switch HD2 {limit:g} dB below the tone at {corner}"
     if w_track > w:
         w, corner, binding = w_track, tracking, f"tracking error {TRACK_ERROR:g} at {tracking}"
-    return Step("input switch", corner, binding, {"w_um": w}), w
+    return Step("input switch", corner, binding, {"w_exact_um": w, "w_um": whole(w)}), whole(w)
 
 
 def rise_step(sizes, spec, models):
@@ -989,12 +1146,9 @@ def margin_step(sizes, spec, models):
         return found
 
     def with_second(count):
-        # m5 keeps its current density, so gm2 and the width of Rz go with the current
-        trial = replace(sizes, n_second=count, w_rz=sizes.w_rz * count / sizes.n_second)
-        w_mirror, w_second = mirror_widths(trial, spec, models)
-        trial = replace(trial, w_mirror=w_mirror, w_second=w_second,
-                        w_replica_diode=w_second * REPLICA_CURRENT / trial.second)
-        return trial
+        # m5 keeps its current density, so gm2 and Rz's finger count go with the current
+        trial = mirror_fingers(replace(sizes, n_second=count), spec, models)
+        return replace(trial, n_rz=max(1, round(sizes.n_rz * trial.n_second / sizes.n_second)))
 
     names = list(models)
     found = margins(sizes, names)
@@ -1028,20 +1182,49 @@ def margin_step(sizes, spec, models):
                 {"second_ua": chosen.second * 1e6, "least_margin_deg": min(found.values())}), chosen
 
 
-def dummy_step(sizes, spec, models):
-    """Dummy width for the least pedestal over the corners; the pedestal is linear in it."""
-    alone, half = {}, {}
-    for name, model in models.items():
-        ota = ota_point(sizes, model, spec)
-        sw = switches(sizes, model, spec, ota)
-        alone[name] = pedestal(sizes, model, spec, ota, sw, dummy=False)
-        half[name] = pedestal(replace(sizes, dummy_ratio=0.5), model, spec, ota, sw)
-    ratios = np.linspace(0.3, 0.7, 4001)
-    spread = [max(abs(alone[name] + (half[name] - alone[name]) * ratio / 0.5) for name in models) for ratio in ratios]
-    best = int(np.argmin(spread))
-    corner = max(models, key=lambda name: abs(alone[name] + (half[name] - alone[name]) * ratios[best] / 0.5))
+def lumped_pedestals(spec, models):
+    """The pedestal at every corner from the lumped switch model, for a design with no netlist to simulate."""
+    def pedestals(sizes):
+        found = {}
+        for name, model in models.items():
+            ota = ota_point(sizes, model, spec)
+            found[name] = pedestal(sizes, model, spec, ota, switches(sizes, model, spec, ota), dummy=sizes.w_dummy > 0)
+        return found
+    return pedestals
+
+
+def dummy_step(sizes, spec, pedestals):
+    """Dummy fingers for the least pedestal over the corners.
+
+    pedestals(sizes) gives the pedestal in V at every corner. It is taken with no dummy, with a one-finger dummy and
+    with a dummy as wide as the reset switch. Each finger past the first adds the same charge, so counts in between
+    lie on the straight line through the last two. The first finger also brings the charge of the instance's own ends
+    (about a quarter of a finger's in the kit's model), so the line is not drawn through the run without a dummy.
+    """
+    fingers = round(sizes.w_reset / RESET_FINGER)
+    if fingers < 2:
+        raise SizingError(f"the reset switch has {fingers} finger, and the dummy needs at least two to choose from")
+    alone = pedestals(replace(sizes, w_dummy=0.0))
+    one = pedestals(replace(sizes, w_dummy=RESET_FINGER))
+    full = pedestals(replace(sizes, w_dummy=fingers * RESET_FINGER))
+    if not sorted(alone) == sorted(one) == sorted(full):
+        raise SizingError("the runs with and without the dummy cover different corners")
+    per_finger = {name: (full[name] - one[name]) / (fingers - 1) for name in alone}
+
+    def predicted(count):
+        if count == 0:
+            return dict(alone)
+        return {name: one[name] + per_finger[name] * (count - 1) for name in alone}
+
+    def margin(count):
+        return worst(predicted(count), lower=-PEDESTAL_LIMIT, upper=PEDESTAL_LIMIT).margin
+
+    count = max(range(fingers + 1), key=lambda number: (margin(number), -number))
+    found = predicted(count)
+    corner = _pick(found, lower=-PEDESTAL_LIMIT, upper=PEDESTAL_LIMIT)
     return Step("pedestal dummy", corner, f"least pedestal over the corners, at most {PEDESTAL_LIMIT * 1e3:g} mV",
-                {"dummy_ratio": float(ratios[best]), "pedestal_mv": spread[best] * 1e3}), float(ratios[best])
+                {"dummy_fingers": count, "reset_fingers": fingers, "pedestal_mv": found[corner] * 1e3,
+                 "alone_mv": alone[corner] * 1e3}), count * RESET_FINGER, found, alone
 
 
 def buffer_step(sizes, spec, models, points):
@@ -1064,33 +1247,84 @@ class Result:
     spec: object
     sizes: Sizes
     steps: list
-    figures: dict          # corner to figures
-    skipped: list          # corners and crossings that the tables do not cover
+    figures: dict          # corner to predicted figures
     iterations: int
+    simulated: dict = field(default_factory=dict)   # corner to the ngspice operating point of miller_ota
+    pedestal_source: str = "lumped model"
 
 
-SETTLED = ("cs", "cc", "cb", "w_pair", "w_mirror", "w_second", "n_tail", "n_second", "w_rz", "w_reset", "w_flip_n",
+# the constraint that each step sizes for, as its refusals name it
+CONSTRAINTS = {
+    "noise budget": f"sampled_noise at {NOISE_SHARE_OF_LIMIT:.0%} of its row",
+    "slew and linear settling": f"settling at {SETTLING_SHARE_OF_LIMIT:.0%} of its row",
+    "input pair": f"gm1 with gm/ID from {PAIR_GM_ID[0]:g} to {PAIR_GM_ID[1]:g}",
+    "mirror fingers": f"m3 and m4 in whole fingers near gm/ID {MIRROR_GM_ID:g}",
+    "Rz and its replica": f"Rz gate at most {RZ_GATE_MAX - 0.1:g} V and Rz*gm2 within {RZ_WINDOW[0]:g} to {RZ_WINDOW[1]:g}",
+    "reset switch": f"reset pole {RESET_POLE_DESIGN:g} times the track crossover",
+    "flip transmission gate": f"flip pole {FLIP_POLE_RATIO:g} times the hold crossover",
+    "current buffer": f"buffer gm {BUFFER_GM_RATIO:g} times the Cc admittance",
+    "bootstrap capacitor": f"every judged pair of the boosted path at most {STRESS_TARGET:g} V",
+    "input switch": f"switch HD2 {SFDR_MARGIN_DB:g} dB below the sfdr row and tracking error {TRACK_ERROR:g}",
+    "gate rise": f"peak VGD at most {STRESS_TARGET:g} V on the wake-up step",
+    "second pole": f"phase margin {PHASE_MARGIN_TARGET:g} deg in hold and track",
+    "predictions": "every figure at every corner",
+    "operating point": "miller_ota in ngspice beside the engine's figures",
+    "pedestal dummy": f"pedestal at most {PEDESTAL_LIMIT * 1e3:g} mV at every corner",
+}
+
+
+def _step(name):
+    return refusing(name, CONSTRAINTS[name])
+
+
+SETTLED = ("cs", "cc", "cb", "w_pair", "n_mirror", "n_tail", "n_second", "n_rz", "n_top", "w_reset", "w_flip_n",
            "w_switch", "rise", "n_buffer")
 
+# widths that move in whole fingers, and the finger of each
+QUANTA = {"w_pair": 2 * FINGER, "w_reset": RESET_FINGER, "w_flip_n": FINGER, "w_switch": FINGER}
 
-def size(spec, models, style="rz", rz_device="nmos", skipped=(), iterations=30):
-    """Size one compensation style at the worst corners, and predict its figures at every covered corner."""
+
+def size(spec, models, style="rz", rz_device="nmos", iterations=30, simulation=None):
+    """Size one compensation style at the worst corners, and predict its figures at every corner.
+
+    simulation, when given, runs the ngspice steps: the operating point of miller_ota against the engine's own
+    figures, and the reset edge that sizes the pedestal dummy (quiet_sampler.simulated).
+    """
     if style not in STYLES:
         raise SizingError(f"unknown compensation style {style!r}; the engine sizes {', '.join(STYLES)}")
     if rz_device != "nmos":
         refuse_rz(rz_device, spec, models)
     if not models:
         raise SizingError("no corner has tables")
+    floor = spec.row("dc_gain").min + GAIN_MARGIN_DB
+    # the ngspice steps need a netlist, which only the Rz style has
+    simulation = simulation if style == "rz" else None
     try:
         # the buffer's current source loads the first stage, so with that style it is lengthened first
         lengths = [Sizes(style=style, l_mirror=length) for length in MIRROR_LENGTHS]
         if style == "buffer":
             lengths = [Sizes(style=style, l_buffer_source=length) for length in BUFFER_SOURCE_LENGTHS] + lengths[1:]
         for start in lengths:
-            result = _size(spec, models, start, skipped, iterations)
-            gains = {name: figures["gain_db"] for name, figures in result.figures.items()}
-            if min(gains.values()) >= spec.row("dc_gain").min + GAIN_MARGIN_DB:
+            result = _size(spec, models, start, iterations)
+            if min(figures["gain_db"] for figures in result.figures.values()) < floor:
+                continue
+            if simulation is None:
                 break
+            with _step("operating point"):
+                result.simulated = simulation.operating_points(result, models)
+            if min(found.gain_db for found in result.simulated.values()) >= floor:
+                break
+        pedestals = simulation.pedestals(spec, models) if simulation else lumped_pedestals(spec, models)
+        with _step("pedestal dummy"):
+            step, w_dummy, predicted, alone = dummy_step(result.sizes, spec, pedestals)
+        result.sizes = replace(result.sizes, w_dummy=w_dummy)
+        result.steps.insert(-1, step)
+        with _step("predictions"):
+            result.figures = {name: evaluate(result.sizes, model, spec)[0] for name, model in models.items()}
+        for name, figures in result.figures.items():
+            figures.update(pedestal_mv=1e3 * predicted[name], pedestal_alone_mv=1e3 * alone[name])
+        if simulation:
+            result.pedestal_source = "ngspice runs of the reset edge"
         check(result)
     except SizingError as error:
         raise SizingError(f"{style} style: {error}") from None
@@ -1103,71 +1337,90 @@ def _count(current, before, iteration):
     return count if iteration == 1 else math.ceil(math.sqrt(count * before) - 1e-9)
 
 
-def _size(spec, models, sizes, skipped, iterations):
+def _settled(name, before, after):
+    """How far a size moved in a pass; a move of one finger or one count is as settled as it can be."""
+    if isinstance(before, int):
+        return 0.0 if abs(after - before) <= 1 else abs(after / before - 1)
+    if name in QUANTA:
+        return 0.0 if abs(after - before) <= QUANTA[name] + 1e-9 else abs(after / before - 1)
+    return abs(after / before - 1)
+
+
+def _size(spec, models, sizes, iterations):
     """One sizing at fixed device lengths, iterated until the sizes settle."""
     style = sizes.style
     for iteration in range(1, iterations + 1):
         before = {name: getattr(sizes, name) for name in SETTLED}
         steps = []
 
-        step, cs, cc = noise_step(sizes, spec, models)
+        with _step("noise budget"):
+            step, cs, cc = noise_step(sizes, spec, models)
         steps.append(step)
         sizes = replace(sizes, cs=cap_value(cap_side(cs)), cc=cap_value(cap_side(cc)))
 
-        step, gm1, tail, second = settling_step(sizes, spec, models)
+        with _step("slew and linear settling"):
+            step, gm1, tail, second = settling_step(sizes, spec, models)
         steps.append(step)
-        sizes = replace(sizes, n_tail=_count(tail, sizes.n_tail, iteration),
+        sizes = replace(sizes, n_tail=even(_count(tail, sizes.n_tail, iteration)),
                         n_second=_count(second, sizes.n_second, iteration))
-        step, w_pair, n_tail = pair_step(sizes, spec, models, gm1)
+        with _step("input pair"):
+            step, w_pair, n_tail = pair_step(sizes, spec, models, gm1)
         steps.append(step)
-        sizes = replace(sizes, n_tail=n_tail)
-        w_mirror, w_second = mirror_widths(sizes, spec, models)
-        sizes = replace(sizes, w_pair=w_pair, w_mirror=w_mirror, w_second=w_second)
+        with _step("mirror fingers"):
+            sizes = mirror_fingers(replace(sizes, n_tail=n_tail, w_pair=w_pair), spec, models)
 
         if style == "rz":
-            step, w_diode, w_top, w_rz = replica_step(sizes, spec, models)
+            with _step("Rz and its replica"):
+                step, n_top, n_rz = replica_step(sizes, spec, models)
             steps.append(step)
-            sizes = replace(sizes, w_replica_diode=w_diode, w_replica_top=w_top, w_rz=w_rz)
+            sizes = replace(sizes, n_top=n_top, n_rz=n_rz)
 
-        points = {name: evaluate(sizes, model, spec, full=False)[0] for name, model in models.items()}
-        step, w_reset = reset_step(sizes, spec, models, points)
+        with _step("predictions"):
+            points = {name: evaluate(sizes, model, spec, full=False)[0] for name, model in models.items()}
+        with _step("reset switch"):
+            step, w_reset = reset_step(sizes, spec, models, points)
         steps.append(step)
-        step, w_flip = flip_step(sizes, spec, models, points)
+        with _step("flip transmission gate"):
+            step, w_flip = flip_step(sizes, spec, models, points)
         steps.append(step)
-        sizes = replace(sizes, w_reset=w_reset, w_flip_n=w_flip, w_flip_p=2 * w_flip)
+        # the dummy starts at half the reset switch; its own step sizes it once the passes settle
+        sizes = replace(sizes, w_reset=w_reset, w_dummy=whole(w_reset / 2, RESET_FINGER), w_flip_n=w_flip,
+                        w_flip_p=2 * w_flip)
         if style == "buffer":
-            step, count, w_buffer, w_sink = buffer_step(sizes, spec, models, points)
+            with _step("current buffer"):
+                step, count, w_buffer, w_sink = buffer_step(sizes, spec, models, points)
             steps.append(step)
             count = _count(count * UNIT_CURRENT, sizes.n_buffer, iteration)
-            sizes = replace(sizes, n_buffer=count, w_buffer=w_buffer * count / sizes.n_buffer,
-                            w_sink=w_sink * count / sizes.n_buffer)
+            sizes = replace(sizes, n_buffer=count, w_buffer=whole(w_buffer * count / sizes.n_buffer),
+                            w_sink=whole(w_sink * count / sizes.n_buffer))
 
-        step, cb, boost = boost_step(sizes, spec, models)
+        with _step("bootstrap capacitor"):
+            step, cb, boost = boost_step(sizes, spec, models)
         steps.append(step)
         sizes = replace(sizes, cb=cap_value(cap_side(cb)), boost=boost)
-        points = {}
-        for name, model in models.items():
-            sw = switches(sizes, model, spec, ota_point(sizes, model, spec))
-            points[name] = switch_figures(sizes, model, spec, sw)
-        step, w_switch = switch_step(sizes, spec, models, points)
+        with _step("input switch"):
+            points = {}
+            for name, model in models.items():
+                sw = switches(sizes, model, spec, ota_point(sizes, model, spec))
+                points[name] = switch_figures(sizes, model, spec, sw)
+            step, w_switch = switch_step(sizes, spec, models, points)
         steps.append(step)
         sizes = replace(sizes, w_switch=w_switch)
-        step, rise = rise_step(sizes, spec, models)
+        with _step("gate rise"):
+            step, rise = rise_step(sizes, spec, models)
         steps.append(step)
         sizes = replace(sizes, rise=rise)
 
-        step, sizes = margin_step(sizes, spec, models)
+        with _step("second pole"):
+            step, sizes = margin_step(sizes, spec, models)
         steps.append(step)
 
-        # a whole count of fingers is as settled as a count can be
-        changes = {name: 0.0 if isinstance(before[name], int) and abs(getattr(sizes, name) - before[name]) <= 1
-                   else abs(getattr(sizes, name) / before[name] - 1) for name in SETTLED if before[name]}
+        changes = {name: _settled(name, before[name], getattr(sizes, name)) for name in SETTLED if before[name]}
         if iteration >= 6:
             # the input pair's capacitance feeds back through beta into Cs and gm1, so later passes move halfway
-            damped = {name: math.sqrt(getattr(sizes, name) * before[name]) for name in SETTLED
-                      if before[name] and isinstance(before[name], float) and name not in ("cs", "cc", "cb")}
-            damped.update({name: cap_value(cap_side(math.sqrt(getattr(sizes, name) * before[name])))
-                           for name in ("cs", "cc", "cb")})
+            damped = {name: cap_value(cap_side(math.sqrt(getattr(sizes, name) * before[name])))
+                      for name in ("cs", "cc", "cb")}
+            damped["rise"] = math.sqrt(sizes.rise * before["rise"])
             sizes = replace(sizes, **damped)
         moving = max(changes, key=changes.get)
         if changes[moving] < 1e-2:
@@ -1176,13 +1429,12 @@ def _size(spec, models, sizes, skipped, iterations):
         raise SizingError(f"the sizing did not settle in {iterations} passes ({moving} still moves by "
                           f"{changes[moving]:.1%})")
 
-    step, ratio = dummy_step(sizes, spec, models)
-    steps.append(step)
-    sizes = replace(sizes, dummy_ratio=ratio)
-    figures = {name: evaluate(sizes, model, spec)[0] for name, model in models.items()}
+    with _step("predictions"):
+        figures = {name: evaluate(sizes, model, spec)[0] for name, model in models.items()}
     steps.append(Step("device lengths", "all", f"dc_gain at least {spec.row('dc_gain').min * 1:g} + "
-                      f"{GAIN_MARGIN_DB:g} dB", {"l_mirror_um": sizes.l_mirror, "l_pair_um": L_PAIR, "l_buffer_source_um": sizes.l_buffer_source}))
-    return Result(spec, sizes, steps, figures, list(skipped), iteration)
+                      f"{GAIN_MARGIN_DB:g} dB", {"l_mirror_um": sizes.l_mirror, "l_pair_um": L_PAIR,
+                                                 "l_buffer_source_um": sizes.l_buffer_source}))
+    return Result(spec, sizes, steps, figures, iteration)
 
 
 def requirements(spec):
@@ -1211,9 +1463,15 @@ ONLY = {"rz_gm2": "rz", "rz_gate_v": "rz"}  # requirements of one style
 
 
 def check(result):
-    """Refuse a design that misses a requirement at any covered corner, naming it and by how much."""
+    """Refuse a design that misses a requirement at any corner, naming it and by how much."""
     if not result.figures:
         raise SizingError("no corner has predicted figures")
+    if result.simulated:
+        floor = result.spec.row("dc_gain").min + GAIN_MARGIN_DB
+        pick = worst({name: found.gain_db for name, found in result.simulated.items()}, lower=floor)
+        if pick.margin < 0:
+            raise SizingError(f"gain_db in ngspice: {pick.value:.4g} at {pick.corner} against a limit of {floor:g} "
+                              f"(dc_gain row with {GAIN_MARGIN_DB:g} dB in hand); misses by {-pick.margin:.3g}")
     for figure, lower, upper, what in requirements(result.spec):
         if ONLY.get(figure, result.sizes.style) != result.sizes.style:
             continue

@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from quiet_sampler import tables
+from quiet_sampler import simulated, sizing, spec, tables
 
 
 @pytest.fixture(scope="session")
@@ -26,3 +26,17 @@ def copied(tmp_path):
     target = tmp_path / source.name
     shutil.copy(source, target)
     return target
+
+
+# ONE SIZING FOR THE WHOLE SESSION
+
+@pytest.fixture(scope="session")
+def models():
+    return sizing.load_models()
+
+
+@pytest.fixture(scope="session")
+def design(models, tmp_path_factory):
+    """The default specification sized in the Rz style, with the engine's ngspice steps."""
+    simulation = simulated.Simulation(tmp_path_factory.mktemp("sizing"))
+    return sizing.size(spec.load(), models, style="rz", simulation=simulation)

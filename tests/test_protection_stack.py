@@ -30,7 +30,7 @@ def stack(keeper):
 
 @pytest.fixture(scope="module")
 def predicted():
-    models = sizing.load_models()[0]["ss_cold"]
+    models = sizing.load_models()["ss_cold"]
     assert models.corner == CROSSING
     return GATE - sizing.protection_node(models, GATE)
 

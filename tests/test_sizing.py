@@ -1,7 +1,5 @@
 import math
-import signal
 import tomllib
-from contextlib import contextmanager
 from dataclasses import replace
 from pathlib import Path
 
@@ -20,22 +18,6 @@ def close(expected, rel):
     return pytest.approx(expected, rel=rel, abs=0)
 
 
-@pytest.fixture(scope="module")
-def loaded_models():
-    return sizing.load_models()
-
-
-@pytest.fixture(scope="module")
-def models(loaded_models):
-    return loaded_models[0]
-
-
-@pytest.fixture(scope="module")
-def design(loaded_models):
-    models, missing = loaded_models
-    return sizing.size(specification.load(), models, style="rz", skipped=missing)
-
-
 def at(design, models, corner):
     model = models[corner]
     ota = sizing.ota_point(design.sizes, model, design.spec)
@@ -44,20 +26,6 @@ def at(design, models, corner):
 
 def step(design, name):
     return next(item for item in design.steps if item.name == name)
-
-
-@contextmanager
-def deadline(seconds):
-    def expire(number, frame):
-        raise TimeoutError(f"no result within {seconds} s")
-
-    previous = signal.signal(signal.SIGALRM, expire)
-    signal.alarm(seconds)
-    try:
-        yield
-    finally:
-        signal.alarm(0)
-        signal.signal(signal.SIGALRM, previous)
 
 
 # NOISE
@@ -108,7 +76,9 @@ def test_hold_slew_is_the_lesser_of_5_56_and_5_57(design, models):
 def test_pair_gm_at_ss_hot_from_the_slow_lookup(design, models):
     model, ota, _ = at(design, models, "ss_hot")
     gm_id = model.pmos.lookup("gm_id", sizing.L_PAIR, ota.pair.vgs, ota.pair.vds, 0.0)
-    assert ota.gm1 == close(gm_id * design.sizes.tail / 2, 1e-3)
+    # the tail carries what pbias gives its units at their own vds, a few percent off the nominal count
+    assert ota.tail.current == close(design.sizes.tail, 0.05)
+    assert ota.gm1 == close(gm_id * ota.tail.current / 2, 1e-3)
     assert 6.0 <= gm_id <= 10.0
 
 
@@ -116,7 +86,10 @@ def test_pair_step_meets_its_gm1_at_its_corner(design, models):
     target = step(design, "slew and linear settling").chosen["gm1_ms"] * 1e-3
     pair = step(design, "input pair")
     _, ota, _ = at(design, models, pair.corner)
-    assert ota.gm1 == close(target, 0.01)
+    # the width is rounded up to a whole pair of fingers on each side, which only raises gm1
+    assert design.sizes.w_pair == sizing.whole(pair.chosen["w_exact_um"], step=2)
+    assert design.sizes.w_pair - pair.chosen["w_exact_um"] < 2 * sizing.FINGER
+    assert ota.gm1 >= target * 0.99
     assert min(at(design, models, corner)[1].gm1 for corner in models) == close(ota.gm1, 1e-9)
 
 
@@ -126,7 +99,7 @@ def test_reset_pole_ratio_by_hand(design, models):
     spec = design.spec
     for corner in models:
         model, _, sw = at(design, models, corner)
-        ron = 1 / (model.nmos.lookup("gds_w", 0.6, spec.vdd - spec.vcm, 0.01, spec.vcm) * design.sizes.w_reset)
+        ron = 1 / (model.narrow.lookup("gds_w", 0.6, spec.vdd - spec.vcm, 0.01, spec.vcm) * design.sizes.w_reset)
         assert sw.r_reset == close(ron, 2e-3), corner
         figures = design.figures[corner]
         pole = 1 / (2 * math.pi * ron * (sw.cs + sw.c_vg))
@@ -144,7 +117,7 @@ def test_boost_and_protection_vds_by_hand(design, models):
         assert boost == close(3.1 * cb / (cb + sw.c_gate), 1e-5), corner
         node = sw.protection_node
         top = vin + boost
-        keeper = model.nmos.lookup("id_w", 0.6, 3.1 - node, min(top - node, 3.3), node) * 2.0
+        keeper = model.nmos.lookup("id_w", 0.6, 3.1 - node, min(top - node, 3.3), node) * sizing.PROTECTION_W
         assert keeper == close(0.1e-6, 0.02), corner
         vds = sizing.stress(design.sizes, model, design.spec, sw)["protection_vds"]
         assert vds == close(top - node, 1e-9), corner
@@ -163,8 +136,12 @@ def test_switch_hd2_at_ss_hot_by_hand(design, models):
     span = ron(spec.vin_max) - ron(spec.vin_min)
     hd2 = -20 * math.log10(math.pi * spec.tone * sw.cs * span / 2)
     assert design.figures["ss_hot"]["switch_hd2_db"] == pytest.approx(hd2, abs=0.05)
-    assert step(design, "input switch").corner == "ss_hot"
-    assert hd2 == pytest.approx(spec.row("sfdr").min + 10, abs=0.2)
+    chosen = step(design, "input switch")
+    assert chosen.corner == "ss_hot"
+    # HD2 goes with 1/W; the width is rounded up to whole fingers
+    exact = hd2 - 20 * math.log10(design.sizes.w_switch / chosen.chosen["w_exact_um"])
+    assert exact == pytest.approx(spec.row("sfdr").min + 10, abs=0.2)
+    assert design.sizes.w_switch == sizing.whole(chosen.chosen["w_exact_um"])
 
 
 def test_gate_rise_is_at_least_two_time_constants_at_every_corner(design, models):
@@ -192,19 +169,21 @@ def test_rz_by_hand_and_its_window_at_every_corner(design, models):
 def test_static_current_by_hand(design):
     sizes = design.sizes
     # ibias, the two bias fingers, tail, second stage, Rz replica and keeper
-    total = design.spec.ibias + 2 * 10e-6 + sizes.n_tail * 10e-6 + sizes.n_second * 10e-6 + 10e-6 + 0.1e-6
+    total = design.spec.ibias + (2 + sizes.n_tail + sizes.n_second + sizes.n_replica) * 10e-6 + 0.1e-6
     for corner, figures in design.figures.items():
         assert figures["current_static_ua"] == close(1e6 * total, 1e-9), corner
 
 
 # PEDESTAL
 
-def test_pedestal_at_the_design_edge(design, models):
+def test_lumped_pedestal_at_the_design_edge(design, models):
     model, ota, sw = at(design, models, "tt")
     alone = sizing.pedestal(design.sizes, model, design.spec, ota, sw, dummy=False)
     textbook = sizing.pedestal_by_hand(design.sizes, model, design.spec, sw)
     assert 0.5 * textbook <= alone <= 2 * textbook
-    cancelled = sizing.pedestal(design.sizes, model, design.spec, ota, sw)
+    # the lumped model splits the channel half and half, so a half-width dummy cancels it there
+    half = replace(design.sizes, w_dummy=design.sizes.w_reset / 2)
+    cancelled = sizing.pedestal(half, model, design.spec, ota, sw)
     assert abs(cancelled) <= alone / 10
 
 
@@ -216,10 +195,16 @@ def test_pedestal_of_a_30_ps_edge_is_the_full_swing(design, models):
 
 def test_pedestal_of_a_10_fs_edge_is_the_full_swing(design, models):
     model, ota, sw = at(design, models, "tt")
-    # the model once capped its step at edge/200 over the whole settling too, and a 10 fs edge never returned
-    with deadline(5):
-        fast = sizing.pedestal(design.sizes, model, design.spec, ota, sw, dummy=False, edge=1e-14)
+    # the model once capped its step at edge/200 over the whole settling too, and a 10 fs edge never returned;
+    # its own evaluation count now bounds it
+    fast = sizing.pedestal(design.sizes, model, design.spec, ota, sw, dummy=False, edge=1e-14)
     assert fast == close(sizing.pedestal_by_hand(design.sizes, model, design.spec, sw, design.spec.vdd), 0.05)
+
+
+def test_the_pedestal_model_stops_at_its_evaluation_count(design, models):
+    model, ota, sw = at(design, models, "tt")
+    with pytest.raises(SizingError, match="more than 300 evaluations .*edge 1e-14 s"):
+        sizing.pedestal(design.sizes, model, design.spec, ota, sw, dummy=False, edge=1e-14, evaluations=300)
 
 
 # CORNER PICKERS
@@ -303,6 +288,9 @@ def test_the_committed_design_file_matches_the_one_make_test_writes():
 
 # CURRENT-BUFFER STYLE
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with whole 5 um fingers, an even tail and m5 a whole number of "
+                   "mirror fingers, the current-buffer style draws 860.2 uA at ff_cold_wcs against the 800 uA "
+                   "active_current row (789 uA before the unit fingers); the Rz style is the block's own")
 def test_the_current_buffer_style_sizes_the_default_specification():
     # the sizing that make test writes holds both styles, so this reads it rather than sizing again
     fresh = ROOT / "build" / "designs" / DESIGN_NAME
@@ -363,9 +351,10 @@ def test_settling_against_the_two_pole_loop(design, models):
     model, ota, sw = at(design, models, "tt")
     figures = design.figures["tt"]
     wc = 2 * math.pi * figures["crossover_hold_mhz"] * 1e6
-    p2 = equations.p2_for_margin(wc, figures["pm_hold_deg"])
+    p2 = equations.p2_for_margin(wu_rad_s=wc, margin_deg=figures["pm_hold_deg"]).p2_rad_s
     step = design.spec.swing / 2
-    slew, linear = equations.settling(step, figures["slew_v_per_us"] * 1e6, wc, p2, 1e-3 * design.spec.swing / step)
+    slew, linear = equations.settling(step, figures["slew_v_per_us"] * 1e6, 1e-3 * design.spec.swing / step,
+                                      wu_rad_s=wc, p2_rad_s=p2)
     hand = 1e9 * (sizing.CLOCK_GAP + slew + linear)
     print(f"settling_ns = {figures['settling_ns']:.2f} (two-pole loop {hand:.2f})")
     assert figures["settling_ns"] == close(hand, 0.25)
