@@ -35,7 +35,7 @@ First review
      - A protection NMOS with its gate at vdd under a 5.45 V node sees about 3.37 V at ss, -40 °C.
      - high
      - Every judged pair is sized for 3.2 V at the worst crossing. Cb charges slightly below vdd and protection gates sit below vdd where track allows.
-     - Partly built: the sizing engine sizes Cb for 3.2 V on the protection VDS at ss, -40 °C, and tests/test_protection_stack.py compares its closed form with an ngspice operating point of the stack at that crossing (3.186 V against 3.171 V, within the 20 mV allowed). Stress at that crossing is not built yet.
+     - Partly built: the sizing engine sizes Cb for 3.2 V on the protection VDS at ss, -40 °C, and tests/test_protection_stack.py compares its closed form with an ngspice operating point of the stack at that crossing (3.1665 V against 3.1665 V on one 5 um finger, within the 20 mV allowed). Stress at that crossing is not built yet.
    * - 4
      - Input switch sees about 4 V at the start of track
      - With cs_bot still at 0.85 V and vin at 2.45 V, a 0.4 ns gate rise leaves cs_bot near 1.4 V when the gate reaches 5.45 V.
@@ -59,7 +59,7 @@ First review
      - The first-stage output sits about 0.87 V above vss, so a PMOS Rz with its well at vdd is off.
      - medium
      - Rz is an sg13_hv_nmos in triode with its gate at vdd. Rz·gm2 is held between 0.7 and 1.4 at every corner and crossing.
-     - Built in miller_ota (device mz). The first cut measures Rz·gm5 from 0.82 to 1.37 over the corners and crossings (runs/ota_first_cut.md). The engine refuses a PMOS Rz (tests/test_sizing.py) and holds Rz·gm2 between 0.7 and 1.4 at the seven corners and crossings the tables cover. sf and fs are not covered.
+     - Built in miller_ota (device mz). The first cut measures Rz·gm5 from 0.82 to 1.37 over the corners and crossings (runs/ota_first_cut.md). The engine refuses a PMOS Rz (tests/test_sizing.py) and holds Rz·gm2 between 0.7 and 1.4 at all nine corners and crossings (0.96 to 1.03, runs/sizing_5msps.md). An ngspice operating point of the sized OTA gives Rz·gm2 within 3.3 to 4.8% of the engine at tt, ss_hot, ff_cold and ff_hot (tests/test_engine_ngspice.py).
    * - 8
      - Wake-up figure depends on the phase of pd
      - A release 150 ns after a track edge gives 850 ns and one 151 ns after gives 1049 ns.
@@ -141,7 +141,7 @@ Findings after the first landing
    * - 18
      - The reset switch's pedestal breaks the offset row before any mismatch
      - The engine predicts the pedestal and sample_hold cancels it to 3 mV or less at every corner and crossing.
-     - Partly built: the engine sizes a dummy on vg for the least pedestal over the covered corners (0.064 mV at worst, against 20.6 to 28.8 mV for the switch alone, runs/sizing_5msps.md). tests/test_sizing.py compares the model with a hand calculation of channel and overlap charge over Cs. The offset bench and sample_hold are not built yet.
+     - Partly built: the engine sizes a dummy on vg against ngspice runs of the reset edge at all nine corners (finding 26). It predicts 1.86 mV at worst, against 18.1 to 24.3 mV for the switch alone (runs/sizing_5msps.md). tests/test_reset_edge.py compares the bench's pedestal without a dummy with a hand calculation of channel and overlap charge over Cs. The offset bench and sample_hold are not built yet.
    * - 19
      - The loop probe's low-frequency check reads the DC path
      - The check compares the return ratio at 1 MHz.
@@ -149,12 +149,36 @@ Findings after the first landing
    * - 20
      - The first-cut OTA misses the hold margin at ff_cold
      - The engine places the second pole for 63° in both loops on the schematic.
-     - Partly built: the engine's design predicts 74.4° in hold and 63.3° in track at its worst covered corner (runs/sizing_5msps.md). miller_ota is still the first cut until the views issue regenerates it, and hold_loop is not built.
+     - Partly built: the engine's design predicts 77.0° in hold and 63.6° in track at its worst corner (runs/sizing_5msps.md). miller_ota is still the first cut until the views issue regenerates it, and hold_loop is not built.
    * - 21
      - Rz is overstressed at wake-up with its gate at vdd
      - Rz's gate comes from a replica at 2.7 V or less, and floating nodes have defined levels in power-down.
-     - Partly built: the engine sizes the replica for 2.6 V at its worst corner (ss_hot) and writes it into the miller_ota device list of designs/sample_hold_5msps.toml. The cell in cells/ is still the first cut, and the power-down levels belong to sample_hold.
+     - Partly built: the engine sizes the replica for 2.6 V at its worst corner (2.20 V at ss_cold) and writes it into the miller_ota device list of designs/sample_hold_5msps.toml. The cell in cells/ is still the first cut, and the power-down levels belong to sample_hold.
    * - 22
      - A 1 TΩ DC path cannot hold the hold-state operating point at 125 °C
      - A 1e12 H inductor replaces it in the loop bench.
      - Not built yet: the hold_loop command. The engine's hold model uses a 1 pS path in its place.
+
+Findings after the sizing engine landed
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 40 34
+
+   * - #
+     - Finding
+     - Fix
+     - Status
+   * - 25
+     - Table figures do not hold at narrow fingers, so the engine's OTA gave 3 dB less gain in ngspice than predicted, and Rz·gm5 drifted to 1.31
+     - Every device that the engine models is drawn from the tables' own 5 um finger, with ratios set by finger counts of one unit. The reset switch and its dummy use a 1 um finger with a table of its own (nmos_narrow). After the last pass the engine runs an ngspice operating point of the sized miller_ota and compares it device by device (doc/sizing.rst, Finger widths).
+     - Built. Every device lies within 0.1% of ngspice in current, gm and gds at tt, ss_hot, ff_cold and ff_hot, and the gain within 0.1 dB (70.3 dB at ff_hot in ngspice). Rz's gds lies 3.4 to 5.1% off. tests/test_engine_ngspice.py holds the tolerances, and tests/test_op_compare.py holds the cases just past each tolerance and a missing device.
+   * - 26
+     - The lumped pedestal model is fifty times optimistic
+     - The dummy is sized against ngspice runs of the reset edge on the hold configuration at all nine corners, with the dummy's fingers interpolated between a one-finger dummy and a full-width one.
+     - Built. With 6 of 14 fingers the engine predicts 1.39 to 1.86 mV. tests/test_engine_ngspice.py runs the chosen dummy at tt, ss_hot and ff_cold and gets 1.512, 1.536 and 1.395 mV, within 0.5 mV of the prediction and under 3 mV. The kit's model adds a charge of its own to each dummy instance, so a line through the run without a dummy misses by 0.38 mV (a listed miss in tests/test_reset_edge.py).
+   * - 27
+     - A feasible-looking specification ends in a traceback
+     - Every step runs inside a guard that turns what it raises into a refusal naming the style, the step, the constraint, the corner and by how much. The boost step refuses a boost that reaches the 3.1 V charge rail.
+     - Built. tests/test_refusals.py holds a case for each step that can raise.

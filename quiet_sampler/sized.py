@@ -97,7 +97,7 @@ def report(result):
                                   for name, value in _sizes(result).items()]
     lines += [_table(rows), ""]
     names = [name for name in sizing.PREDICTED_CORNERS if name in result.figures]
-    rows = [("prediction", "unit", *names, "worst covered corner")]
+    rows = [("prediction", "unit", *names, "worst corner")]
     limits = {figure: (lower, upper) for figure, lower, upper, _ in sizing.requirements(result.spec)}
     for figure, unit, label in PREDICTIONS:
         values = {name: figures[figure] for name, figures in result.figures.items() if figure in figures}

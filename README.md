@@ -13,11 +13,11 @@ make          # installs the package into .venv, builds the CI tables, sizes the
 make test     # the same set-up, then the unit tests, the pending list and a whole sign-off run
 ```
 
-The main job is `quiet-sampler size` (`make size`). It sizes the sample-and-hold from specs/sample_hold_5msps.toml and the device tables at the worst corner of each step, prints a report of each step with its binding constraint, the sizes and the predicted figures at tt, ss_hot and ff_cold, and writes designs/sample_hold_5msps.toml. It sizes both compensation styles of the OTA (Cc with an NMOS Rz, and the current buffer of Fig. 5.25), and stops with the constraint that failed, and by how much, when a specification cannot be met. doc/sizing.rst describes the steps and the models behind the predictions. The miller_ota cell in cells/ is still the hand-sized first cut; the views that follow the design file come next.
+The main job is `quiet-sampler size` (`make size`). It sizes the sample-and-hold from specs/sample_hold_5msps.toml and the device tables at the worst of the nine corners and crossings for each step, in whole fingers of the tables' own 5 um reference finger. It then runs two ngspice steps: an operating point of the sized miller_ota, compared device by device with the engine's figures, and runs of the reset edge that size the pedestal dummy. It prints a report of each step with its binding constraint, the sizes, the predicted figures at tt, ss_hot and ff_cold and the device-by-device comparison, and writes designs/sample_hold_5msps.toml. It sizes both compensation styles of the OTA (Cc with an NMOS Rz, and the current buffer of Fig. 5.25), and a specification that cannot be met ends in a refusal that names the step, the constraint, the corner and by how much. doc/sizing.rst describes the steps and the models behind the predictions. The miller_ota cell in cells/ is still the hand-sized first cut; the views that follow the design file come next.
 
 `make characterise` prints the operating point, open-loop AC and slew of miller_ota on the schematic at every corner and crossing.
 
-`make tables` sweeps sg13_hv_nmos and sg13_hv_pmos in batch ngspice at tt, ss and ff and at -40, 27 and 125 °C, and writes their gm/ID tables to build/tables/ci. The grid is the coarse one that CI uses (about 3 minutes on two cores). `make tables-full` writes the finer grid for design work to build/tables/full (about 3 minutes on eight cores and 1 GB on disk). Tables are never committed. quiet_sampler/tables.py looks up any stored quantity (ID/W, gm/ID, gm/gds, gds/W, fT, Cgg/W, Cgd/W, Cdd/W, VTH, VDSAT) at a length and bias, and the inverse lookups such as VGS at a given gm/ID:
+`make tables` sweeps sg13_hv_nmos and sg13_hv_pmos on two 5 um fingers, and sg13_hv_nmos on two 1 um fingers (the kind nmos_narrow, for the reset switch and its dummy), in batch ngspice at tt, ss and ff at -40, 27 and 125 °C and at sf and fs at 27 °C, and writes their gm/ID tables to build/tables/ci. The grid is the coarse one that CI uses (about 3 minutes on two cores, runs/device_tables.md). `make tables-full` writes the finer grid for design work to build/tables/full; runs/device_tables.md gives its time for the older set of tables, and it was not rebuilt with the new kinds. Tables are never committed. quiet_sampler/tables.py looks up any stored quantity (ID/W, gm/ID, gm/gds, gds/W, fT, Cgg/W, Cgd/W, Cdd/W, VTH, VDSAT) at a length and bias, and the inverse lookups such as VGS at a given gm/ID:
 
 ```
 from quiet_sampler import tables

@@ -1,141 +1,196 @@
 # Sizing of sample_hold_5msps
 
-Run: `quiet-sampler size` (the main job of `make`) on 2026-12-25 on an 8-core machine, from specs/sample_hold_5msps.toml and the CI device tables that `make tables` built here. The sizing steps are worked from the tables and closed forms only; nothing here was simulated in ngspice, so every figure below is a prediction until `make verify` exists. The design file it wrote is designs/sample_hold_5msps.toml. Wall time of the command: about 45 s, most of it the current-buffer style (18 passes); the Rz style alone settles in 4 passes and about 13 s.
+Run: `quiet-sampler size` (the main job of `make`) on 2026-12-25 on an 8-core machine that other jobs shared, from specs/sample_hold_5msps.toml and the CI device tables of all nine corners and crossings that `make tables` built here. The design file it wrote is designs/sample_hold_5msps.toml. Wall time of the command: 60 s, peak memory 0.83 GB. The Rz style settles in 3 passes, and its ngspice steps (four operating points and 27 runs of the reset edge) take about 15 s of that on 8 cores.
+
+The engine's figures come from the tables and closed forms, except for two steps that ran ngspice. The operating point of miller_ota is compared device by device below, each cell reading engine / ngspice (error); every device lies within 0.1%. The pedestal comes from runs of the reset edge. GBW, phase margin and settling have not been compared with ngspice (`make verify` is not built yet).
+
+The current-buffer style is refused at the end: with whole fingers it draws 860 uA at ff_cold_wcs against the 800 uA row.
 
 ```
-sizing sample_hold_5msps at tt, ss_hot, ff_cold, ss_cold, ff_hot, ss_hot_bcs, ff_cold_wcs
+sizing sample_hold_5msps at tt, ss_hot, ff_cold, ss_cold, ff_hot, ss_hot_bcs, ff_cold_wcs, sf, fs
 
-Cc with the NMOS Rz and its replica (Fig. 5.23): settled in 4 passes
+Cc with the NMOS Rz and its replica (Fig. 5.23): settled in 3 passes
 
-| step                     | corner      | binding constraint                                  | chosen                                                                                            |
-|--------------------------|-------------|-----------------------------------------------------|---------------------------------------------------------------------------------------------------|
-| noise budget             | ss_hot_bcs  | sampled_noise at 90% of 250 uV                      | sampled_share = 0.15, cs_pf = 1.006, cc_min_pf = 0.9461                                           |
-| slew and linear settling | ss_hot      | settling at 80% of 60 ns                            | crossover_mhz = 26.07, slew_v_per_us = 37.41, gm1_ms = 0.2068, tail_ua = 41.35, second_ua = 243.5 |
-| input pair               | ss_hot      | gm1 = 0.207 mS at ss_hot                            | gm_id = 8.27, w_um = 61.57, tail_ua = 50                                                          |
-| Rz and its replica       | ss_hot      | Rz gate at most 2.6 V at ss_hot                     | w_replica_diode_um = 1.817, w_replica_top_um = 0.3579, w_rz_um = 22, rz_gm2_spread = 1.017        |
-| reset switch             | ss_hot_bcs  | reset pole 6 times the track crossover              | w_um = 13.74                                                                                      |
-| flip transmission gate   | ss_cold     | flip pole 8 times the hold crossover                | w_n_um = 2.485, w_p_um = 4.971                                                                    |
-| bootstrap capacitor      | ss_cold     | protection VDS at most 3.2 V at ss_cold             | cb_pf = 0.5356, boost_v = 2.814                                                                   |
-| input switch             | ss_hot      | switch HD2 70 dB below the tone at ss_hot           | w_um = 8.487                                                                                      |
-| gate rise                | ss_hot      | peak VGD 3.2 V on the 2.45 V wake-up step           | rise_ns = 3.33                                                                                    |
-| second pole              | ss_hot_bcs  | phase margin 63 deg in hold and track at ss_hot_bcs | second_ua = 280, least_margin_deg = 63.26                                                         |
-| pedestal dummy           | ff_cold_wcs | least pedestal over the corners, at most 3 mV       | dummy_ratio = 0.5045, pedestal_mv = 0.06426                                                       |
-| device lengths           | all         | dc_gain at least 66 + 3 dB                          | l_mirror_um = 0.6, l_pair_um = 1, l_buffer_source_um = 2                                          |
+| step                     | corner     | binding constraint                                  | chosen                                                                                            |
+|--------------------------|------------|-----------------------------------------------------|---------------------------------------------------------------------------------------------------|
+| noise budget             | ss_hot_bcs | sampled_noise at 90% of 250 uV                      | sampled_share = 0.15, cs_pf = 0.9841, cc_min_pf = 0.9685                                          |
+| slew and linear settling | ss_hot     | settling at 80% of 60 ns                            | crossover_mhz = 26.07, slew_v_per_us = 37.41, gm1_ms = 0.2087, tail_ua = 41.75, second_ua = 238.8 |
+| input pair               | ss_hot     | gm1 = 0.209 mS at ss_hot                            | gm_id = 6.958, w_exact_um = 46.71, w_um = 50, tail_ua = 60                                        |
+| Rz and its replica       | ss_cold    | Rz gate at most 2.6 V at ss_cold                    | replica_ua = 30, n_top = 1, n_rz = 11, rz_gm2_spread = 1.078, rz_gate_v = 2.196                   |
+| reset switch             | ss_hot_bcs | reset pole 6 times the track crossover              | w_um = 14                                                                                         |
+| flip transmission gate   | ss_cold    | flip pole 8 times the hold crossover                | w_n_um = 5, w_p_um = 10                                                                           |
+| bootstrap capacitor      | ss_cold    | protection VDS at most 3.2 V at ss_cold             | cb_pf = 0.7602, boost_v = 2.834                                                                   |
+| input switch             | ss_hot     | switch HD2 70 dB below the tone at ss_hot           | w_exact_um = 8.162, w_um = 10                                                                     |
+| gate rise                | ss_hot     | peak VGD 3.2 V on the 2.45 V wake-up step           | rise_ns = 2.834                                                                                   |
+| second pole              | ss_hot_bcs | phase margin 63 deg in hold and track at ss_hot_bcs | second_ua = 330, least_margin_deg = 63.62                                                         |
+| pedestal dummy           | ss_hot_bcs | least pedestal over the corners, at most 3 mV       | dummy_fingers = 6, reset_fingers = 14, pedestal_mv = 1.862, alone_mv = 22.04                      |
+| device lengths           | all        | dc_gain at least 66 + 3 dB                          | l_mirror_um = 0.6, l_pair_um = 1, l_buffer_source_um = 2                                          |
 
-| size               | value  |
-|--------------------|--------|
-| l_mirror_um        | 0.6    |
-| cs_pf              | 1.01   |
-| cc_pf              | 0.949  |
-| cb_pf              | 0.5388 |
-| w_pair_um          | 61.57  |
-| w_mirror_um        | 4.541  |
-| w_second_um        | 50.86  |
-| n_tail             | 5      |
-| n_second           | 28     |
-| w_rz_um            | 22.81  |
-| w_replica_diode_um | 1.817  |
-| w_replica_top_um   | 0.3579 |
-| w_reset_um         | 13.74  |
-| dummy_ratio        | 0.5045 |
-| w_flip_n_um        | 2.485  |
-| w_flip_p_um        | 4.971  |
-| w_switch_um        | 8.487  |
-| boost_v            | 2.814  |
-| rise_ns            | 3.33   |
+| size        | value  |
+|-------------|--------|
+| l_mirror_um | 0.6    |
+| cs_pf       | 0.9871 |
+| cc_pf       | 0.9718 |
+| cb_pf       | 0.763  |
+| w_pair_um   | 50     |
+| n_tail      | 6      |
+| n_second    | 33     |
+| n_mirror    | 1      |
+| n_replica   | 3      |
+| n_top       | 1      |
+| n_rz        | 12     |
+| w_reset_um  | 14     |
+| w_dummy_um  | 6      |
+| w_flip_n_um | 5      |
+| w_flip_p_um | 10     |
+| w_switch_um | 10     |
+| boost_v     | 2.834  |
+| rise_ns     | 2.834  |
 
 | prediction                                              | unit | tt         | ss_hot   | ff_cold    | worst covered corner |
 |---------------------------------------------------------|------|------------|----------|------------|----------------------|
-| GBW, open loop into the load                            | MHz  | 42.02      | 30.56    | 55.3       |                      |
-| phase margin in hold                                    | deg  | 76.46      | 76.65    | 75.92      | 74.4 (ss_hot_bcs)    |
-| phase margin in track                                   | deg  | 65.88      | 65.58    | 65.32      | 63.26 (ss_hot_bcs)   |
-| hold-loop crossover                                     | MHz  | 33.77      | 25.14    | 43.18      |                      |
-| track-loop crossover                                    | MHz  | 39.03      | 28.11    | 51.54      |                      |
-| settling of the 0.8 V step to 1.6 mV, from the clk edge | ns   | 30.27      | 37.37    | 25.28      | 37.37 (ss_hot)       |
-| residual on vg at the end of track                      | uV   | 1.4196e-05 | 0.02134  | 9.3304e-10 |                      |
-| pedestal with the dummy                                 | mV   | -0.01277   | -0.03758 | 0.0255     | 0.0642 (ff_cold_wcs) |
-| pedestal of the reset switch alone                      | mV   | 24.07      | 20.59    | 28.75      |                      |
-| switch gate to cs_bot, first track after a wake-up      | V    | 2.927      | 3.174    | 2.802      | 3.174 (ss_hot)       |
-| switch gate to cs_bot, 1.6 V step                       | V    | 2.919      | 3.132    | 2.801      |                      |
-| largest judged pair of the boosted path                 | V    | 3.1        | 3.122    | 3.1        | 3.192 (ss_cold)      |
-| supply current into vdd and ibias                       | uA   | 372.2      | 372.1    | 372.3      | 372.3 (ff_cold_wcs)  |
-| DC gain (5.8)                                           | dB   | 72.69      | 72.05    | 72.96      | 71.59 (ff_hot)       |
-| sampled noise, both shares                              | uV   | 183.5      | 197.5    | 174.1      | 224.4 (ss_hot_bcs)   |
-| sampled share                                           | uV   | 71.27      | 77.31    | 67.23      |                      |
-| OTA share, frozen in track and held                     | uV   | 169.1      | 181.7    | 160.6      |                      |
-| switch HD2 below the tone                               | dB   | 75.45      | 70       | 80.64      | 70 (ss_hot)          |
-| slew rate in hold                                       | V/us | 52.69      | 47.9     | 58.54      |                      |
-| boosted VGS at the top of the range                     | V    | 2.81       | 2.841    | 2.774      |                      |
-| Rz*gm2                                                  |      | 0.9971     | 0.9983   | 0.9816     | 0.9816 (ff_cold)     |
-| Rz gate                                                 | V    | 2.404      | 2.6      | 2.232      | 2.6 (ss_hot)         |
+| GBW, open loop into the load                            | MHz  | 43.13      | 31.41    | 56.74      |                      |
+| phase margin in hold                                    | deg  | 78.76      | 79.11    | 78.03      | 77.04 (ss_hot_bcs)   |
+| phase margin in track                                   | deg  | 66.87      | 66.05    | 66.78      | 63.64 (ss_hot_bcs)   |
+| hold-loop crossover                                     | MHz  | 35.39      | 26.34    | 45.35      |                      |
+| track-loop crossover                                    | MHz  | 40.45      | 29.16    | 53.45      |                      |
+| settling of the 0.8 V step to 1.6 mV, from the clk edge | ns   | 29.16      | 36.71    | 24.05      | 36.71 (ss_hot)       |
+| residual on vg at the end of track                      | uV   | 4.4627e-07 | 0.003992 | 8.1370e-11 |                      |
+| pedestal with the dummy                                 | mV   | 1.507      | 1.53     | 1.394      | 1.862 (ss_hot_bcs)   |
+| pedestal of the reset switch alone                      | mV   | 20.73      | 18.06    | 24.31      |                      |
+| switch gate to cs_bot, first track after a wake-up      | V    | 2.937      | 3.179    | 2.82       | 3.179 (ss_hot)       |
+| switch gate to cs_bot, 1.6 V step                       | V    | 2.929      | 3.139    | 2.819      |                      |
+| largest judged pair of the boosted path                 | V    | 3.1        | 3.107    | 3.1        | 3.191 (ss_cold)      |
+| supply current into vdd and ibias                       | uA   | 452.8      | 452.7    | 452.9      | 452.9 (ff_cold_wcs)  |
+| DC gain (5.8)                                           | dB   | 71.54      | 70.91    | 71.8       | 70.39 (ff_hot)       |
+| sampled noise, both shares                              | uV   | 183.6      | 197.8    | 174.1      | 224.3 (ss_hot_bcs)   |
+| sampled share                                           | uV   | 71.48      | 77.63    | 67.32      |                      |
+| OTA share, frozen in track and held                     | uV   | 169.2      | 181.9    | 160.5      |                      |
+| switch HD2 below the tone                               | dB   | 77.22      | 71.76    | 82.44      | 71.76 (ss_hot)       |
+| slew rate in hold                                       | V/us | 61.74      | 56.13    | 68.6       |                      |
+| boosted VGS at the top of the range                     | V    | 2.83       | 2.858    | 2.795      |                      |
+| Rz*gm2                                                  |      | 1.008      | 0.9787   | 1.024      | 0.9637 (ff_hot)      |
+| Rz gate                                                 | V    | 2.053      | 2.151    | 1.938      | 2.196 (ss_cold)      |
 
-not predicted at sf, fs: the device tables hold tt, ss and ff only
+pedestal: ngspice runs of the reset edge
 
-current buffer (Fig. 5.25): settled in 18 passes
+miller_ota at tt: engine against an ngspice operating point
 
-| step                     | corner      | binding constraint                                  | chosen                                                                                            |
-|--------------------------|-------------|-----------------------------------------------------|---------------------------------------------------------------------------------------------------|
-| noise budget             | ss_hot_bcs  | sampled_noise at 90% of 250 uV                      | sampled_share = 0.05, cs_pf = 3.257, cc_min_pf = 3.209                                            |
-| slew and linear settling | ss_hot      | settling at 80% of 60 ns                            | crossover_mhz = 29.92, slew_v_per_us = 31.82, gm1_ms = 0.8716, tail_ua = 174.3, second_ua = 174.1 |
-| input pair               | ss_hot      | gm1 = 0.872 mS at ss_hot                            | gm_id = 9.685, w_um = 350.7, tail_ua = 180                                                        |
-| reset switch             | ss_hot_bcs  | reset pole 6 times the track crossover              | w_um = 68.67                                                                                      |
-| flip transmission gate   | ss_cold     | flip pole 8 times the hold crossover                | w_n_um = 12.6, w_p_um = 25.21                                                                     |
-| current buffer           | ff_cold_wcs | buffer gm 4 times the Cc admittance at ff_cold_wcs  | buffer_ua = 390                                                                                   |
-| bootstrap capacitor      | ss_cold     | protection VDS at most 3.2 V at ss_cold             | cb_pf = 1.233, boost_v = 2.814                                                                    |
-| input switch             | ss_hot      | switch HD2 70 dB below the tone at ss_hot           | w_um = 27.41                                                                                      |
-| gate rise                | ss_hot      | peak VGD 3.2 V on the 2.45 V wake-up step           | rise_ns = 3.297                                                                                   |
-| second pole              | ss_hot_bcs  | phase margin 63 deg in hold and track at ss_hot_bcs | second_ua = 180, least_margin_deg = 81.84                                                         |
-| pedestal dummy           | ss_hot_bcs  | least pedestal over the corners, at most 3 mV       | dummy_ratio = 0.5326, pedestal_mv = 0.7911                                                        |
-| device lengths           | all         | dc_gain at least 66 + 3 dB                          | l_mirror_um = 0.6, l_pair_um = 1, l_buffer_source_um = 2                                          |
+| device | current (uA) | gm (uS) | gds (uS) |
+| --- | --- | --- | --- |
+| m1 | 31.06 / 31.09 (+0.1%) | 272.5 / 272.7 (+0.1%) | 0.2972 / 0.2974 (+0.1%) |
+| m2 | 31.06 / 31.04 (-0.1%) | 272.5 / 272.4 (-0.0%) | 0.2962 / 0.296 (-0.1%) |
+| m3 | 31.06 / 31.09 (+0.1%) | 235.8 / 235.9 (+0.1%) | 4.305 / 4.308 (+0.1%) |
+| m4 | 31.01 / 31.04 (+0.1%) | 235.5 / 235.6 (+0.1%) | 4.326 / 4.328 (+0.1%) |
+| m5 | 343.2 / 343.2 (+0.0%) | 2620 / 2620 (+0.0%) | 39.66 / 39.66 (+0.0%) |
+| m6 | 343.2 / 343.2 (+0.0%) | 1243 / 1243 (+0.0%) | 1.237 / 1.237 (-0.0%) |
+| m7 | 62.12 / 62.13 (+0.0%) | 224.8 / 224.8 (+0.0%) | 0.5694 / 0.5695 (+0.0%) |
+| mb | 20.76 / 20.76 (+0.0%) | 75.16 / 75.17 (+0.0%) | 0.1088 / 0.1088 (+0.0%) |
+| mbn1 | 10 / 10 (+0.0%) | 65.49 / 65.5 (+0.0%) | 0.4191 / 0.4191 (-0.0%) |
+| mbn2 | 20.76 / 20.76 (-0.0%) | 134.4 / 134.4 (+0.0%) | 0.5187 / 0.5187 (-0.0%) |
+| mz | - / 2.033e-08 | - / 6.783e-08 | 2600 / 2711 (+4.3%) |
+| mr3 | 31.15 / 31.15 (+0.0%) | 112.8 / 112.8 (+0.0%) | 0.1542 / 0.1543 (+0.0%) |
+| mr2 | 31.15 / 31.15 (+0.0%) | 178.9 / 179 (+0.0%) | 2.105 / 2.105 (+0.0%) |
+| mr1 | 31.15 / 31.15 (+0.0%) | 236.1 / 236.2 (+0.0%) | 4.313 / 4.313 (+0.0%) |
+| mpd1 | - / 4.641e-08 | - / 1.108e-06 | - / 5.632e-09 |
+| mpd2 | - / 8.33e-09 | - / 2.171e-07 | - / 3.197e-09 |
+| mpd3 | - / 8.28e-09 | - / 2.158e-07 | - / 3.18e-09 |
+| minvp | - / 2.634e-08 | - / 5.671e-09 | - / 359 |
+| minvn | - / 1.896e-08 | - / 5.119e-07 | - / 1.199e-08 |
+| DC gain (dB) | 71.54 / 71.46 (-0.09 dB) | | |
+| Rz*gm2 | 1.008 / 0.9665 (-4.1%) | | |
 
-| size               | value  |
-|--------------------|--------|
-| l_mirror_um        | 0.6    |
-| l_buffer_source_um | 2      |
-| cs_pf              | 3.265  |
-| cc_pf              | 3.223  |
-| cb_pf              | 1.24   |
-| w_pair_um          | 351.5  |
-| w_mirror_um        | 16.35  |
-| w_second_um        | 32.7   |
-| n_tail             | 18     |
-| n_second           | 18     |
-| w_buffer_um        | 206.9  |
-| w_sink_um          | 328.7  |
-| n_buffer           | 39     |
-| w_reset_um         | 68.49  |
-| dummy_ratio        | 0.5326 |
-| w_flip_n_um        | 12.56  |
-| w_flip_p_um        | 25.21  |
-| w_switch_um        | 27.35  |
-| boost_v            | 2.814  |
-| rise_ns            | 3.292  |
 
-| prediction                                              | unit | tt         | ss_hot  | ff_cold    | worst covered corner |
-|---------------------------------------------------------|------|------------|---------|------------|----------------------|
-| GBW, open loop into the load                            | MHz  | 57.69      | 41.47   | 77.22      |                      |
-| phase margin in hold                                    | deg  | 91.3       | 91.28   | 91.2       | 89.29 (ss_hot_bcs)   |
-| phase margin in track                                   | deg  | 85.34      | 84.88   | 84.96      | 81.9 (ss_hot_bcs)    |
-| hold-loop crossover                                     | MHz  | 41.26      | 30.82   | 52.61      |                      |
-| track-loop crossover                                    | MHz  | 54.97      | 39.07   | 73.97      |                      |
-| settling of the 0.8 V step to 1.6 mV, from the clk edge | ns   | 39.33      | 46.82   | 34.26      | 46.82 (ss_hot)       |
-| residual on vg at the end of track                      | uV   | 2.6232e-05 | 0.01267 | 1.0565e-08 |                      |
-| pedestal with the dummy                                 | mV   | -0.1568    | -0.6243 | 0.7865     | -0.791 (ss_hot_bcs)  |
-| pedestal of the reset switch alone                      | mV   | 39.04      | 32.95   | 47.51      |                      |
-| switch gate to cs_bot, first track after a wake-up      | V    | 2.926      | 3.181   | 2.798      | 3.181 (ss_hot)       |
-| switch gate to cs_bot, 1.6 V step                       | V    | 2.918      | 3.138   | 2.797      |                      |
-| largest judged pair of the boosted path                 | V    | 3.1        | 3.122   | 3.1        | 3.191 (ss_cold)      |
-| supply current into vdd and ibias                       | uA   | 788.8      | 788.4   | 789.2      | 789.2 (ff_cold_wcs)  |
-| DC gain (5.8)                                           | dB   | 73.05      | 72.13   | 73.48      | 71.61 (ff_hot)       |
-| sampled noise, both shares                              | uV   | 181.3      | 195.1   | 172.1      | 224.4 (ss_hot_bcs)   |
-| sampled share                                           | uV   | 41.57      | 44.84   | 39.48      |                      |
-| OTA share, frozen in track and held                     | uV   | 176.5      | 189.9   | 167.5      |                      |
-| switch HD2 below the tone                               | dB   | 75.41      | 69.98   | 80.57      | 69.98 (ss_hot)       |
-| slew rate in hold                                       | V/us | 34.8       | 32.81   | 37.07      |                      |
-| boosted VGS at the top of the range                     | V    | 2.808      | 2.841   | 2.769      |                      |
-| buffer gm over the Cc admittance                        |      | 4.258      | 4.346   | 4.108      |                      |
+misses = 0
 
-not predicted at sf, fs: the device tables hold tt, ss and ff only
+miller_ota at ss_hot: engine against an ngspice operating point
 
-wrote designs/sample_hold_5msps.toml
+| device | current (uA) | gm (uS) | gds (uS) |
+| --- | --- | --- | --- |
+| m1 | 30.82 / 30.84 (+0.1%) | 217.9 / 218 (+0.0%) | 0.2696 / 0.2698 (+0.1%) |
+| m2 | 30.82 / 30.8 (-0.1%) | 217.9 / 217.8 (-0.0%) | 0.2685 / 0.2684 (-0.1%) |
+| m3 | 30.82 / 30.84 (+0.1%) | 185.3 / 185.4 (+0.0%) | 3.579 / 3.581 (+0.0%) |
+| m4 | 30.78 / 30.8 (+0.1%) | 185.1 / 185.2 (+0.0%) | 3.602 / 3.604 (+0.1%) |
+| m5 | 340.5 / 340.5 (+0.0%) | 2062 / 2062 (+0.0%) | 31.82 / 31.82 (+0.0%) |
+| m6 | 340.5 / 340.5 (+0.0%) | 1003 / 1003 (+0.0%) | 1.241 / 1.241 (-0.0%) |
+| m7 | 61.63 / 61.64 (+0.0%) | 181.4 / 181.4 (+0.0%) | 0.6345 / 0.6343 (-0.0%) |
+| mb | 20.6 / 20.6 (+0.0%) | 60.69 / 60.69 (+0.0%) | 0.1084 / 0.1084 (+0.0%) |
+| mbn1 | 10 / 10 (-0.0%) | 52.75 / 52.75 (+0.0%) | 0.3525 / 0.3525 (-0.0%) |
+| mbn2 | 20.6 / 20.6 (-0.0%) | 107.8 / 107.8 (+0.0%) | 0.4209 / 0.421 (+0.0%) |
+| mz | - / 1.017e-06 | - / 2.65e-06 | 2107 / 2178 (+3.4%) |
+| mr3 | 30.88 / 30.89 (+0.0%) | 90.98 / 90.98 (+0.0%) | 0.1802 / 0.1803 (+0.0%) |
+| mr2 | 30.88 / 30.89 (+0.0%) | 143 / 143 (+0.0%) | 1.754 / 1.754 (+0.0%) |
+| mr1 | 30.88 / 30.89 (+0.0%) | 185.5 / 185.5 (+0.0%) | 3.584 / 3.584 (+0.0%) |
+| mpd1 | - / 1.008e-05 | - / 0.0001721 | - / 2.716e-06 |
+| mpd2 | - / 2.201e-06 | - / 3.936e-05 | - / 5.463e-07 |
+| mpd3 | - / 2.205e-06 | - / 3.943e-05 | - / 5.47e-07 |
+| minvp | - / 4.098e-06 | - / 5.856e-07 | - / 233.3 |
+| minvn | - / 3.887e-06 | - / 7.242e-05 | - / 1.215e-06 |
+| DC gain (dB) | 70.91 / 70.82 (-0.09 dB) | | |
+| Rz*gm2 | 0.9787 / 0.9468 (-3.3%) | | |
+
+
+misses = 0
+
+miller_ota at ff_cold: engine against an ngspice operating point
+
+| device | current (uA) | gm (uS) | gds (uS) |
+| --- | --- | --- | --- |
+| m1 | 31.34 / 31.38 (+0.1%) | 324 / 324.3 (+0.1%) | 0.3267 / 0.327 (+0.1%) |
+| m2 | 31.34 / 31.31 (-0.1%) | 324 / 323.9 (-0.0%) | 0.3257 / 0.3255 (-0.1%) |
+| m3 | 31.34 / 31.38 (+0.1%) | 280.1 / 280.4 (+0.1%) | 5.052 / 5.056 (+0.1%) |
+| m4 | 31.27 / 31.31 (+0.1%) | 279.7 / 280 (+0.1%) | 5.075 / 5.078 (+0.1%) |
+| m5 | 346.2 / 346.2 (+0.0%) | 3109 / 3110 (+0.0%) | 46.71 / 46.71 (+0.0%) |
+| m6 | 346.2 / 346.2 (+0.0%) | 1469 / 1469 (+0.0%) | 1.249 / 1.249 (+0.0%) |
+| m7 | 62.68 / 62.69 (+0.0%) | 265.9 / 265.9 (+0.0%) | 0.5152 / 0.5153 (+0.0%) |
+| mb | 20.93 / 20.94 (+0.0%) | 88.83 / 88.84 (+0.0%) | 0.1139 / 0.114 (+0.0%) |
+| mbn1 | 10 / 10 (+0.0%) | 75.47 / 75.47 (+0.0%) | 0.4873 / 0.4873 (-0.0%) |
+| mbn2 | 20.93 / 20.93 (-0.0%) | 155.7 / 155.7 (+0.0%) | 0.598 / 0.598 (+0.0%) |
+| mz | - / 1.975e-09 | - / 7.868e-09 | 3036 / 3191 (+5.1%) |
+| mr3 | 31.44 / 31.44 (+0.0%) | 133.4 / 133.4 (+0.0%) | 0.1387 / 0.1388 (+0.0%) |
+| mr2 | 31.44 / 31.44 (+0.0%) | 208.8 / 208.8 (+0.0%) | 2.437 / 2.437 (+0.0%) |
+| mr1 | 31.44 / 31.44 (+0.0%) | 280.6 / 280.7 (+0.0%) | 5.062 / 5.062 (+0.0%) |
+| mpd1 | - / 2.978e-10 | - / 9.36e-09 | - / 2.127e-10 |
+| mpd2 | - / 5.089e-11 | - / 1.794e-09 | - / 4.531e-11 |
+| mpd3 | - / 5.001e-11 | - / 1.762e-09 | - / 4.552e-11 |
+| minvp | - / 3.643e-09 | - / 8.537e-10 | - / 499 |
+| minvn | - / 1.557e-10 | - / 5.666e-09 | - / 3.454e-10 |
+| DC gain (dB) | 71.8 / 71.71 (-0.09 dB) | | |
+| Rz*gm2 | 1.024 / 0.9748 (-4.8%) | | |
+
+
+misses = 0
+
+miller_ota at ff_hot: engine against an ngspice operating point
+
+| device | current (uA) | gm (uS) | gds (uS) |
+| --- | --- | --- | --- |
+| m1 | 31.11 / 31.14 (+0.1%) | 228.5 / 228.7 (+0.1%) | 0.2763 / 0.2766 (+0.1%) |
+| m2 | 31.11 / 31.08 (-0.1%) | 228.5 / 228.4 (-0.1%) | 0.275 / 0.2748 (-0.1%) |
+| m3 | 31.11 / 31.14 (+0.1%) | 194.5 / 194.6 (+0.1%) | 4.024 / 4.027 (+0.1%) |
+| m4 | 31.05 / 31.08 (+0.1%) | 194.2 / 194.3 (+0.1%) | 4.068 / 4.072 (+0.1%) |
+| m5 | 343.3 / 343.4 (+0.0%) | 2170 / 2170 (+0.0%) | 33.26 / 33.26 (+0.0%) |
+| m6 | 343.3 / 343.4 (+0.0%) | 1058 / 1058 (+0.0%) | 1.248 / 1.248 (-0.0%) |
+| m7 | 62.21 / 62.22 (+0.0%) | 191.5 / 191.5 (+0.0%) | 0.4751 / 0.4752 (+0.0%) |
+| mb | 20.76 / 20.76 (+0.0%) | 63.92 / 63.92 (+0.0%) | 0.1262 / 0.1262 (+0.0%) |
+| mbn1 | 10 / 10 (-0.0%) | 55.45 / 55.45 (+0.0%) | 0.4077 / 0.4077 (+0.0%) |
+| mbn2 | 20.76 / 20.76 (-0.0%) | 114 / 114 (+0.0%) | 0.438 / 0.438 (-0.0%) |
+| mz | - / 1e-06 | - / 2.742e-06 | 2252 / 2331 (+3.5%) |
+| mr3 | 31.18 / 31.19 (+0.0%) | 96.06 / 96.07 (+0.0%) | 0.1362 / 0.1362 (+0.0%) |
+| mr2 | 31.18 / 31.19 (+0.0%) | 152.1 / 152.1 (+0.0%) | 1.96 / 1.96 (+0.0%) |
+| mr1 | 31.18 / 31.19 (+0.0%) | 194.8 / 194.8 (+0.0%) | 4.031 / 4.032 (+0.0%) |
+| mpd1 | - / 8.507e-05 | - / 0.00151 | - / 9.921e-06 |
+| mpd2 | - / 1.878e-05 | - / 0.0003466 | - / 4.703e-06 |
+| mpd3 | - / 1.874e-05 | - / 0.0003458 | - / 4.697e-06 |
+| minvp | - / 3.549e-05 | - / 8.812e-06 | - / 350.1 |
+| minvn | - / 3.465e-05 | - / 0.0006662 | - / 1.041e-05 |
+| DC gain (dB) | 70.39 / 70.29 (-0.10 dB) | | |
+| Rz*gm2 | 0.9637 / 0.931 (-3.4%) | | |
+
+
+misses = 0
+
+current buffer (Fig. 5.25): refused, buffer style: current_ua: 860.2 at ff_cold_wcs against a limit of 800 (active_current row); misses by 60.2
+
+wrote /work/main/designs/sample_hold_5msps.toml
 ```
