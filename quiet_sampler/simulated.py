@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import op_compare, reset_edge, sized, sizing
+from . import op_compare, reset_edge, simulate, sized, sizing
 
 # the CI corners, and ff_hot, where the DC gain is least
 OPERATING_CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot")
@@ -39,9 +39,15 @@ class Simulation:
         self.folder = Path(folder)
         self.workers = workers or len(os.sched_getaffinity(0))
 
-    def _map(self, function, items):
+    def _map(self, function, corners):
+        def named(name):
+            try:
+                return function(name)
+            except (simulate.SimulationError, ValueError) as error:
+                raise simulate.SimulationError(f"at {name}: {error}") from None
+
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            return list(pool.map(function, items))
+            return list(pool.map(named, corners))
 
     def operating_points(self, result, models):
         """miller_ota of a sized design at each of OPERATING_CORNERS, beside the engine's own figures."""

@@ -86,7 +86,7 @@ class SizingError(ValueError):
 # REFUSALS
 
 # what a lookup, an equation or a root finder raises when a step asks for something out of its reach
-FAILURES = (EquationError, tables.TableError, ArithmeticError, ValueError)
+FAILURES = (EquationError, tables.TableError, simulate.SimulationError, ArithmeticError, ValueError)
 
 
 @contextmanager
@@ -98,10 +98,19 @@ def refusing(step, constraint):
     try:
         yield
     except FAILURES as error:
+        raise SizingError(f"{step} ({constraint}): {error}") from None
+
+
+@contextmanager
+def at_corner(name):
+    """Name the corner in whatever a computation at one corner raises, unless the error names it already."""
+    try:
+        yield
+    except FAILURES as error:
         why = str(error)
-        if why.startswith(f"{step} "):
+        if why.startswith("at "):
             raise
-        raise SizingError(f"{step} ({constraint}): {why}") from None
+        raise SizingError(f"at {name}: {why}") from None
 
 
 class _Named:
@@ -790,10 +799,14 @@ def evaluate(sizes, models, spec, full=True):
 
 def switch_figures(sizes, models, spec, sw):
     """The input switch's HD2 below the tone in dB, and the full-scale tracking error at the end of track."""
+    left = track_time(spec) - sizes.rise
+    if left <= 0:
+        raise SizingError(f"at {models.name}: the {track_time(spec) * 1e9:.2f} ns track phase ends before the "
+                          f"{sizes.rise * 1e9:.2f} ns gate rise, short by {-left * 1e9:.2f} ns")
     ron = {v: triode(models, "nmos", L_SWITCH["nmos"], sizes.w_switch, vgs, v)[0] for v, vgs in sw.boost.items()}
     span = ron[round(spec.vin_max, 6)] - ron[round(spec.vin_min, 6)]
     return {"switch_hd2_db": -equations.db(equations.rc_second_harmonic(span, sw.cs, tone_hz=spec.tone)),
-            "track_error": equations.track_error(max(ron.values()), sw.cs + sw.c_cs_bot, track_time(spec) - sizes.rise)}
+            "track_error": equations.track_error(max(ron.values()), sw.cs + sw.c_cs_bot, left)}
 
 
 def track_time(spec):
@@ -903,9 +916,11 @@ def settling_step(sizes, spec, models):
     ota_by_corner = {name: ota_point(sizes, model, spec) for name, model in models.items()}
     sw_by_corner = {name: switches(sizes, model, spec, ota_by_corner[name]) for name, model in models.items()}
     budget = SETTLING_SHARE_OF_LIMIT * limit - CLOCK_GAP
-    trial = {name: settling(sizes, spec, ota_by_corner[name], sw_by_corner[name],
-                            *crossovers(sizes, spec, ota_by_corner[name], sw_by_corner[name]))["settling_ns"] * 1e-9
-             for name in models}
+    trial = {}
+    for name in models:
+        with at_corner(name):
+            trial[name] = settling(sizes, spec, ota_by_corner[name], sw_by_corner[name],
+                                   *crossovers(sizes, spec, ota_by_corner[name], sw_by_corner[name]))["settling_ns"] * 1e-9
     trial = {name: value if math.isfinite(value) else 1.0 for name, value in trial.items()}
     corner = _pick(trial, upper=limit)
     ota, sw = ota_by_corner[corner], sw_by_corner[corner]
@@ -914,13 +929,14 @@ def settling_step(sizes, spec, models):
     beta = sw.cs / (sw.cs + sw.c_vg)
     c_hold = spec.load + ota.c2 + sw.c_cs_bot + sw.cs * sw.c_vg / (sw.cs + sw.c_vg)
     c_track = spec.load + ota.c2 + sw.cs + sw.c_vg
-    best = None
+    best, fastest = None, math.inf
     for wc in 2 * math.pi * np.geomspace(5e6, 300e6, 120):
         p2 = equations.p2_for_margin(wu_rad_s=wc, margin_deg=PHASE_MARGIN_TARGET).p2_rad_s
 
         def total(slew):
             return sum(equations.settling(step, slew, tolerance, wu_rad_s=wc, p2_rad_s=p2))
 
+        fastest = min(fastest, total(1e10))
         if total(1e10) > budget:
             continue
         low, high = 1e5, 1e10
@@ -936,8 +952,9 @@ def settling_step(sizes, spec, models):
         if best is None or tail + second < best[0]:
             best = (tail + second, wc, slew, gm1, tail, second)
     if best is None:
-        raise SizingError(f"settling: no crossover up to 300 MHz settles within {budget * 1e9:.1f} ns "
-                          f"({SETTLING_SHARE_OF_LIMIT:.0%} of the {limit * 1e9:g} ns limit less the clock gap)")
+        raise SizingError(f"at {corner}: no crossover up to 300 MHz settles within {budget * 1e9:.1f} ns "
+                          f"({SETTLING_SHARE_OF_LIMIT:.0%} of the {limit * 1e9:g} ns limit less the clock gap); the "
+                          f"fastest takes {fastest * 1e9:.1f} ns, over by {(fastest - budget) * 1e9:.1f} ns")
     _, wc, slew, gm1, tail, second = best
     return Step("slew and linear settling", corner, f"settling at {SETTLING_SHARE_OF_LIMIT:.0%} of {limit * 1e9:g} ns",
                 {"crossover_mhz": wc / 2 / math.pi / 1e6, "slew_v_per_us": slew / 1e6, "gm1_ms": gm1 * 1e3,
@@ -1036,10 +1053,18 @@ def refuse_rz(kind, spec, models):
     raise SizingError("Rz: a PMOS is refused; Rz is an sg13_hv_nmos")
 
 
+def _conducting(ratio, corner, switch, wanted, loop):
+    """Refuse a pole ratio that no width can scale, such as that of a switch that does not conduct."""
+    if not ratio > 0 or not math.isfinite(ratio):
+        raise SizingError(f"at {corner}: the {switch} pole is {ratio:g} times the {loop} crossover, so no width "
+                          f"brings it to {wanted:g} times; short by {wanted:g} times")
+
+
 def reset_step(sizes, spec, models, points):
     """Reset switch width: its pole at least RESET_POLE_RATIO times the track-loop crossover at every corner."""
     ratios = {name: figures["reset_pole_ratio"] for name, figures in points.items()}
     corner = _pick(ratios, lower=RESET_POLE_DESIGN)
+    _conducting(ratios[corner], corner, "reset", RESET_POLE_DESIGN, "track")
     w = whole(sizes.w_reset * RESET_POLE_DESIGN / ratios[corner], RESET_FINGER)
     return Step("reset switch", corner, f"reset pole {RESET_POLE_DESIGN:g} times the track crossover",
                 {"w_um": w}), w
@@ -1048,6 +1073,7 @@ def reset_step(sizes, spec, models, points):
 def flip_step(sizes, spec, models, points):
     ratios = {name: figures["flip_pole_ratio"] for name, figures in points.items()}
     corner = _pick(ratios, lower=FLIP_POLE_RATIO)
+    _conducting(ratios[corner], corner, "flip", FLIP_POLE_RATIO, "hold")
     w = whole(sizes.w_flip_n * FLIP_POLE_RATIO / ratios[corner])
     return Step("flip transmission gate", corner, f"flip pole {FLIP_POLE_RATIO:g} times the hold crossover",
                 {"w_n_um": w, "w_p_um": 2 * w}), w
@@ -1069,7 +1095,7 @@ def boost_step(sizes, spec, models):
             vgs = bound
         gate = gate_capacitance(sizes, model, bound, spec.vin_max)
         if bound >= CHARGE_RAIL:
-            raise SizingError(f"bootstrap capacitor at {name}: the {bound:.3f} V boost that the {STRESS_TARGET:g} V "
+            raise SizingError(f"at {name}: the {bound:.3f} V boost that the {STRESS_TARGET:g} V "
                               f"stress target allows at vin = {spec.vin_max:g} V needs more than the {CHARGE_RAIL:g} V "
                               f"charge rail, by {bound - CHARGE_RAIL:.3f} V")
         allowed[name] = bound
@@ -1121,11 +1147,12 @@ def rise_step(sizes, spec, models):
         if found[worst_corner] <= target:
             break
         low, high = rise, rise
-        while peaks(high, [worst_corner])[worst_corner] > target:
+        while (peak := peaks(high, [worst_corner])[worst_corner]) > target:
+            if high * 2 > spec.period / 4:
+                raise SizingError(f"at {worst_corner}: the switch's peak VGD on the wake-up step is {peak:.3f} V with "
+                                  f"a {high * 1e9:.2f} ns gate rise, the slowest a quarter period allows; "
+                                  f"{peak - target:.3f} V above {target:g} V")
             low, high = high, high * 2
-            if high > spec.period / 4:
-                raise SizingError(f"terminal_voltage: the switch's peak VGD on the wake-up step stays above "
-                                  f"{STRESS_TARGET:g} V at {worst_corner} with a {high * 1e9:.0f} ns gate rise")
         while high / low > 1.02:
             middle = math.sqrt(low * high)
             low, high = (middle, high) if peaks(middle, [worst_corner])[worst_corner] > target else (low, middle)
@@ -1162,9 +1189,9 @@ def margin_step(sizes, spec, models):
         while margins(with_second(high), [corner])[corner] < PHASE_MARGIN_TARGET:
             if high >= ceiling:
                 best = margins(with_second(ceiling), [corner])[corner]
-                raise SizingError(f"phase_margin: {best:.1f} deg at {corner} with the second stage at "
+                raise SizingError(f"phase_margin: {best:.2f} deg at {corner} with the second stage at "
                                   f"{ceiling * UNIT_CURRENT * 1e6:.0f} uA, the most the active_current row leaves; "
-                                  f"{PHASE_MARGIN_TARGET - best:.1f} deg short of {PHASE_MARGIN_TARGET:g} deg")
+                                  f"{PHASE_MARGIN_TARGET - best:.2f} deg short of {PHASE_MARGIN_TARGET:g} deg")
             high = min(ceiling, high * 2)
         while high - low > 1:
             middle = (low + high) // 2
@@ -1314,8 +1341,8 @@ def size(spec, models, style="rz", rz_device="nmos", iterations=30, simulation=N
                 result.simulated = simulation.operating_points(result, models)
             if min(found.gain_db for found in result.simulated.values()) >= floor:
                 break
-        pedestals = simulation.pedestals(spec, models) if simulation else lumped_pedestals(spec, models)
         with _step("pedestal dummy"):
+            pedestals = simulation.pedestals(spec, models) if simulation else lumped_pedestals(spec, models)
             step, w_dummy, predicted, alone = dummy_step(result.sizes, spec, pedestals)
         result.sizes = replace(result.sizes, w_dummy=w_dummy)
         result.steps.insert(-1, step)

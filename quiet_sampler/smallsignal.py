@@ -76,7 +76,8 @@ class Network:
         system = -np.linalg.solve(self.c, self.g)
         values, vectors = np.linalg.eig(system)
         if np.any(values.real > 1e-9 * np.abs(values).max()):
-            raise EquationError("the network is unstable")
+            raise EquationError(f"the network is unstable: a pole lies {values.real.max():.3g} /s into the right "
+                                "half-plane")
         state = np.array([initial.get(name, 0.0) for name in self.nodes], dtype=float)
         weights = np.linalg.solve(vectors, state)
         times = np.atleast_1d(np.asarray(times, dtype=float))
@@ -92,7 +93,7 @@ def unity_frequency(gain, *, low_hz=1e3, high_hz=1e11):
 
     low, high = low_hz, high_hz
     if excess(math.log10(low)) <= 0:
-        raise EquationError(f"the gain is not above 1 at {low:g} Hz")
+        raise EquationError(f"the gain is {math.exp(excess(math.log10(low))):.3g} at {low:g} Hz, not above 1")
     grid = np.linspace(math.log10(low), math.log10(high), 400)
     if getattr(gain, "vectorized", False):
         values = np.log(np.abs(gain(2j * math.pi * 10**grid)))

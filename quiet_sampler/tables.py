@@ -220,8 +220,10 @@ class Length:
             return self.lookup(quantity, vgs, vds, vsb) - value
 
         if excess(low) > 0 or excess(high) < 0:
+            reach = (self.lookup(quantity, low, vds, vsb), self.lookup(quantity, high, vds, vsb))
             raise TableError(f"{self.table}: {quantity} = {value:.4g} is not reached for vgs from {low:g} to {high:g} V "
-                             f"at l = {self.l:g} um, vds = {vds:g} V, vsb = {vsb:g} V")
+                             f"at l = {self.l:g} um, vds = {vds:g} V, vsb = {vsb:g} V (it spans {reach[0]:.4g} to "
+                             f"{reach[1]:.4g} {UNITS[quantity]})")
         return float(brentq(excess, low, high, xtol=1e-6))
 
 

@@ -231,7 +231,7 @@ def test_pickers_do_not_depend_on_the_corner_order(design, models):
 # REFUSALS
 
 def test_settling_of_5_ns_is_refused(models):
-    with pytest.raises(SizingError, match=r"settling: .*\d+(\.\d+)? ns"):
+    with pytest.raises(SizingError, match=r"slew and linear settling \(.*\): at \w+: .*over by \d+(\.\d+)? ns"):
         sizing.size(specification.load(CASES / "spec_settling_5ns.toml"), models)
 
 
