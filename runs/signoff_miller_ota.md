@@ -32,3 +32,5 @@ Mismatch was not simulated in this run (signoff notes it), and the stretch rows 
 ## Time and memory of CI
 
 `bash .ci/run` on a clean clone (`git clone . /tmp/x`, empty HOME) at commit 16dcc6c, timed with `/usr/bin/time -v` on the same two-core machine, took 22 s of wall time with a peak resident set of 415 MB in its largest process. It printed SIGNOFF OPEN. In that clone lock was N/A because the clone has no ../shared/lock beside it. The bench set is one bench (ota_ac) at three corners, and the spec check took 3 s of it, so the two-core time is the measured one and eight cores would not shorten it much.
+
+At commit 2cca91e, after the sizing engine gained its ngspice steps and the tables their sf, fs and nmos_narrow kinds, `bash .ci/run` on a clean clone with an empty HOME, pinned to two cores of an eight-core machine by `taskset -c 0,1` while other jobs ran on the other cores, took 667 s of wall time (measured by `/usr/bin/time`). It built 33 tables, sized both styles with the ngspice steps, ran pytest (586 passed, 14 xfailed, 161.6 s) and ended in SIGNOFF OPEN. The bench set of signoff is unchanged, so no bench's time was measured again.

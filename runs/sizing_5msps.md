@@ -47,30 +47,30 @@ Cc with the NMOS Rz and its replica (Fig. 5.23): settled in 3 passes
 | boost_v     | 2.834  |
 | rise_ns     | 2.834  |
 
-| prediction                                              | unit | tt         | ss_hot   | ff_cold    | worst covered corner |
-|---------------------------------------------------------|------|------------|----------|------------|----------------------|
-| GBW, open loop into the load                            | MHz  | 43.13      | 31.41    | 56.74      |                      |
-| phase margin in hold                                    | deg  | 78.76      | 79.11    | 78.03      | 77.04 (ss_hot_bcs)   |
-| phase margin in track                                   | deg  | 66.87      | 66.05    | 66.78      | 63.64 (ss_hot_bcs)   |
-| hold-loop crossover                                     | MHz  | 35.39      | 26.34    | 45.35      |                      |
-| track-loop crossover                                    | MHz  | 40.45      | 29.16    | 53.45      |                      |
-| settling of the 0.8 V step to 1.6 mV, from the clk edge | ns   | 29.16      | 36.71    | 24.05      | 36.71 (ss_hot)       |
-| residual on vg at the end of track                      | uV   | 4.4627e-07 | 0.003992 | 8.1370e-11 |                      |
-| pedestal with the dummy                                 | mV   | 1.507      | 1.53     | 1.394      | 1.862 (ss_hot_bcs)   |
-| pedestal of the reset switch alone                      | mV   | 20.73      | 18.06    | 24.31      |                      |
-| switch gate to cs_bot, first track after a wake-up      | V    | 2.937      | 3.179    | 2.82       | 3.179 (ss_hot)       |
-| switch gate to cs_bot, 1.6 V step                       | V    | 2.929      | 3.139    | 2.819      |                      |
-| largest judged pair of the boosted path                 | V    | 3.1        | 3.107    | 3.1        | 3.191 (ss_cold)      |
-| supply current into vdd and ibias                       | uA   | 452.8      | 452.7    | 452.9      | 452.9 (ff_cold_wcs)  |
-| DC gain (5.8)                                           | dB   | 71.54      | 70.91    | 71.8       | 70.39 (ff_hot)       |
-| sampled noise, both shares                              | uV   | 183.6      | 197.8    | 174.1      | 224.3 (ss_hot_bcs)   |
-| sampled share                                           | uV   | 71.48      | 77.63    | 67.32      |                      |
-| OTA share, frozen in track and held                     | uV   | 169.2      | 181.9    | 160.5      |                      |
-| switch HD2 below the tone                               | dB   | 77.22      | 71.76    | 82.44      | 71.76 (ss_hot)       |
-| slew rate in hold                                       | V/us | 61.74      | 56.13    | 68.6       |                      |
-| boosted VGS at the top of the range                     | V    | 2.83       | 2.858    | 2.795      |                      |
-| Rz*gm2                                                  |      | 1.008      | 0.9787   | 1.024      | 0.9637 (ff_hot)      |
-| Rz gate                                                 | V    | 2.053      | 2.151    | 1.938      | 2.196 (ss_cold)      |
+| prediction                                              | unit | tt         | ss_hot   | ff_cold    | worst corner        |
+|---------------------------------------------------------|------|------------|----------|------------|---------------------|
+| GBW, open loop into the load                            | MHz  | 43.13      | 31.41    | 56.74      |                     |
+| phase margin in hold                                    | deg  | 78.76      | 79.11    | 78.03      | 77.04 (ss_hot_bcs)  |
+| phase margin in track                                   | deg  | 66.87      | 66.05    | 66.78      | 63.64 (ss_hot_bcs)  |
+| hold-loop crossover                                     | MHz  | 35.39      | 26.34    | 45.35      |                     |
+| track-loop crossover                                    | MHz  | 40.45      | 29.16    | 53.45      |                     |
+| settling of the 0.8 V step to 1.6 mV, from the clk edge | ns   | 29.16      | 36.71    | 24.05      | 36.71 (ss_hot)      |
+| residual on vg at the end of track                      | uV   | 4.4627e-07 | 0.003992 | 8.1370e-11 |                     |
+| pedestal with the dummy                                 | mV   | 1.507      | 1.53     | 1.394      | 1.862 (ss_hot_bcs)  |
+| pedestal of the reset switch alone                      | mV   | 20.73      | 18.06    | 24.31      |                     |
+| switch gate to cs_bot, first track after a wake-up      | V    | 2.937      | 3.179    | 2.82       | 3.179 (ss_hot)      |
+| switch gate to cs_bot, 1.6 V step                       | V    | 2.929      | 3.139    | 2.819      |                     |
+| largest judged pair of the boosted path                 | V    | 3.1        | 3.107    | 3.1        | 3.191 (ss_cold)     |
+| supply current into vdd and ibias                       | uA   | 452.8      | 452.7    | 452.9      | 452.9 (ff_cold_wcs) |
+| DC gain (5.8)                                           | dB   | 71.54      | 70.91    | 71.8       | 70.39 (ff_hot)      |
+| sampled noise, both shares                              | uV   | 183.6      | 197.8    | 174.1      | 224.3 (ss_hot_bcs)  |
+| sampled share                                           | uV   | 71.48      | 77.63    | 67.32      |                     |
+| OTA share, frozen in track and held                     | uV   | 169.2      | 181.9    | 160.5      |                     |
+| switch HD2 below the tone                               | dB   | 77.22      | 71.76    | 82.44      | 71.76 (ss_hot)      |
+| slew rate in hold                                       | V/us | 61.74      | 56.13    | 68.6       |                     |
+| boosted VGS at the top of the range                     | V    | 2.83       | 2.858    | 2.795      |                     |
+| Rz*gm2                                                  |      | 1.008      | 0.9787   | 1.024      | 0.9637 (ff_hot)     |
+| Rz gate                                                 | V    | 2.053      | 2.151    | 1.938      | 2.196 (ss_cold)     |
 
 pedestal: ngspice runs of the reset edge
 
@@ -191,6 +191,4 @@ miller_ota at ff_hot: engine against an ngspice operating point
 misses = 0
 
 current buffer (Fig. 5.25): refused, buffer style: current_ua: 860.2 at ff_cold_wcs against a limit of 800 (active_current row); misses by 60.2
-
-wrote /work/main/designs/sample_hold_5msps.toml
 ```
