@@ -1,10 +1,9 @@
 """The reset switch's pedestal on the flip-around sample-and-hold, from an ngspice run of the end of track."""
 
-import math
 from dataclasses import dataclass
 
 from . import netlist, simulate
-from .sizing import CLOCK_GAP, L_SWITCH, RESET_EDGE, cap_side
+from .sizing import CLOCK_GAP, L_SWITCH, RESET_EDGE, cap_side, fingers_for
 
 START = 5e-9              # s, the reset gate starts to fall
 HOLD = 200e-9             # s, from START to the end of the run
@@ -57,7 +56,7 @@ def _mos(name, d, g, s, b, model, l, w, fingers):
 
 
 def _fingers(w):
-    return w, max(1, math.ceil(w / FINGER_MAX - 1e-9))
+    return w, fingers_for(w, FINGER_MAX)[1]
 
 
 def _ns(seconds):
