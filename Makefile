@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/sample_hold.toml
 
-.PHONY: all install size netlist layout figures characterise tables tables-full test signoff clean
+.PHONY: all install size views layout figures characterise tables tables-full test signoff clean
 
 # the main job: size the block from the default specification, then miller_ota's figures
 all: size figures
@@ -15,17 +15,18 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e '.[test]'
 	touch $@
 
-netlist: install
-	$(PY) -m quiet_sampler.cli netlist
+# SPICE views, benches and xschem views from the design file
+views: install
+	$(PY) -m quiet_sampler.cli views
 
-layout: netlist
+layout: views
 	$(PY) -m quiet_sampler.cli layout
 
 # figures of miller_ota from the extracted layout at tt
 figures: layout
 	signoff sim $(CONFIG) ota_ac --corner tt
 
-characterise: netlist
+characterise: views
 	$(PY) -m quiet_sampler.cli characterise --crossings
 
 # gm/ID tables into build/tables: the CI grid, and the full grid for design work
@@ -40,7 +41,7 @@ size: tables
 
 # committed views must equal the ones just generated; the design file is compared figure by figure in pytest
 test: layout tables
-	git diff --exit-code --stat -- cells/
+	git diff --exit-code --stat -- cells/ benches/ xschem/
 	$(PY) -m quiet_sampler.cli size --out build/designs/sample_hold_5msps.toml
 	$(PY) -m pytest -q -rxX
 	@echo "== signoff/pending"

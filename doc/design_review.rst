@@ -149,11 +149,11 @@ Findings after the first landing
    * - 20
      - The first-cut OTA misses the hold margin at ff_cold
      - The engine places the second pole for 63° in both loops on the schematic.
-     - Partly built: the engine's design predicts 77.0° in hold and 63.6° in track at its worst corner (runs/sizing_5msps.md). miller_ota is still the first cut until the views issue regenerates it, and hold_loop is not built.
+     - Partly built: the engine's design predicts 77.0° in hold and 63.6° in track at its worst corner (runs/sizing_5msps.md). miller_ota is now generated from that design, and its extracted unity-gain margin with the bare 1 pF load is 71.6° at ff_cold against 56.7° for the first cut (runs/signoff_miller_ota.md). hold_loop is not built.
    * - 21
      - Rz is overstressed at wake-up with its gate at vdd
      - Rz's gate comes from a replica at 2.7 V or less, and floating nodes have defined levels in power-down.
-     - Partly built: the engine sizes the replica for 2.6 V at its worst corner (2.20 V at ss_cold) and writes it into the miller_ota device list of designs/sample_hold_5msps.toml. The cell in cells/ is still the first cut, and the power-down levels belong to sample_hold.
+     - Partly built: the engine sizes the replica for 2.6 V at its worst corner (2.20 V at ss_cold) and writes it into the miller_ota device list of designs/sample_hold_5msps.toml. The replica (mr1, mr2, mr3) is part of cells/miller_ota.spice and of its layout, and signoff's lvs matches its devices. An ngspice operating point at tt, ss_hot, ff_cold and ff_hot gives each replica device's current, gm and gds within the engine's tolerances (tests/test_engine_ngspice.py). The power-down levels belong to sample_hold.
    * - 22
      - A 1 TΩ DC path cannot hold the hold-state operating point at 125 °C
      - A 1e12 H inductor replaces it in the loop bench.

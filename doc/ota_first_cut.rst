@@ -1,7 +1,9 @@
 miller_ota: first cut
 =====================
 
-miller_ota is the two-stage OTA of Fig. 5.12 in CMOS Operational Amplifiers, with a PMOS input pair, an NMOS mirror load, an NMOS second stage and a PMOS current-source load. It was sized by hand for this first cut, following the guidelines of section 5.7 and a few ngspice operating points, so that the rest of the flow (layout, extraction, sign-off) has a real cell to work on. The sizing engine will replace it. The sizes live in designs/miller_ota.toml, which both the netlist and the layout read.
+miller_ota is the two-stage OTA of Fig. 5.12 in CMOS Operational Amplifiers, with a PMOS input pair, an NMOS mirror load, an NMOS second stage and a PMOS current-source load. It was sized by hand for this first cut, following the guidelines of section 5.7 and a few ngspice operating points, so that the rest of the flow (layout, extraction, sign-off) has a real cell to work on.
+
+The sizing engine's design, designs/sample_hold_5msps.toml (Cc with the NMOS Rz and its replica), has replaced this cut. cells/miller_ota.spice, the layout and the xschem views are now generated from it, and designs/miller_ota.toml, which held the sizes below, was removed after commit fffa0c9. runs/signoff_miller_ota.md gives the sign-off figures of both. This note describes the first cut as it was.
 
 Device names follow the chapter: m1 and m2 are the pair, m3 and m4 the mirror, m5 the second stage, m6 its load and m7 the tail.
 

@@ -4,11 +4,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, netlist, simulate, sizing, spec, sweep, tables
+from . import design, simulate, sizing, spec, sweep, tables
 
 
-def _netlist(args):
-    for path in netlist.write(args.design, args.cells):
+def _views(args):
+    from . import views
+
+    for path in views.write(args.design, args.cells, args.benches, args.xschem):
         print(f"wrote {path}")
 
 
@@ -133,9 +135,11 @@ def main(argv=None):
     parser.add_argument("--design", default=str(design.DEFAULT_DESIGN), help="design file")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("netlist", help="write the SPICE view of every cell")
+    command = commands.add_parser("views", help="write the SPICE views, benches and xschem views of the design file")
     command.add_argument("--cells", default=str(design.ROOT / "cells"))
-    command.set_defaults(run=_netlist)
+    command.add_argument("--benches", default=str(design.ROOT / "benches"))
+    command.add_argument("--xschem", default=str(design.ROOT / "xschem"))
+    command.set_defaults(run=_views)
 
     command = commands.add_parser("layout", help="write the layout of miller_ota")
     command.add_argument("--out", default=str(design.ROOT / "build" / "gds"))

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DEFAULT_DESIGN = ROOT / "designs" / "miller_ota.toml"
+DEFAULT_DESIGN = ROOT / "designs" / "sample_hold_5msps.toml"
 
 MOS_MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 MOS_KEYS = {"name", "type", "d", "g", "s", "b", "w", "l", "fingers"}

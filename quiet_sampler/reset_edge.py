@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from . import netlist, simulate
+from .design import Cap, Mos
 from .sizing import CLOCK_GAP, L_SWITCH, RESET_EDGE, cap_side, fingers_for
 
 START = 5e-9              # s, the reset gate starts to fall
@@ -51,12 +52,29 @@ class Injection:
     vg_step: float                # V, vg after the reset edge minus vg before it
 
 
-def _mos(name, d, g, s, b, model, l, w, fingers):
-    return f"X{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u ng={fingers}"
+def _split(name, kind, d, g, s, b, w):
+    """A device of total width w in fingers of at most FINGER_MAX."""
+    count = fingers_for(w, FINGER_MAX)[1]
+    return Mos(name, kind, d, g, s, b, w / count, L_SWITCH[kind], count)
 
 
-def _fingers(w):
-    return w, fingers_for(w, FINGER_MAX)[1]
+def switches(edge):
+    """The reset switch, its dummy, the input switch and the flip gate as kit devices on the bench's nets."""
+    devices = [
+        Mos("reset", "nmos", "vout", "reset", "vg", "vss", edge.finger_w, L_SWITCH["nmos"], edge.reset_fingers),
+        _split("switch", "nmos", "vin", "boosted", "cs_bot", "vss", edge.w_switch),
+        _split("flip_n", "nmos", "cs_bot", "hold", "vout", "vss", edge.w_flip_n),
+        _split("flip_p", "pmos", "cs_bot", "hold_b", "vout", "vdd", edge.w_flip_p),
+    ]
+    if edge.dummy_fingers:
+        devices.append(Mos("dummy", "nmos", "vg", "dummy", "vg", "vss", edge.finger_w, L_SWITCH["nmos"],
+                           edge.dummy_fingers))
+    return devices
+
+
+def hold_cap(edge):
+    side = cap_side(edge.cs)
+    return Cap("cs", "vg", "cs_bot", side, side)
 
 
 def _ns(seconds):
@@ -69,19 +87,7 @@ def _pwl(start, end, at, edge):
 
 def deck(cell, edge, source="the sized design"):
     """The end of track and the hold after it with the OTA of cell, printing the pedestal and vg's step in mV."""
-    side = cap_side(edge.cs)
-    nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
-    ln, lp = L_SWITCH["nmos"], L_SWITCH["pmos"]
     stop = START + HOLD
-    switches = [
-        _mos("reset", "vout", "reset", "vg", "vss", nmos, ln, edge.reset_fingers * edge.finger_w, edge.reset_fingers),
-        _mos("switch", "vin", "boosted", "cs_bot", "vss", nmos, ln, *_fingers(edge.w_switch)),
-        _mos("flip_n", "cs_bot", "hold", "vout", "vss", nmos, ln, *_fingers(edge.w_flip_n)),
-        _mos("flip_p", "cs_bot", "hold_b", "vout", "vdd", pmos, lp, *_fingers(edge.w_flip_p)),
-    ]
-    if edge.dummy_fingers:
-        switches.append(_mos("dummy", "vg", "dummy", "vg", "vss", nmos, ln, edge.dummy_fingers * edge.finger_w,
-                             edge.dummy_fingers))
     lines = [
         f"* reset_edge: {edge.reset_fingers}-finger reset switch, {edge.dummy_fingers}-finger dummy",
         netlist.subcircuit(cell, source),
@@ -96,8 +102,8 @@ def deck(cell, edge, source="the sized design"):
         "* SAMPLE-AND-HOLD",
         f"Xota vcm vg vout ibias pd vdd vss {cell.name}",
         f"Cload vout 0 {LOAD:g}",
-        f"Xcs vg cs_bot cap_cmim w={side:g}u l={side:g}u",
-        *switches,
+        netlist.cap_line(hold_cap(edge)),
+        *[netlist.mos_line(mos) for mos in switches(edge)],
         "",
         "* CLOCKS",
         f"Vreset reset 0 {_pwl('{vdd}', 0, START, edge.edge)}",

@@ -19,7 +19,8 @@ def write(tmp_path, text):
 def test_default_design_loads():
     cell = design.load()["miller_ota"]
     assert cell.ports == ("inp", "inn", "out", "ibias", "pd", "vdd", "vss")
-    assert cell.device("mz").type == "nmos" and cell.device("mz").g == "vdd"
+    assert cell.device("mz").type == "nmos" and cell.device("mz").g == "rzg"
+    assert cell.device("mr2").d == cell.device("mr2").g == "rzg"
 
 
 def test_small_design_netlist(tmp_path):
@@ -31,7 +32,7 @@ def test_small_design_netlist(tmp_path):
 def test_committed_netlist_is_the_generated_one():
     cell = design.load()["miller_ota"]
     committed = (design.ROOT / "cells" / "miller_ota.spice").read_text()
-    assert committed == netlist.subcircuit(cell, "designs/miller_ota.toml")
+    assert committed == netlist.subcircuit(cell, "designs/sample_hold_5msps.toml")
     assert " m=" not in committed
 
 

@@ -68,8 +68,8 @@ def test_mim_plate_is_the_design_file_s(drawn):
 
 def test_a_wider_device_in_the_design_file_draws_wider(tmp_path):
     text = DESIGN.read_text().replace(
-        '{name = "m5", type = "nmos", d = "out", g = "n1", s = "vss", b = "vss", w = 4.0',
-        '{name = "m5", type = "nmos", d = "out", g = "n1", s = "vss", b = "vss", w = 5.0')
+        '{name = "m5", type = "nmos", d = "out", g = "n1", s = "vss", b = "vss", w = 5,',
+        '{name = "m5", type = "nmos", d = "out", g = "n1", s = "vss", b = "vss", w = 6,')
     assert text != DESIGN.read_text()
     changed = tmp_path / "wider.toml"
     changed.write_text(text)
@@ -79,14 +79,15 @@ def test_a_wider_device_in_the_design_file_draws_wider(tmp_path):
     for name in ("before", "after"):
         _, _, region, _ = layers(tmp_path / f"{name}.gds")
         areas.append(((region(tech.GATPOLY) & region(tech.ACTIV)) - region(tech.NWELL)).area())
-    assert areas[1] - areas[0] == 1000 * 1000 * 18
+    assert areas[1] - areas[0] == 1000 * 600 * 11
 
 
 @pytest.mark.parametrize("change, message", [
     (('{name = "mpd3"', '{name = "mpd9"'), "the layout plan draws"),
     (('name = "cc"', 'name = "cc2"'), "the layout plan draws"),
-    (("w = 26.0, l = 26.0", "w = 26.0 l = 26.0"), "miller_ota.toml"),
-    (("[miller_ota]", "[other_ota]"), r"no \[miller_ota\]"),
+    (("w = 25.4, l = 25.4", "w = 25.4 l = 25.4"), "miller_ota.toml"),
+    (("[cells.miller_ota]", "[cells.other_ota]"), r"no \[miller_ota\]"),
+    (('{name = "mr2"', '{name = "mr9"'), "the layout plan draws"),
 ])
 def test_bad_design_draws_nothing(tmp_path, change, message):
     text = DESIGN.read_text()

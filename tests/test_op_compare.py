@@ -101,59 +101,59 @@ def test_table_has_every_device_and_marks_a_miss():
     assert rows[4].startswith("| mz | - / 3e-09 | - / 1e-09 | 1400 / 1400 (+0.0%) |")
 
 
-# NGSPICE AT TT ON THE FIRST CUT
+# NGSPICE AT TT ON THE COMMITTED MILLER_OTA
 
 @pytest.fixture(scope="module")
-def first_cut():
+def ota():
     return design.load()["miller_ota"]
 
 
 @pytest.fixture(scope="module")
-def typical(first_cut, tmp_path_factory):
+def typical(ota, tmp_path_factory):
     folder = tmp_path_factory.mktemp("op_compare")
     tt = simulate.load()["tt"]
-    point = op_compare.simulate(first_cut, tt, folder / "op_compare")
+    point = op_compare.simulate(ota, tt, folder / "op_compare")
     bench = {name: simulate.run(characterise.deck_text(name), tt, folder / name, characterise.DECKS[name])
              for name in ("ota_ac", "ota_op")}
     return point, bench, (folder / "op_compare" / "run.out").read_text()
 
 
-def test_simulation_at_tt(first_cut, typical):
+def test_simulation_at_tt(ota, typical):
     point, bench, _ = typical
     print(f"\ntt: gain_db {point.gain_db:.4f} (ota_ac {bench['ota_ac']['gain_db']:.4f}), "
           f"rz_gm2 {point.rz_gm2:.5f} (ota_op {bench['ota_op']['rz_gm5']:.5f}), "
           f"id m1 {point.devices['m1']['id'] * 1e6:.3f} uA, id m7 {point.devices['m7']['id'] * 1e6:.3f} uA")
     print(op_compare.table(Simulated({}, point.gain_db, point.rz_gm2), point))
 
-    assert list(point.devices) == [mos.name for mos in first_cut.mos]
+    assert list(point.devices) == [mos.name for mos in ota.mos]
     assert all(set(values) == {"id", "gm", "gds"} for values in point.devices.values())
     assert point.gain_db == pytest.approx(bench["ota_ac"]["gain_db"], abs=0.01)
     assert point.devices["m1"]["id"] == pytest.approx(point.devices["m7"]["id"] / 2, rel=0.01)
     assert point.rz_gm2 == pytest.approx(bench["ota_op"]["rz_gm5"], rel=1e-3)
 
 
-def test_garbled_output_fails(first_cut, typical):
+def test_garbled_output_fails(ota, typical):
     text = typical[2]
-    assert op_compare.parse(first_cut, text).devices["m1"]["id"] == typical[0].devices["m1"]["id"]
+    assert op_compare.parse(ota, text).devices["m1"]["id"] == typical[0].devices["m1"]["id"]
 
     cut = text[:text.index("gain_db")]
     with pytest.raises(simulate.SimulationError, match="gain_db"):
-        op_compare.parse(first_cut, cut)
+        op_compare.parse(ota, cut)
     closing = text.rindex("devices =")
     with pytest.raises(simulate.SimulationError, match="devices"):
-        op_compare.parse(first_cut, text[:closing + len("devices = 1")])
+        op_compare.parse(ota, text[:closing + len("devices = 1")])
     with pytest.raises(simulate.SimulationError, match="m5_gm"):
-        op_compare.parse(first_cut, text.replace("m5_gm = ", "m5_gm = x", 1))
+        op_compare.parse(ota, text.replace("m5_gm = ", "m5_gm = x", 1))
     with pytest.raises(simulate.SimulationError, match="m7_id"):
-        op_compare.parse(first_cut, text + "m7_id = 1.0e-05\n")
+        op_compare.parse(ota, text + "m7_id = 1.0e-05\n")
     with pytest.raises(simulate.SimulationError):
-        op_compare.parse(first_cut, text.replace("m1_id = ", "Error: no such vector m1_id\nm1_id = ", 1))
+        op_compare.parse(ota, text.replace("m1_id = ", "Error: no such vector m1_id\nm1_id = ", 1))
 
 
-def test_device_left_out_of_the_deck_fails(first_cut, tmp_path):
-    deck = "\n".join(line for line in op_compare.deck(first_cut).splitlines() if "m7_" not in line)
+def test_device_left_out_of_the_deck_fails(ota, tmp_path):
+    deck = "\n".join(line for line in op_compare.deck(ota).splitlines() if "m7_" not in line)
     simulate.run(deck, simulate.load()["tt"], tmp_path)
     with pytest.raises(simulate.SimulationError, match="m7_id, m7_gm, m7_gds"):
-        op_compare.parse(first_cut, (tmp_path / "run.out").read_text())
+        op_compare.parse(ota, (tmp_path / "run.out").read_text())
     with pytest.raises(simulate.SimulationError, match="m7_id"):
-        simulate.run(deck, simulate.load()["tt"], tmp_path, op_compare.expected(first_cut))
+        simulate.run(deck, simulate.load()["tt"], tmp_path, op_compare.expected(ota))

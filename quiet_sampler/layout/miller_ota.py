@@ -35,18 +35,20 @@ def plan(cell):
     return [
         ("n", "vss", [
             _shared(mos["m3"], mos["m4"]) + [fingers_of(mos["m5"])],
-            _shared(mos["mbn1"], mos["mbn2"]) + [fingers_of(mos[name]) for name in ("mz", "mpd2", "mpd3", "minvn")],
+            [fingers_of(mos["mz"]), fingers_of(mos["mr2"]), fingers_of(mos["mr1"])],
+            _shared(mos["mbn1"], mos["mbn2"]) + [fingers_of(mos[name]) for name in ("mpd2", "mpd3", "minvn")],
         ]),
         ("p", "vdd", [
             [fingers_of(mos["m6"])],
-            _shared(mos["mb"], mos["m7"]) + [fingers_of(mos["mpd1"]), fingers_of(mos["minvp"])],
+            _shared(mos["mb"], mos["m7"]) + [fingers_of(mos[name]) for name in ("mr3", "mpd1", "minvp")],
         ]),
         ("p", "tail", pair_rows),
     ]
 
 
 def _check(cell):
-    needed = {"m1", "m2", "m3", "m4", "m5", "m6", "m7", "mb", "mbn1", "mbn2", "mz", "mpd1", "mpd2", "mpd3", "minvp", "minvn"}
+    needed = {"m1", "m2", "m3", "m4", "m5", "m6", "m7", "mb", "mbn1", "mbn2", "mz", "mr1", "mr2", "mr3",
+              "mpd1", "mpd2", "mpd3", "minvp", "minvn"}
     names = {item.name for item in cell.mos}
     if names != needed or [cap.name for cap in cell.caps] != ["cc"]:
         raise design.DesignError(f"{cell.name}: the layout plan draws {sorted(needed)} and cc, "

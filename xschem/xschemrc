@@ -1,0 +1,3 @@
+# the kit's settings, then this folder for the project's own symbols
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

@@ -2,7 +2,7 @@
 
 quiet-sampler sizes a sample-and-hold for the IHP SG13G2 process from its specification, writes its SPICE views, benches and klayout.db layouts, and proves the result in ngspice and in sign-off. Every device is a 3.3 V device of the kit (sg13_hv_nmos, sg13_hv_pmos, cap_cmim).
 
-The first cell is built: miller_ota, the two-stage Miller OTA that holds the sample. Its sizes are a hand-sized first cut (doc/ota_first_cut.rst) in designs/miller_ota.toml, from which both the netlist (cells/miller_ota.spice) and the layout (quiet_sampler/layout) are generated. The other cells and most rows of the specification are not built yet; signoff/pending lists each of them with its reason.
+The first cell is built: miller_ota, the two-stage Miller OTA that holds the sample, with Cc, the NMOS Rz and the replica that biases Rz's gate. Its sizes come from the sizing engine's design file, designs/sample_hold_5msps.toml, from which its netlist (cells/miller_ota.spice), its xschem schematic and symbol (xschem/), its layout (quiet_sampler/layout) and the hold- and track-configuration benches (benches/hold_config.spice, benches/track_config.spice and their schematics) are generated. The hand-sized first cut that came before it is described in doc/ota_first_cut.rst. The other cells and most rows of the specification are not built yet; signoff/pending lists each of them with its reason.
 
 ## Set-up and use
 
@@ -13,7 +13,9 @@ make          # installs the package into .venv, builds the CI tables, sizes the
 make test     # the same set-up, then the unit tests, the pending list and a whole sign-off run
 ```
 
-The main job is `quiet-sampler size` (`make size`). It sizes the sample-and-hold from specs/sample_hold_5msps.toml and the device tables at the worst of the nine corners and crossings for each step, in whole fingers of the tables' own 5 um reference finger. It then runs two ngspice steps: an operating point of the sized miller_ota, compared device by device with the engine's figures, and runs of the reset edge that size the pedestal dummy. It prints a report of each step with its binding constraint, the sizes, the predicted figures at tt, ss_hot and ff_cold and the device-by-device comparison, and writes designs/sample_hold_5msps.toml. It sizes both compensation styles of the OTA (Cc with an NMOS Rz, and the current buffer of Fig. 5.25), and a specification that cannot be met ends in a refusal that names the step, the constraint, the corner and by how much. doc/sizing.rst describes the steps and the models behind the predictions. The miller_ota cell in cells/ is still the hand-sized first cut; the views that follow the design file come next.
+The main job is `quiet-sampler size` (`make size`). It sizes the sample-and-hold from specs/sample_hold_5msps.toml and the device tables at the worst of the nine corners and crossings for each step, in whole fingers of the tables' own 5 um reference finger. It then runs two ngspice steps: an operating point of the sized miller_ota, compared device by device with the engine's figures, and runs of the reset edge that size the pedestal dummy. It prints a report of each step with its binding constraint, the sizes, the predicted figures at tt, ss_hot and ff_cold and the device-by-device comparison, and writes designs/sample_hold_5msps.toml. It sizes both compensation styles of the OTA (Cc with an NMOS Rz, and the current buffer of Fig. 5.25), and a specification that cannot be met ends in a refusal that names the step, the constraint, the corner and by how much. doc/sizing.rst describes the steps and the models behind the predictions.
+
+`quiet-sampler views` (`make views`, which `make` and `make layout` run first) writes every view of the committed design file: the SPICE view of each cell, the two configuration benches, and an xschem schematic and symbol of each, with the kit's symbols referenced from its library. xschem/xschemrc loads the kit's settings and adds the project's folder, so `xschem --rcfile xschem/xschemrc xschem/hold_config.sch` opens a bench with PDK=ihp-sg13g2 set. The benches hold miller_ota with Cs, the reset switch and its dummy, the input switch and the flip gate at the levels of each phase. hold_config has a 1e12 H inductor from vout to vg for the DC level of vg and a step source in series with Cs, whose `step` parameter moves vout and cs_bot by that many volts. Neither bench sets vdd, the models or an analysis, which the deck that includes it adds. tests/test_views.py netlists each schematic with xschem and compares it device by device with the SPICE views.
 
 `make characterise` prints the operating point, open-loop AC and slew of miller_ota on the schematic at every corner and crossing.
 
@@ -37,7 +39,7 @@ worst({"tt": 66.0, "ss_hot": 61.2, "ff_cold": 70.3}, lower=60)  # picks ss_hot, 
 
 ## Tools
 
-The project needs these tools on PATH, as the machine provides them: `signoff` (the sign-off command), ngspice, KLayout, Magic and Netgen, with the IHP SG13G2 kit under `$PDK_ROOT`. Python 3.11 runs the package; pip installs its packages (klayout, numpy, scipy and pytest) into `.venv`.
+The project needs these tools on PATH, as the machine provides them: `signoff` (the sign-off command), ngspice, xschem, KLayout, Magic and Netgen, with the IHP SG13G2 kit under `$PDK_ROOT`. Python 3.11 runs the package; pip installs its packages (klayout, numpy, scipy and pytest) into `.venv`.
 
 `signoff run signoff/sample_hold.toml` judges the block. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which is the case while cells and benches are still missing.
 
@@ -46,9 +48,10 @@ The project needs these tools on PATH, as the machine provides them: `signoff` (
 | Folder | Contents |
 | --- | --- |
 | quiet_sampler/ | the package: design files, netlists, layout generators, simulation runs, device tables |
-| designs/ | sizes and connections of each cell |
+| designs/ | the sized design file, with the sizes and connections of each cell |
 | cells/ | SPICE views, generated from designs/ |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, and the configuration benches generated from designs/ |
+| xschem/ | schematics and symbols generated from designs/, and the xschemrc that finds them |
 | specs/ | the block's specification files |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design-review table |
