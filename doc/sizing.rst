@@ -1,7 +1,7 @@
 Sizing engine
 =============
 
-``quiet-sampler size`` turns a specification file into a sized sample-and-hold. It reads the device tables of all nine corners and crossings, sizes the block step by step at the worst corner that the corner picker returns for each quantity, and repeats the steps until no size moves by more than 1% (or by one finger) from one pass to the next. Two steps then run ngspice. The first is an operating point of the sized miller_ota, compared device by device with the engine's own figures. The second is a set of runs of the reset edge, which size the pedestal dummy. Finally the engine predicts every figure at every corner and refuses the design when one of them misses its requirement. The output is designs/NAME.toml. It holds the sizes, the steps with their binding constraints, the predictions, the ngspice gain and Rz·gm2, and the device list of miller_ota in the format of the hand-made design files.
+``quiet-sampler size`` turns a specification file into a sized sample-and-hold. It reads the device tables of all nine corners and crossings, sizes the block step by step at the worst corner that the corner picker returns for each quantity, and repeats the steps until no size moves by more than 1% (or by one finger) from one pass to the next. Two steps then run ngspice. The first is an operating point of the sized miller_ota, compared device by device with the engine's own figures. The second is a set of runs of the reset edge, which size the pedestal dummy. Finally the engine predicts every figure at every corner and refuses the design when one of them misses its requirement. The output is designs/NAME.toml. It holds the sizes, the steps with their binding constraints, the predictions, the ngspice gain and Rz·gm2, and the device list of miller_ota. ``quiet-sampler views`` writes the cell's SPICE view, its xschem schematic and symbol, and the hold- and track-configuration benches from that file, and ``quiet-sampler layout`` draws the cell from it.
 
 The figures quoted here come from the run kept in runs/sizing_5msps.md. Apart from the operating point and the pedestal, they are predictions from the tables and the closed forms below. GBW, phase margin and settling are compared with ngspice by ``make verify``, which is not built yet.
 

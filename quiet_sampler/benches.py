@@ -2,8 +2,9 @@
 
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import SimpleNamespace
 
-from . import netlist, reset_edge, sizing, spec
+from . import netlist, reset_edge, simulated, spec
 from .design import ROOT, Cap, DesignError, read_toml
 
 NAMES = ("hold_config", "track_config")
@@ -58,16 +59,15 @@ def sized(path):
 
 
 def edge(path):
-    """The reset-edge bench's switches and Cs of a sized design file."""
+    """The reset-edge bench's switches and Cs of a sized design file, and its specification."""
     specification, sizes = sized(path)
     try:
-        return reset_edge.Edge(
-            cs=sizes["cs_pf"] * 1e-12, reset_fingers=round(sizes["w_reset_um"] / sizing.RESET_FINGER),
-            dummy_fingers=round(sizes["w_dummy_um"] / sizing.RESET_FINGER), finger_w=sizing.RESET_FINGER,
-            w_switch=sizes["w_switch_um"], w_flip_n=sizes["w_flip_n_um"], w_flip_p=sizes["w_flip_p_um"],
-            boost=sizes["boost_v"], vin=specification.vcm, vcm=specification.vcm), specification
+        found = SimpleNamespace(cs=sizes["cs_pf"] * 1e-12, boost=sizes["boost_v"],
+                                **{name: sizes[f"{name}_um"] for name in
+                                   ("w_reset", "w_dummy", "w_switch", "w_flip_n", "w_flip_p")})
     except KeyError as error:
         raise DesignError(f"{path}: the sizes have no {error}") from None
+    return simulated.edge(found, specification), specification
 
 
 def _number(value):

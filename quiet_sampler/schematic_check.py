@@ -92,8 +92,8 @@ def parse(text, where="netlist"):
             lines.append(raw)
     circuits = {"": Circuit()}
     current, ended = "", False
-    for number_, line in enumerate(lines, 1):
-        place = f"{where}:{number_}"
+    for index, line in enumerate(lines, 1):
+        place = f"{where}:{index}"
         stripped = line.strip()
         if "IS MISSING" in stripped:
             raise NetlistError(f"{place}: xschem found no symbol: {stripped}")
