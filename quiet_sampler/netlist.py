@@ -1,16 +1,16 @@
 """SPICE views of the cells in a design file."""
 
 
-def _um(value):
+def um(value):
     return f"{value:g}u"
 
 
 def mos_line(mos):
-    return f"X{mos.name} {mos.d} {mos.g} {mos.s} {mos.b} {mos.model} w={_um(mos.total_w)} l={_um(mos.l)} ng={mos.fingers}"
+    return f"X{mos.name} {mos.d} {mos.g} {mos.s} {mos.b} {mos.model} w={um(mos.total_w)} l={um(mos.l)} ng={mos.fingers}"
 
 
 def cap_line(cap):
-    return f"X{cap.name} {cap.plus} {cap.minus} cap_cmim w={_um(cap.w)} l={_um(cap.l)}"
+    return f"X{cap.name} {cap.plus} {cap.minus} cap_cmim w={um(cap.w)} l={um(cap.l)}"
 
 
 def subcircuit(cell, source):

@@ -28,7 +28,7 @@ def write(design_path=design.DEFAULT_DESIGN, cells_folder=CELLS, benches_folder=
     for bench in bench_list.values():
         files[Path(benches_folder) / f"{bench.name}.spice"] = benches.spice(bench, source)
         files[Path(xschem_folder) / f"{bench.name}.sch"] = schematic.bench_schematic(bench, cells, source)
-        files[Path(xschem_folder) / f"{bench.name}.sym"] = schematic.bench_symbol(bench.name, source)
+        files[Path(xschem_folder) / f"{bench.name}.sym"] = schematic.bench_symbol(source)
     for path, text in files.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
