@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/sample_hold.toml
 
-.PHONY: all install size views layout figures characterise tables tables-full test signoff clean
+.PHONY: all install size views layout figures characterise verify study tables tables-full test signoff clean
 
 # the main job: size the block from the default specification, then miller_ota's figures
 all: size figures
@@ -29,6 +29,14 @@ figures: layout
 characterise: views
 	$(PY) -m quiet_sampler.cli characterise --crossings
 
+# the engine's predictions against ngspice on the schematic at the CI corners; misses must be rows of signoff/pending
+verify: views
+	$(PY) -m quiet_sampler.cli verify
+
+# both compensation styles at the CI corners and the sf and fs crossings (doc/compensation_study.rst)
+study: views
+	$(PY) -m quiet_sampler.cli study
+
 # gm/ID tables into build/tables: the CI grid, and the full grid for design work
 tables: install
 	$(PY) -m quiet_sampler.cli tables --grid ci
@@ -42,6 +50,7 @@ size: tables
 # committed views must equal the ones just generated; the design file is compared figure by figure in pytest
 test: layout tables
 	git diff --exit-code --stat -- cells/ benches/ xschem/
+	$(PY) -m quiet_sampler.cli verify
 	$(PY) -m quiet_sampler.cli size --out build/designs/sample_hold_5msps.toml
 	$(PY) -m pytest -q -rxX
 	@echo "== signoff/pending"

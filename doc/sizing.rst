@@ -1,7 +1,7 @@
 Sizing engine
 =============
 
-``quiet-sampler size`` turns a specification file into a sized sample-and-hold. It reads the device tables of all nine corners and crossings, sizes the block step by step at the worst corner that the corner picker returns for each quantity, and repeats the steps until no size moves by more than 1% (or by one finger) from one pass to the next. Two steps then run ngspice. The first is an operating point of the sized miller_ota, compared device by device with the engine's own figures. The second is a set of runs of the reset edge, which size the pedestal dummy. Finally the engine predicts every figure at every corner and refuses the design when one of them misses its requirement. The output is designs/NAME.toml. It holds the sizes, the steps with their binding constraints, the predictions, the ngspice gain and Rz·gm2, and the device list of miller_ota. ``quiet-sampler views`` writes the cell's SPICE view, its xschem schematic and symbol, and the hold- and track-configuration benches from that file, and ``quiet-sampler layout`` draws the cell from it.
+``quiet-sampler size`` turns a specification file into a sized sample-and-hold. It reads the device tables of all nine corners and crossings, sizes the block step by step at the worst corner that the corner picker returns for each quantity, and repeats the steps until no size moves by more than 1% (or by one finger) from one pass to the next. Two steps then run ngspice. The first is an operating point of the sized miller_ota, compared device by device with the engine's own figures. The second is a set of runs of the reset edge, which size the pedestal dummy. Finally the engine predicts every figure at every corner and refuses the design when one of them misses its requirement. The output is designs/NAME.toml. It holds the sizes, the steps with their binding constraints, the predictions, the ngspice gain and Rz·gm2, and the device list of miller_ota. The block's own style (Cc with Rz) is the miller_ota cell under [cells.miller_ota]. The current-buffer style keeps its own device list under [style.buffer.cell], in the same format, so that the compensation study can simulate it. ``design.style_cell`` reads either. ``quiet-sampler views`` writes the cell's SPICE view, its xschem schematic and symbol, and the hold- and track-configuration benches from that file, and ``quiet-sampler layout`` draws the cell from it.
 
 The figures quoted here come from the run kept in runs/sizing_5msps.md. Apart from the operating point and the pedestal, they are predictions from the tables and the closed forms below. GBW, phase margin and settling are compared with ngspice by ``make verify``, which is not built yet.
 
@@ -38,6 +38,9 @@ Each step is sized at the corner where its quantity has the least margin. A step
    * - Flip transmission gate
      - NMOS and PMOS widths (1:2)
      - Its pole with the feedback capacitance eight times the hold-loop crossover, at the worst input voltage.
+   * - Current buffer (buffer style only)
+     - buffer current, replica fingers, length of mcr1, bypass capacitor
+     - The buffer's gm four times the Cc admittance at the track-loop crossover. mcr1's length leaves the most headroom under the sink and the buffer at the worst corner. The bypass brings the replica's noise on the held output to 10% of the sampled_noise row.
    * - Bootstrap capacitor
      - Cb and the boosted VGS
      - Every judged pair of the boosted path at 3.2 V or less. The protection NMOS's VDS binds at ss, -40 °C.
@@ -68,7 +71,7 @@ The tables are swept on a reference device of two 5 um fingers. The kit's model 
 
 We chose the reference finger over tables at every finger width. One more kind costs a full set of table runs, while 5 um fingers only cost rounding.
 
-After the last pass the engine runs an ngspice operating point of the sized miller_ota, with its replica, at tt, ss_hot, ff_cold and ff_hot. It compares every conducting device's current, gm and gds, the DC gain and Rz·gm2 with its own figures. The tolerances are 5% for current and gm, 15% for gds, 1 dB for the gain and 10% for Rz·gm2. In runs/sizing_5msps.md every device lies within 0.1% at all four corners, and the gain within 0.1 dB. Rz's gds lies 3.4 to 5.1% above the engine's, because the table's triode point is at VDS = 10 mV and Rz sits at zero. The ngspice gain must hold the engine's 69 dB floor at every corner it runs, or the engine tries the next mirror length and refuses when none holds it.
+After the last pass the engine runs an ngspice operating point of the sized miller_ota, with its replica, at tt, ss_hot, ff_cold and ff_hot. It does so for both styles. It compares every conducting device's current, gm and gds, the DC gain and Rz·gm2 with its own figures. The tolerances are 5% for current and gm, 15% for gds, 1 dB for the gain and 10% for Rz·gm2. In runs/sizing_5msps.md every device lies within 0.1% at all four corners, and the gain within 0.1 dB. Rz's gds lies 3.4 to 5.1% above the engine's, because the table's triode point is at VDS = 10 mV and Rz sits at zero. The current-buffer cell has no Rz, so only its devices and its gain are compared. Every device lies within 2.2% there (mcr1's gds at ff_cold) and the gain within 0.15 dB. The ngspice gain must hold the engine's 69 dB floor at every corner it runs, or the engine tries the next mirror length and refuses when none holds it.
 
 Models behind the predictions
 -----------------------------
@@ -76,9 +79,9 @@ Models behind the predictions
 - Operating points come from the tables. ibias sets the NMOS input mirror, which sets pbias through the PMOS bias diode. Each PMOS unit (one 5/2 um finger) carries what pbias gives it at its own VDS, so mirror errors from unequal VDS are included. The pair, the NMOS mirror and m5 carry the currents that the PMOS units deliver.
 - Phase margins are taken from a nodal small-signal model of each loop. The hold loop has the flip gate's resistance, Cs, the capacitance of vg and cs_bot, and a 1 pS path from vout to vg in place of the loop bench's inductor. The track loop has the reset switch, Cs to a node held by the input switch's Ron, and the load.
 - Settling is the slewing time of (5.56) and (5.57) down to the knee where the linear slope equals the slew rate. The linear part is the free response of the closed hold loop from that knee. The clock gap (2 ns) is added.
-- The noise is kT(Cs + Cvg)/Cs² for the charge frozen on vg. The OTA share is 2kTγ(1 + r)(1 + 1/β)/(β·Cc), where r is the noise current of the mirror (and of the buffer's current sources) over the pair's. The factor (1 + 1/β) counts the OTA noise frozen on Cs in track as well as the noise in hold. This is the structure of design review finding 12's estimate, so the question that doc/design_review.rst left open for finding 12 is settled in its favour.
+- The noise is kT(Cs + Cvg)/Cs² for the charge frozen on vg. The OTA share is 2kTγ(1 + r)(1 + 1/β)/(β·Cc), where r is the noise current of the mirror (and of the buffer's sink and source) over the pair's. The factor (1 + 1/β) counts the OTA noise frozen on Cs in track as well as the noise in hold. This is the structure of design review finding 12's estimate, so the question that doc/design_review.rst left open for finding 12 is settled in its favour.
 - The pedestal comes from ngspice runs of the reset edge on the hold configuration (quiet_sampler/reset_edge.py). The bench has the reset switch and the dummy as kit devices, the design's miller_ota, Cs as cap_cmim, and the input switch and flip gate as kit devices with bench gate sources. The reset gate falls over 0.3 ns while the dummy's gate rises, the input switch opens 1 ns later and the flip gate closes 2 ns after the reset edge. The held vout minus vin is read 200 ns later. The engine runs it at every corner with no dummy, with a one-finger dummy and with a dummy as wide as the reset switch. Counts between one finger and the full width lie on a straight line within 0.01 mV (tests/test_reset_edge.py), and the engine takes the count with the least pedestal over the corners from that line. The first finger brings an extra charge of the instance's own ends in the kit's model (0.38 mV off the line at tt). For that reason the line is not drawn through the run without a dummy. That run gives the pedestal of the reset switch alone.
-- The lumped switch model of the first engine stays as a first estimate and a hand check, and it sizes the dummy of the current-buffer style, which has no netlist yet. While the channel conducts, half of the channel charge goes to each side, and the overlaps couple the gate edge. It predicted almost perfect cancellation with a half-width dummy, where ngspice leaves 1.6 to 2.3 mV (finding 26). Its integration is bounded by a count of 20000 evaluations of its slope, and fails with a clear error past it.
+- The lumped switch model of the first engine stays as a first estimate and a hand check. It sizes the dummy only when the engine runs without ngspice. While the channel conducts, half of the channel charge goes to each side, and the overlaps couple the gate edge. It predicted almost perfect cancellation with a half-width dummy, where ngspice leaves 1.6 to 2.3 mV (finding 26). Its integration is bounded by a count of 20000 evaluations of its slope, and fails with a clear error past it.
 - The boosted path assumes the boot_switch topology that its cell will have. Cb charges to a 3.1 V rail. The protection NMOS under the boosted gate has its gate on that rail. A 0.1 uA keeper holds the node below it in track, so that this node has a defined voltage. The protection VDS is the boosted gate minus that node, from the tables. A test compares it with an ngspice operating point at ss, -40 °C.
 - The peak gate to cs_bot at the start of track comes from integrating cs_bot through the switch's table current while the gate ramps linearly over the rise time.
 - The supply current is the static current plus the charge of the switch gates and of Cb's top plate each period. clock_gen's own logic is not counted.
@@ -170,12 +173,65 @@ From runs/sizing_5msps.md, Cc with the NMOS Rz. The worst of the nine corners is
 
 Cs is 0.99 pF, Cc 0.97 pF and Cb 0.76 pF. The tail carries 60 uA and the second stage 330 uA. The reset switch has 14 fingers of 1 um and its dummy 6. Against the engine of the first landing, the second stage grew by 50 uA. Rz now has twelve 5 um fingers, whose gate capacitance loads the first-stage output, and m5 must be a whole number of mirror fingers. tests/test_engine_ngspice.py runs the reset edge again with the chosen dummy at tt, ss_hot and ff_cold and gets 1.512, 1.536 and 1.395 mV, within 6 uV of the prediction.
 
-With whole fingers the current-buffer style of Fig. 5.25 is refused. It draws 860 uA at ff_cold_wcs against the 800 uA row, where the first engine found 789 uA. Its bias sources' noise needs Cs and Cc near 3.3 pF, and the rounding of its currents adds the rest. The compensation study weighs the two styles. The block uses Cc with Rz, which is the style written as the miller_ota cell of the design file.
+The compensation study weighs the two styles. The block uses Cc with Rz, which is the style written as the miller_ota cell of the design file.
+
+Current-buffer style
+--------------------
+
+The buffer style of Fig. 5.25 is drawn from kit devices only. Cc runs from the buffer's source na to out, and the buffer carries the Cc current into n1. A source into n1 replaces the current that the buffer takes out, so that the first stage keeps its bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 30 46
+
+   * - Device
+     - Kind
+     - Drain, gate, source, body
+     - Size
+   * - mcb
+     - sg13_hv_nmos
+     - n1, vcb, na, vss
+     - n_buffer times the fingers of mcr2, at the mirror length
+   * - mcs
+     - sg13_hv_nmos
+     - na, ibias, vss, vss
+     - n_buffer fingers of 5/2 um, the finger of the ibias diode mbn1, so n_buffer units of current
+   * - mcp
+     - sg13_hv_pmos
+     - n1, pbias, vdd, vdd
+     - the W/L of n_buffer PMOS units at its own length, in whole 5 um fingers
+   * - mcr3
+     - sg13_hv_pmos
+     - vcb, pbias, vdd, vdd
+     - one PMOS unit (5/2 um)
+   * - mcr2
+     - sg13_hv_nmos
+     - vcb, vcb, ncb, vss
+     - the whole 5 um fingers that carry one unit at gm/ID 12, at the mirror length
+   * - mcr1
+     - sg13_hv_nmos
+     - ncb, vcb, vss, vss
+     - one 5 um finger at the table length that the engine picks
+   * - ccb
+     - cap_cmim
+     - vcb to vss
+     - sized for the replica's noise
+
+The replica sets the buffer's gate with a single source. mcr3 is the only current into vcb, and mcr2 and mcr1 carry it to vss, so no two sources fight over the node. mcr1 has its gate on vcb, as in the low-voltage bias of a wide-swing cascode. The engine solves ncb at each corner from the tables. For a trial ncb, mcr2 is a diode at mcr3's current with its source at ncb, which gives vcb, and ncb is where mcr1 carries the same current at that gate and drain. The buffer copies mcr2's fingers at the sink's current, so na lands within a few millivolts of ncb. The engine then solves na itself from the sink's current. mcr1's length is the table length whose worst corner leaves the most headroom, counted as the lesser of na over the sink's VDSAT and n1 minus na over the buffer's VDSAT. With 5 um fingers only L = 10 um keeps that headroom above 0.1 V. In designs/sample_hold_5msps.toml vcb is 1.26, 1.37 and 1.18 V and ncb 0.40, 0.48 and 0.37 V at tt, ss_hot and ff_cold. The headroom is 0.12 V at its worst (ff_hot). The ngspice operating point puts ncb and vcb within 0.3 mV of the engine.
+
+mcs and mcp come from different mirrors at different VDS. mcs runs 3% under the ibias unit at its low VDS, while mcp runs 4% over it because mbn2 sets pbias at a VDS of 2.1 V. The difference (26 uA at tt) leaves n1 through the pair. The engine therefore splits the tail by KCL at n1 in this style, and it takes the pair's differential gm from both halves. The same difference gives the cell a systematic offset of -26 mV in the operating-point bench.
+
+The small-signal model draws the buffer, the sink and the replica device by device, with nodes na, vcb and ncb. Each device has its gm, its gds and its capacitances from the tables. The buffer and mcr2 also have a gmb, which the engine takes from the table's current on either side of their VSB because the tables hold none. vcb is a high-impedance node (about 30 kOhm at 10 uA), and the buffer's gate-source capacitance couples na into it. The noise of the replica then reaches the held output with little loss from Cc, because vcb moves na and Cc passes that above the crossover. Without a bypass the engine finds 90 to 100 uV rms of it, which is close to half of the 250 uV row. ccb (1.1 pF) brings it to 25 uV. The engine adds this share to the OTA share by integrating the noise of mcr1, mcr2 and mcr3 on the hold and track networks. The open-loop GBW of the drawn cell in the operating-point bench lies within 0.5% of the engine's at tt, ss_hot and ff_cold, with and without ccb.
+
+In power-down the existing switches clamp pbias to vdd, ibias to vss and n1 to vss. mcp, mcs and mcr3 turn off, so vcb has no source. It drifts down to where mcr3's leakage meets that of mcr2 and mcr1 (0.15 V at tt) and no device of the branch conducts. At tt the cell draws 0.04 nA beyond the bench's 10 uA into ibias. After a wake-up mcr3 charges ccb and the buffer's gate. In ngspice vcb reaches 99% of its final value 0.40 us after pd falls at tt and 0.48 us at ss_hot, against the 1000 ns wakeup row.
+
+The style now passes every check on the engine's count of supply current. It draws 798.6 uA at ff_cold_wcs against the 800 uA row. That count takes every PMOS unit at 10 uA. In the ngspice operating point the units carry 10.4 uA, and the cell draws 829 uA statically at ff_cold_wcs, so on the simulated currents the style misses the row. A style other than the block's own that misses only the final check is still written in full, with its refusal under [style.NAME] refused. A style that a step cannot size is written with its refusal alone.
 
 Limits of the engine
 --------------------
 
 - The small-signal models leave out the flip gate's and the reset switch's gate capacitance to their clocks, the cap_cmim plate parasitics, and the mirror pole at n1a.
 - The two-pole settling estimate of the settling step takes the hold loop's crossover for the asymptote of its first-order part. At 63° the crossover is about 0.89 of it.
-- The current-buffer style has no netlist. Its operating point is not simulated, and its dummy is sized with the lumped model.
+- The supply current counts every PMOS unit at its nominal 10 uA. ngspice puts the static current 4.7% higher in both styles (471 against 450 uA for Cc with Rz at ff_cold_wcs).
+- The engine does not judge the systematic offset. In the buffer style it is set by the mismatch between mcp and mcs.
 - GBW, phase margin and settling are predictions until ``make verify`` compares them with simulation. The stress figures wait for the stress bench.

@@ -49,12 +49,12 @@ class Bench:
         return ".param " + " ".join(f"{name}={value}" for name, value in self.params.items())
 
 
-def sized(path):
-    """(specification, sizes of the chosen style) of a design file written by `quiet-sampler size`."""
+def sized(path, style=None):
+    """(specification, sizes of a style, by default the chosen one) of a design file written by `quiet-sampler size`."""
     path = Path(path)
     data = read_toml(path, DesignError, "design file")
     try:
-        style = data["sizing"]["style"]
+        style = style or data["sizing"]["style"]
         sizes = data["style"][style]["sizes"]
         spec_path = ROOT / data["sizing"]["specification"]
     except (KeyError, TypeError) as error:
@@ -62,9 +62,9 @@ def sized(path):
     return spec.load(spec_path), sizes
 
 
-def edge(path):
+def edge(path, style=None):
     """The reset-edge bench's switches and Cs of a sized design file, and its specification."""
-    specification, sizes = sized(path)
+    specification, sizes = sized(path, style)
     try:
         found = SimpleNamespace(cs=sizes["cs_pf"] * 1e-12, boost=sizes["boost_v"],
                                 **{name: sizes[f"{name}_um"] for name in
@@ -78,9 +78,9 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def build(path):
-    """Both benches of a sized design file."""
-    bench_edge, specification = edge(path)
+def build(path, style=None):
+    """Both benches of a sized design file, with the switches and Cs of a style (by default the chosen one)."""
+    bench_edge, specification = edge(path, style)
     params = {"vcm": _number(specification.vcm), "vin": _number(specification.vcm), "boost": _number(bench_edge.boost)}
     supplies = (
         Part("Vdd", "vdd", "0", "{vdd}"),

@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 from . import design, simulate, sizing, spec, sweep, tables
+from .probe import ProbeError
+from .verify import VerifyError
 
 
 def _views(args):
@@ -28,6 +30,55 @@ def _characterise(args):
     corners = simulate.load(crossings=args.crossings)
     chosen = [corners[name] for name in args.corner] if args.corner else list(corners.values())
     print(characterise.table(characterise.run(chosen, args.folder, args.cells)))
+
+
+def _verify(args):
+    from . import verify
+
+    corners = list(args.corner or verify.CORNERS)
+    if args.crossings:
+        corners += [name for name in verify.STUDY_CROSSINGS if name not in corners]
+    chosen = verify.chosen_style(args.design)
+    style = args.style or chosen
+    runs = verify.Runs(args.design, Path(args.folder) / style, style, args.workers)
+    simulated = runs.all(corners)
+    rows = verify.compare(verify.predicted(args.design, style), simulated, corners)
+    print(f"predictions of the {style} style of {verify.shown(args.design)} against ngspice on the schematic, "
+          f"at {', '.join(corners)}")
+    print()
+    print(verify.table(rows))
+    print()
+    print("settling by polarity: " + ", ".join(
+        f"{name} {figures['step_rise']:.4g} ns rising, {figures['step_fall']:.4g} ns falling"
+        for name, figures in simulated.items()))
+    misses = [row for row in rows if row.missed]
+    print(f"misses = {len(misses)}")
+    for row in misses:
+        print(f"- {row}")
+    if style != chosen or sorted(corners) != sorted(verify.CORNERS):
+        print("not compared with signoff/pending, which holds the misses of the block's own style at the CI corners")
+        return
+    problems = verify.against_pending(rows, Path(args.pending).read_text())
+    if problems:
+        raise verify.VerifyError("signoff/pending disagrees with the misses:\n" + "\n".join(problems))
+    print(f"signoff/pending lists exactly these {len(misses)} misses")
+
+
+def _study(args):
+    from . import study, verify
+
+    corners = list(args.corner or study.CORNERS)
+    results = study.run(args.design, args.folder, corners, args.workers)
+    for style, result in results.items():
+        print(f"{style} style{', refused: ' + result['refused'] if result['refused'] else ''}")
+        print()
+        print(verify.table(result["rows"]))
+        misses = [row for row in result["rows"] if row.missed]
+        print(f"misses = {len(misses)}")
+        for row in misses:
+            print(f"- {row}")
+        print()
+    print(study.comparison(results, corners))
 
 
 def _tables(args):
@@ -114,17 +165,22 @@ def _size(args):
         for style, future in futures.items():
             try:
                 results[style] = future.result()
+            except sizing.Missed as error:
+                # sized but short of a requirement: kept for the compensation study with its refusal
+                results[style], refused[style] = error.result, str(error)
             except sizing.SizingError as error:
                 refused[style] = str(error)
     # only the block's own style must size; the other is a candidate of the compensation study
-    if sized.CHOSEN_STYLE in refused or not results:
+    if sized.CHOSEN_STYLE in refused or not results.keys() - refused.keys():
         raise sizing.SizingError(refused.get(sized.CHOSEN_STYLE) or "; ".join(refused.values()))
     covered = ", ".join(next(iter(results.values())).figures)
     print(f"sizing {specification.name} at {covered}")
     for style in styles:
         print()
-        print(sized.report(results[style]) if style in results else
-              f"{sized.STYLE_NAMES[style]}: refused, {refused[style]}")
+        if style in results:
+            print(sized.report(results[style]))
+        if style in refused:
+            print(f"{sized.STYLE_NAMES[style]}: refused, {refused[style]}")
     out = Path(args.out or design.ROOT / "designs" / f"{specification.name}.toml")
     sized.write(results, args.spec, out, args.tables, refused)
     print(f"\nwrote {out}")
@@ -151,6 +207,21 @@ def main(argv=None):
     command.add_argument("--cells", default=str(design.ROOT / "cells"))
     command.add_argument("--folder", default=str(design.ROOT / "build" / "characterise"))
     command.set_defaults(run=_characterise)
+
+    command = commands.add_parser("verify", help="the engine's predictions against ngspice on the schematic")
+    command.add_argument("--style", help="a compensation style of the design file (default: the block's own)")
+    command.add_argument("--corner", action="append", help="a corner's name (default: tt, ss_hot and ff_cold)")
+    command.add_argument("--crossings", action="store_true", help="add the sf and fs crossings")
+    command.add_argument("--folder", default=str(design.ROOT / "build" / "verify"))
+    command.add_argument("--pending", default=str(design.ROOT / "signoff" / "pending"))
+    command.add_argument("--workers", type=int, help="runs at once (default: one a core)")
+    command.set_defaults(run=_verify)
+
+    command = commands.add_parser("study", help="every sized compensation style verified in ngspice, side by side")
+    command.add_argument("--corner", action="append", help="a corner's name (default: the CI corners, sf and fs)")
+    command.add_argument("--folder", default=str(design.ROOT / "build" / "study"))
+    command.add_argument("--workers", type=int, help="runs at once (default: one a core)")
+    command.set_defaults(run=_study)
 
     command = commands.add_parser("tables", help="sweep the gm/ID tables of every device kind")
     command.add_argument("--grid", default="ci", help="ci (coarse, for CI) or full (for design work)")
@@ -183,7 +254,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (design.DesignError, simulate.CornerError, simulate.SimulationError, sweep.SweepError,
-            tables.TableError, sizing.SizingError, spec.SpecError) as error:
+            tables.TableError, sizing.SizingError, spec.SpecError, VerifyError, ProbeError) as error:
         print(f"quiet-sampler: {error}", file=sys.stderr)
         return 1
     return 0

@@ -106,27 +106,58 @@ def read_toml(path, error, kind="file"):
         raise error(f"{path}: {garbled}") from None
 
 
+def _cell(path, name, body, table):
+    """The Cell of one table of a design file; table is how errors name it."""
+    if not isinstance(body, dict) or "ports" not in body or "mos" not in body:
+        raise DesignError(f"{path}: {table} needs ports and mos")
+    for group in (body["mos"], body.get("cap", [])):
+        if not isinstance(group, list) or not all(isinstance(entry, dict) for entry in group):
+            raise DesignError(f"{path}: {table} mos and cap must be lists of devices")
+    mos = tuple(_mos(name, entry) for entry in body["mos"])
+    caps = tuple(_cap(name, entry) for entry in body.get("cap", []))
+    names = [item.name for item in mos + caps]
+    if len(names) != len(set(names)):
+        raise DesignError(f"{path}: {table} repeats a device name")
+    nets = {net for item in mos for net in (item.d, item.g, item.s, item.b)}
+    nets |= {net for item in caps for net in (item.plus, item.minus)}
+    absent = [port for port in body["ports"] if port not in nets]
+    if absent:
+        raise DesignError(f"{path}: {table} ports on no device: {absent}")
+    return Cell(name, tuple(body["ports"]), mos, caps)
+
+
 def load(path=DEFAULT_DESIGN):
     path = Path(path)
     data = read_toml(path, DesignError, "design file")
     # a sized design file keeps its cells under [cells], beside the sizing record
     if isinstance(data.get("cells"), dict):
         data = data["cells"]
-    cells = {}
-    for name, body in data.items():
-        if not isinstance(body, dict) or "ports" not in body or "mos" not in body:
-            raise DesignError(f"{path}: [{name}] needs ports and mos")
-        mos = tuple(_mos(name, entry) for entry in body["mos"])
-        caps = tuple(_cap(name, entry) for entry in body.get("cap", []))
-        names = [item.name for item in mos + caps]
-        if len(names) != len(set(names)):
-            raise DesignError(f"{path}: [{name}] repeats a device name")
-        nets = {net for item in mos for net in (item.d, item.g, item.s, item.b)}
-        nets |= {net for item in caps for net in (item.plus, item.minus)}
-        absent = [port for port in body["ports"] if port not in nets]
-        if absent:
-            raise DesignError(f"{path}: [{name}] ports on no device: {absent}")
-        cells[name] = Cell(name, tuple(body["ports"]), mos, caps)
+    cells = {name: _cell(path, name, body, f"[{name}]") for name, body in data.items()}
     if not cells:
         raise DesignError(f"{path}: no cell")
     return cells
+
+
+def style_cell(path, style):
+    """miller_ota of one compensation style of a sized design file.
+
+    The chosen style's cell is [cells.miller_ota], and another style's is [style.NAME.cell].
+    """
+    path = Path(path)
+    data = read_toml(path, DesignError, "design file")
+    record = data.get("sizing")
+    chosen = record.get("style") if isinstance(record, dict) else None
+    if chosen is None:
+        raise DesignError(f"{path}: no [sizing] style, so it is not a sized design file")
+    styles = data.get("style")
+    if not isinstance(styles, dict) or not isinstance(styles.get(style), dict):
+        raise DesignError(f"{path}: no style {style!r}")
+    if style == chosen:
+        cells = data.get("cells")
+        table, body = "[cells.miller_ota]", cells.get("miller_ota") if isinstance(cells, dict) else None
+    else:
+        table, body = f"[style.{style}.cell]", styles[style].get("cell")
+    if body is None:
+        why = styles[style].get("refused")
+        raise DesignError(f"{path}: style {style!r} has no cell" + (f"; it was refused: {why}" if why else ""))
+    return _cell(path, "miller_ota", body, table)

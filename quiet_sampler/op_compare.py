@@ -47,7 +47,7 @@ class CompareError(ValueError):
 class Simulated:
     devices: dict  # device name: {quantity: magnitude}
     gain_db: float
-    rz_gm2: float
+    rz_gm2: float = None  # None for a cell without the nulling device
 
 
 @dataclass(frozen=True)
@@ -77,9 +77,13 @@ def _check_names(cell):
             raise CompareError(f"{cell.name}: device name {name!r} cannot name an ngspice vector")
     if len(set(names)) != len(names):
         raise CompareError(f"{cell.name}: device names repeat when lowercased")
-    for needed in (SECOND_STAGE, NULLING):
-        if needed not in [mos.name for mos in cell.mos]:
-            raise CompareError(f"{cell.name}: no device {needed} for rz_gm2")
+    if SECOND_STAGE not in [mos.name for mos in cell.mos]:
+        raise CompareError(f"{cell.name}: no device {SECOND_STAGE} for the second stage")
+
+
+def _nulled(cell):
+    """Whether cell has the nulling device, so that rz_gm2 is judged."""
+    return NULLING in [mos.name for mos in cell.mos]
 
 
 def expected(cell):
@@ -128,6 +132,8 @@ def parse(cell, text):
 
     devices = {mos.name: {quantity: abs(values[_figure(mos.name, quantity)]) for quantity in QUANTITIES}
                for mos in cell.mos}
+    if not _nulled(cell):
+        return Simulated(devices, values["gain_db"])
     gds_nulling = devices[NULLING]["gds"]
     if gds_nulling == 0:
         raise SimulationError(f"{cell.name}: gds of {NULLING} is zero, so rz_gm2 has no value")
@@ -135,7 +141,7 @@ def parse(cell, text):
 
 
 def simulate(cell, corner, folder):
-    """Drain current, gm and gds of every MOS device of cell, DC gain and rz_gm2, from one run in folder."""
+    """Drain current, gm and gds of every MOS device of cell, DC gain and rz_gm2 (with mz), from one run in folder."""
     folder = Path(folder)
     run(deck(cell), corner, folder, expected(cell))
     return parse(cell, (folder / "run.out").read_text())
@@ -164,7 +170,10 @@ def _result(value, where):
 
 
 def _pairs(predicted, simulated):
-    """(device, quantity, predicted, simulated) of every judged figure; gain_db and rz_gm2 have no device."""
+    """(device, quantity, predicted, simulated) of every judged figure; gain_db and rz_gm2 have no device.
+
+    rz_gm2 is judged when either side has it, and then both must.
+    """
     pairs = []
     for device, quantities in predicted.devices.items():
         if device not in simulated.devices:
@@ -177,7 +186,8 @@ def _pairs(predicted, simulated):
                 raise CompareError(f"{where} is predicted but was not simulated")
             pairs.append((device, quantity, _prediction(value, where),
                           _result(simulated.devices[device][quantity], where)))
-    for quantity in ("gain_db", "rz_gm2"):
+    judged = ("gain_db", "rz_gm2") if predicted.rz_gm2 is not None or simulated.rz_gm2 is not None else ("gain_db",)
+    for quantity in judged:
         pairs.append((None, quantity, _prediction(getattr(predicted, quantity), quantity),
                       _result(getattr(simulated, quantity), quantity)))
     return pairs
@@ -214,5 +224,6 @@ def table(predicted, simulated):
         lines.append(f"| {device} | " + " | ".join(cell_text(device, quantity, values[quantity], 1e6)
                                                    for quantity in QUANTITIES) + " |")
     lines.append(f"| DC gain (dB) | {cell_text(None, 'gain_db', simulated.gain_db)} | | |")
-    lines.append(f"| Rz*gm2 | {cell_text(None, 'rz_gm2', simulated.rz_gm2)} | | |")
+    if simulated.rz_gm2 is not None:
+        lines.append(f"| Rz*gm2 | {cell_text(None, 'rz_gm2', simulated.rz_gm2)} | | |")
     return "\n".join(lines) + "\n"

@@ -25,9 +25,11 @@ class Found:
         return op_compare.compare(self.predicted, self.simulated)
 
 
-def predicted(ota):
+def predicted(ota, style="rz"):
     """The engine's figures of one corner in the shape of an ngspice result; mz carries no current, so only its gds."""
     devices = {name: {"id": point.current, "gm": point.gm, "gds": point.gds} for name, point in ota.devices.items()}
+    if style != "rz":
+        return op_compare.Simulated(devices, ota.gain_db)
     devices["mz"] = {"gds": 1 / ota.rz}
     return op_compare.Simulated(devices, ota.gain_db, ota.rz * ota.gm5)
 
@@ -56,7 +58,7 @@ class Simulation:
         def run(name):
             ota = sizing.ota_point(result.sizes, models[name], result.spec)
             found = op_compare.simulate(cell, models[name].corner, self.folder / "op" / name)
-            return name, Found(predicted(ota), found)
+            return name, Found(predicted(ota, result.sizes.style), found)
 
         return dict(self._map(run, [name for name in OPERATING_CORNERS if name in models]))
 

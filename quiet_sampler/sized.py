@@ -1,6 +1,7 @@
 """The sizing report and the generated design file."""
 
 import math
+import tomllib
 from dataclasses import fields
 from pathlib import Path
 
@@ -36,10 +37,15 @@ PREDICTIONS = [
     ("rz_gm2", "", "Rz*gm2"),
     ("rz_gate_v", "V", "Rz gate"),
     ("buffer_ratio", "", "buffer gm over the Cc admittance"),
+    ("vcb_v", "V", "buffer gate vcb"),
+    ("ncb_v", "V", "replica node ncb"),
+    ("na_v", "V", "buffer source na"),
+    ("buffer_headroom_v", "V", "least of the sink's and the buffer's VDS over VDSAT"),
 ]
 
 SIZES = {  # field: (unit, scale)
     "cs": ("pF", 1e12), "cc": ("pF", 1e12), "cb": ("pF", 1e12), "rise": ("ns", 1e9), "boost": ("V", 1.0),
+    "ccb": ("pF", 1e12),
 }
 
 
@@ -51,7 +57,7 @@ def _number(value):
 
 
 # sizes that belong to one style only
-OWN = {"rz": {"w_buffer", "w_sink", "n_buffer", "l_buffer_source"},
+OWN = {"rz": {"n_buffer", "n_buffer_replica", "l_buffer_bias", "ccb", "l_buffer_source"},
        "buffer": {"n_rz", "n_top", "n_replica"}}
 
 
@@ -72,6 +78,22 @@ def _sizes(result):
         else:
             found[f"{item.name}_um"] = value
     return found
+
+
+def read_sizes(path, style):
+    """A style's Sizes from a design file, to the four figures that the file holds."""
+    data = tomllib.loads(Path(path).read_text())
+    entries = data.get("style", {}).get(style, {}).get("sizes")
+    if entries is None:
+        raise sizing.SizingError(f"{path}: style {style!r} has no sizes")
+    scaled = {f"{name}_{unit.lower()}": (name, scale) for name, (unit, scale) in SIZES.items()}
+    values = {}
+    for key, value in entries.items():
+        if key in scaled:
+            values[scaled[key][0]] = value / scaled[key][1]
+        else:
+            values[key.removesuffix("_um")] = value
+    return sizing.Sizes(style=style, **values)
 
 
 def _table(rows):
@@ -120,18 +142,39 @@ def report(result):
             misses = op_compare.compare(found.predicted, found.simulated)
             lines += ["", f"misses = {len(misses)}"] + [f"- {miss}" for miss in misses]
     else:
-        lines += ["", "miller_ota's operating point was not simulated: the current-buffer style has no netlist yet"]
+        lines += ["", "miller_ota's operating point was not simulated"]
     return "\n".join(lines)
 
 
 def miller_ota(sizes):
-    """Device list of miller_ota with Cc, Rz and the Rz replica, in the format of the design files."""
+    """Device list of miller_ota in the format of the design files: with Cc, Rz and the Rz replica in the rz style,
+    and with Cc, the current buffer, its sink and source and the replica that sets its gate in the buffer style."""
     if sizes.n_m5 != round(sizes.n_m5):
         raise sizing.SizingError(f"m5 is not a whole number of mirror fingers ({sizes.n_m5:g})")
     finger, unit = sizing.FINGER, sizing.UNIT_W
     n, p, l_source, l_mirror = sizing.L_SWITCH["nmos"], sizing.L_SWITCH["pmos"], sizing.L_SOURCE, sizes.l_mirror
     pair = round(sizes.w_pair / finger)
     side = sizing.cap_side(sizes.cc)
+    if sizes.style == "buffer":
+        source = round(sizes.w_buffer_source / unit)
+        compensation = [
+            ("mcb", "nmos", "n1", "vcb", "na", "vss", finger, l_mirror, sizes.n_buffer * sizes.n_buffer_replica),
+            ("mcs", "nmos", "na", "ibias", "vss", "vss", finger, sizing.L_BIAS, sizes.n_buffer),
+            ("mcp", "pmos", "n1", "pbias", "vdd", "vdd", unit, sizes.l_buffer_source, source),
+            ("mcr3", "pmos", "vcb", "pbias", "vdd", "vdd", unit, l_source, 1),
+            ("mcr2", "nmos", "vcb", "vcb", "ncb", "vss", finger, l_mirror, sizes.n_buffer_replica),
+            ("mcr1", "nmos", "ncb", "vcb", "vss", "vss", finger, sizes.l_buffer_bias, 1),
+        ]
+        bypass = sizing.cap_side(sizes.ccb)
+        caps = [("cc", "na", "out", side, side), ("ccb", "vcb", "vss", bypass, bypass)]
+    else:
+        compensation = [
+            ("mz", "nmos", "n1", "rzg", "nz", "vss", finger, sizing.L_RZ, sizes.n_rz),
+            ("mr3", "pmos", "rzg", "pbias", "vdd", "vdd", unit, l_source, sizes.n_replica),
+            ("mr2", "nmos", "rzg", "rzg", "rr", "vss", finger, sizing.L_RZ, sizes.n_top),
+            ("mr1", "nmos", "rr", "rr", "vss", "vss", finger, l_mirror, 1),
+        ]
+        caps = [("cc", "nz", "out", side, side)]
     mos = [
         ("m1", "pmos", "n1a", "inn", "tail", "tail", finger, sizing.L_PAIR, pair),
         ("m2", "pmos", "n1", "inp", "tail", "tail", finger, sizing.L_PAIR, pair),
@@ -143,28 +186,50 @@ def miller_ota(sizes):
         ("mb", "pmos", "pbias", "pbias", "vdd", "vdd", unit, l_source, sizing.BIAS_FINGERS),
         ("mbn1", "nmos", "ibias", "ibias", "vss", "vss", finger, sizing.L_BIAS, 1),
         ("mbn2", "nmos", "pbias", "ibias", "vss", "vss", finger, sizing.L_BIAS, sizing.BIAS_FINGERS),
-        ("mz", "nmos", "n1", "rzg", "nz", "vss", finger, sizing.L_RZ, sizes.n_rz),
-        ("mr3", "pmos", "rzg", "pbias", "vdd", "vdd", unit, l_source, sizes.n_replica),
-        ("mr2", "nmos", "rzg", "rzg", "rr", "vss", finger, sizing.L_RZ, sizes.n_top),
-        ("mr1", "nmos", "rr", "rr", "vss", "vss", finger, l_mirror, 1),
+        *compensation,
         ("mpd1", "pmos", "pbias", "pdb", "vdd", "vdd", 1.0, p, 1),
         ("mpd2", "nmos", "ibias", "pd", "vss", "vss", 1.0, n, 1),
         ("mpd3", "nmos", "n1", "pd", "vss", "vss", 1.0, n, 1),
         ("minvp", "pmos", "pdb", "pd", "vdd", "vdd", 2.0, p, 1),
         ("minvn", "nmos", "pdb", "pd", "vss", "vss", 1.0, n, 1),
     ]
-    return mos, [("cc", "nz", "out", side, side)]
+    return mos, caps
 
 
 def cell(sizes):
     """miller_ota of a sized design as a cell, for the engine's ngspice runs."""
     mos, caps = miller_ota(sizes)
-    return Cell("miller_ota", ("inp", "inn", "out", "ibias", "pd", "vdd", "vss"),
+    return Cell("miller_ota", PORTS,
                 tuple(Mos(*entry) for entry in mos), tuple(Cap(*entry) for entry in caps))
 
 
+PORTS = ("inp", "inn", "out", "ibias", "pd", "vdd", "vss")
+
+
+def _cell(header, sizes):
+    """miller_ota's device list under a TOML header."""
+    mos, caps = miller_ota(sizes)
+    lines = [header, "ports = [" + ", ".join(f'"{port}"' for port in PORTS) + "]", "mos = ["]
+    for name, kind, d, g, s, b, w, l, count in mos:
+        lines.append(f'  {{name = "{name}", type = "{kind}", d = "{d}", g = "{g}", s = "{s}", b = "{b}", '
+                     f"w = {_number(w)}, l = {_number(l)}, fingers = {count}}},")
+    lines += ["]", "cap = ["]
+    for name, plus, minus, w, l in caps:
+        lines.append(f'  {{name = "{name}", plus = "{plus}", minus = "{minus}", w = {_number(w)}, l = {_number(l)}}},')
+    return lines + ["]"]
+
+
+def _text(value):
+    return value.replace("\\", "\\\\").replace('"', '\\"')
+
+
 def write(results, spec_path, path, tables_folder, refused=None):
-    """The design file of every sized style; the block's own style also as the miller_ota cell."""
+    """The design file of every sized style; the block's own style also as the miller_ota cell.
+
+    A style in both results and refused was sized but missed the final check. It is written in full with its refusal
+    and its own cell, so that it can be simulated beside the block's style.
+    """
+    refused = refused or {}
     path = Path(path)
     try:
         spec_name = Path(spec_path).resolve().relative_to(ROOT)
@@ -176,7 +241,10 @@ def write(results, spec_path, path, tables_folder, refused=None):
     lines += ["[sizing]", f'specification = "{spec_name}"', f'style = "{chosen.sizes.style}"',
               "corners = [" + ", ".join(f'"{name}"' for name in chosen.figures) + "]", ""]
     for style, result in results.items():
-        lines += [f"[style.{style}]", f'name = "{STYLE_NAMES[style]}"', f"passes = {result.iterations}", ""]
+        lines += [f"[style.{style}]", f'name = "{STYLE_NAMES[style]}"', f"passes = {result.iterations}"]
+        if style in refused:
+            lines.append(f'refused = "{_text(refused[style])}"')
+        lines += [""]
         lines += [f"[style.{style}.sizes]"]
         lines += [f"{name} = {value if isinstance(value, int) else _number(value)}"
                   for name, value in _sizes(result).items()]
@@ -192,19 +260,16 @@ def write(results, spec_path, path, tables_folder, refused=None):
             lines += [f"{name} = {_number(value)}" for name, value in figures.items()]
             lines += [""]
         for corner, found in result.simulated.items():
-            lines += [f"[style.{style}.ngspice.{corner}]", f"gain_db = {_number(found.simulated.gain_db)}",
-                      f"rz_gm2 = {_number(found.simulated.rz_gm2)}", ""]
-    for style, why in (refused or {}).items():
-        lines += [f"[style.{style}]", f'name = "{STYLE_NAMES[style]}"', f'refused = "{why}"', ""]
-    mos, caps = miller_ota(chosen.sizes)
-    lines += ["[cells.miller_ota]", 'ports = ["inp", "inn", "out", "ibias", "pd", "vdd", "vss"]', "mos = ["]
-    for name, kind, d, g, s, b, w, l, count in mos:
-        lines.append(f'  {{name = "{name}", type = "{kind}", d = "{d}", g = "{g}", s = "{s}", b = "{b}", '
-                     f"w = {_number(w)}, l = {_number(l)}, fingers = {count}}},")
-    lines += ["]", "cap = ["]
-    for name, plus, minus, w, l in caps:
-        lines.append(f'  {{name = "{name}", plus = "{plus}", minus = "{minus}", w = {_number(w)}, l = {_number(l)}}},')
-    lines += ["]"]
+            lines += [f"[style.{style}.ngspice.{corner}]", f"gain_db = {_number(found.simulated.gain_db)}"]
+            if found.simulated.rz_gm2 is not None:
+                lines.append(f"rz_gm2 = {_number(found.simulated.rz_gm2)}")
+            lines += [""]
+        if result is not chosen:
+            lines += _cell(f"[style.{style}.cell]", result.sizes) + [""]
+    for style, why in refused.items():
+        if style not in results:
+            lines += [f"[style.{style}]", f'name = "{STYLE_NAMES[style]}"', f'refused = "{_text(why)}"', ""]
+    lines += _cell("[cells.miller_ota]", chosen.sizes)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path

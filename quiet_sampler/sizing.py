@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.optimize import minimize_scalar
+from scipy.optimize import brentq, minimize_scalar
 
 from . import equations, simulate, tables
 from .corners import worst
@@ -60,10 +60,10 @@ KEEPER_CURRENT = 0.1e-6             # holds the protection node in track
 PROTECTION_W = FINGER
 CHARGE_PMOS_W = FINGER
 BUFFER_GM_RATIO = 4.0               # gm of the current buffer over the Cc admittance at the track crossover
-BUFFER_NODE = 0.45                  # V at the buffer's source
-BUFFER_GM_ID = 12.0                 # the buffer device, for a small VDSAT under node n1
+BUFFER_GM_ID = 12.0                 # the buffer device and its replica diode, for a small VDSAT under node n1
 BUFFER_SOURCE_LENGTHS = (2.0, 3.0, 5.0)
-SINK_GM_ID = 8.0                    # the current sink under the buffer
+GATE_NOISE_SHARE = 0.1              # the replica's noise on the held output, as a fraction of the sampled_noise row
+NOISE_GAMMA = 2 / 3                 # channel noise of the replica devices, as in equations.ota_noise
 
 # wiring estimates until the layout is extracted
 WIRE_VG = 30e-15
@@ -81,6 +81,18 @@ STYLES = ("rz", "buffer")
 
 class SizingError(ValueError):
     pass
+
+
+class Missed(SizingError):
+    """A design that every step sized but that misses a requirement at the final check; result holds it."""
+
+    def __init__(self, message, result):
+        super().__init__(message)
+        self.result = result
+
+    def __reduce__(self):
+        # rebuilt with its result when it crosses a process pool
+        return type(self), (str(self), self.result)
 
 
 # REFUSALS
@@ -209,6 +221,7 @@ class Point:
     cdd: float
     vth: float
     vdsat: float
+    gmb: float = 0.0               # only where the source moves: the buffer and its replica diode
 
 
 def _point(device, w, current, vgs, vds, vsb):
@@ -283,9 +296,10 @@ class Sizes:
     n_replica: int = 3             # PMOS unit fingers of the Rz replica's current
     n_top: int = 1                 # fingers of the replica diode whose vgs becomes Rz's overdrive
     n_rz: int = 5
-    w_buffer: float = 20.0         # current buffer device (style buffer)
-    w_sink: float = 50.0           # its current sink, at L_SOURCE
-    n_buffer: int = 10             # unit fingers of its current
+    n_buffer: int = 10             # sink fingers of the current buffer, one unit of current each (style buffer)
+    n_buffer_replica: int = 1      # fingers of the replica diode that sets the buffer's gate
+    l_buffer_bias: float = 10.0    # um, the replica's bottom device, which sets ncb
+    ccb: float = 1e-12             # typical value of the bypass capacitor on the buffer's gate
     w_reset: float = 10.0          # um, in RESET_FINGER fingers
     w_dummy: float = 5.0
     w_flip_n: float = 5.0
@@ -308,7 +322,22 @@ class Sizes:
 
     @property
     def replica_current(self):
-        return self.n_replica * UNIT_CURRENT if self.style == "rz" else 0.0
+        # the buffer's replica carries one PMOS unit
+        return self.n_replica * UNIT_CURRENT if self.style == "rz" else UNIT_CURRENT
+
+    @property
+    def w_buffer(self):
+        """The buffer: n_buffer copies of its replica diode's fingers."""
+        return self.n_buffer * self.n_buffer_replica * FINGER
+
+    @property
+    def w_sink(self):
+        return self.n_buffer * FINGER
+
+    @property
+    def w_buffer_source(self):
+        """The source into n1: the W/L of n_buffer PMOS units at its own length, in whole fingers."""
+        return whole(UNIT_W * self.n_buffer * self.l_buffer_source / L_SOURCE)
 
     @property
     def w_mirror(self):
@@ -366,8 +395,11 @@ class Ota:
     rz: float = 0.0
     v_rz_gate: float = 0.0
     gm_buffer: float = 0.0
-    g_buffer_node: float = 0.0
-    c_buffer_node: float = 0.0
+    c_bypass: float = 0.0
+    v_cb: float = 0.0              # the buffer's gate, its replica's middle node and the buffer's source
+    v_ncb: float = 0.0
+    v_na: float = 0.0
+    buffer_headroom: float = math.inf
     headroom: float = 0.0
     noise_ratio: float = 0.0       # noise current at n1 over that of the pair, as gm3/gm1 in the OTA share
     devices: dict = field(default_factory=dict)   # operating point of every conducting device, by instance name
@@ -409,6 +441,8 @@ def bias_gate(models, spec):
 def ota_point(sizes, models, spec):
     vdd, vcm = spec.vdd, spec.vcm
     devices = dict(zip(("mbn1", "mbn2", "mb"), bias_gate(models, spec)))
+    if sizes.style == "buffer":
+        return buffer_point(sizes, models, spec, devices)
     vsg = devices["mb"].vgs
 
     # the PMOS units carry what pbias gives them at their own vds
@@ -432,36 +466,152 @@ def ota_point(sizes, models, spec):
     c2 = second.cdd + load.cdd
     ota = Ota(v_n1, v_tail, pair, mirror, second, load, tail, pair.gm, second.gm, g1, second.gds + load.gds,
               c1, c2, pair.cgg, c_cap, 0.0, headroom=vdd - v_tail - tail.vdsat, devices=devices)
-    if sizes.style == "rz":
-        v_gate = 2.0
-        for _ in range(30):
-            source = mirrored(models, "pmos", L_SOURCE, UNIT_W * sizes.n_replica, vsg, max(vdd - v_gate, 0.05))
-            replica = bias(models, "nmos", sizes.l_mirror, sizes.w_replica_diode, source.current, 1.0, diode=True)
-            top = bias(models, "nmos", L_RZ, sizes.w_replica_top, source.current, 1.0, vsb=replica.vgs, diode=True)
-            if abs(replica.vgs + top.vgs - v_gate) < 1e-6:
-                break
-            v_gate = replica.vgs + top.vgs
-        devices.update(mr1=replica, mr2=top, mr3=source)
-        ota.v_rz_gate = v_gate
-        ota.rz, c_rz = triode(models, "nmos", L_RZ, sizes.w_rz, ota.v_rz_gate - v_n1, v_n1)
-        ota.c1 += c_rz / 2
-    else:
-        buffer = bias(models, "nmos", sizes.l_mirror, sizes.w_buffer, sizes.buffer_current, v_n1 - BUFFER_NODE,
-                      vsb=BUFFER_NODE)
-        sink = bias(models, "nmos", L_SOURCE, sizes.w_sink, sizes.buffer_current, BUFFER_NODE)
-        # the buffer's current source keeps the W/L of the mirror unit at its own length, in whole fingers
-        width = whole(UNIT_W * sizes.n_buffer * sizes.l_buffer_source / L_SOURCE)
-        source = bias(models, "pmos", sizes.l_buffer_source, width, sizes.buffer_current, vdd - v_n1)
-        ota.gm_buffer = buffer.gm
-        ota.noise_ratio += (sink.gm + source.gm) / ota.gm1
-        ota.g_buffer_node = buffer.gm + buffer.gds + sink.gds
-        ota.c_buffer_node = buffer.cgg + sink.cdd
-        ota.g1 += source.gds + buffer.gds * sink.gds / ota.g_buffer_node
-        ota.c1 += source.cdd + buffer.cdd
-        ota.headroom = min(ota.headroom, BUFFER_NODE - sink.vdsat, v_n1 - BUFFER_NODE - buffer.vdsat)
+    v_gate = 2.0
+    for _ in range(30):
+        source = mirrored(models, "pmos", L_SOURCE, UNIT_W * sizes.n_replica, vsg, max(vdd - v_gate, 0.05))
+        replica = bias(models, "nmos", sizes.l_mirror, sizes.w_replica_diode, source.current, 1.0, diode=True)
+        top = bias(models, "nmos", L_RZ, sizes.w_replica_top, source.current, 1.0, vsb=replica.vgs, diode=True)
+        if abs(replica.vgs + top.vgs - v_gate) < 1e-6:
+            break
+        v_gate = replica.vgs + top.vgs
+    devices.update(mr1=replica, mr2=top, mr3=source)
+    ota.v_rz_gate = v_gate
+    ota.rz, c_rz = triode(models, "nmos", L_RZ, sizes.w_rz, ota.v_rz_gate - v_n1, v_n1)
+    ota.c1 += c_rz / 2
     ota.noise_ratio += mirror.gm / ota.gm1
     ota.gain_db = equations.db(equations.two_stage_gain(ota.gm1, ota.gm5, pair.gds, mirror_out.gds,
                                                         second.gds, load.gds))
+    return ota
+
+
+# THE CURRENT BUFFER
+
+def body_gm(models, kind, l, w, vgs, vds, vsb, step=0.05):
+    """gmb of a device from its table current on either side of vsb; the tables hold no gmb of their own."""
+    device = models.device(kind, l)
+    low, high = max(vsb - step, 0.0), vsb + step
+    return (device.lookup("id_w", vgs, vds, low) - device.lookup("id_w", vgs, vds, high)) * w / (high - low)
+
+
+@_remembered
+def buffer_gate(sizes, models, spec):
+    """(mcr1, mcr2, mcr3, vcb, ncb): the replica that sets the buffer's gate vcb, at one corner.
+
+    mcr3 is the only source into vcb. mcr2 is a diode from vcb to ncb with the buffer's finger at its current
+    density, and mcr1 from ncb to vss has its gate on vcb. ncb is where mcr1 carries what mcr3 gives at that vcb.
+    Only l_mirror, n_buffer_replica and l_buffer_bias of sizes count, so the callers pass a Sizes of those alone.
+    """
+    vdd, w_top = spec.vdd, sizes.n_buffer_replica * FINGER
+    vsg = bias_gate(models, spec)[2].vgs
+    low, high = 0.01, vdd / 2
+    v_cb = 1.0
+    for _ in range(30):
+        source = mirrored(models, "pmos", L_SOURCE, UNIT_W, vsg, max(vdd - v_cb, 0.05))
+
+        def top(ncb):
+            return bias(models, "nmos", sizes.l_mirror, w_top, source.current, 1.0, vsb=ncb, diode=True)
+
+        def excess(ncb):
+            bottom = mirrored(models, "nmos", sizes.l_buffer_bias, FINGER, ncb + top(ncb).vgs, ncb)
+            return bottom.current - source.current
+
+        if excess(low) > 0 or excess(high) < 0:
+            raise SizingError(f"at {models.name}: mcr1 at l = {sizes.l_buffer_bias:g} um carries "
+                              f"{source.current * 1e6:.2f} uA at no ncb from {low:g} to {high:g} V")
+        ncb = brentq(excess, low, high, xtol=1e-7)
+        diode = top(ncb)
+        if abs(ncb + diode.vgs - v_cb) < 1e-6:
+            break
+        v_cb = ncb + diode.vgs
+    diode = replace(diode, gmb=body_gm(models, "nmos", sizes.l_mirror, w_top, diode.vgs, diode.vds, ncb))
+    bottom = mirrored(models, "nmos", sizes.l_buffer_bias, FINGER, v_cb, ncb)
+    return bottom, diode, source, v_cb, ncb
+
+
+def buffer_node(sizes, models, spec, v_n1, diode):
+    """(mcb, mcs, replica, v_na): the buffer and its sink under n1, with the buffer's gate set by its replica.
+
+    diode is the operating point of mbn1, whose gate the sink shares. The buffer's source na sits one VGS at the sink's
+    current below vcb.
+    """
+    key = Sizes(style="buffer", l_mirror=sizes.l_mirror, n_buffer_replica=sizes.n_buffer_replica,
+                l_buffer_bias=sizes.l_buffer_bias)
+    replica = buffer_gate(key, models, spec)
+    v_cb = replica[3]
+
+    def devices(v_na):
+        sink = mirrored(models, "nmos", L_BIAS, sizes.w_sink, diode.vgs, v_na)
+        buffer = bias(models, "nmos", sizes.l_mirror, sizes.w_buffer, sink.current, max(v_n1 - v_na, 0.05), vsb=v_na)
+        return v_cb - buffer.vgs - v_na, buffer, sink
+
+    # secant steps from ncb, where the buffer would sit at exactly its replica's density
+    before = replica[4]
+    excess_before, buffer, sink = devices(before)
+    v_na = before + excess_before
+    for _ in range(30):
+        excess, buffer, sink = devices(v_na)
+        if abs(excess) < 1e-7 or excess == excess_before:
+            break
+        before, v_na, excess_before = v_na, v_na - excess * (v_na - before) / (excess - excess_before), excess
+    return buffer, sink, replica, v_na
+
+
+def _headroom(v_n1, v_na, buffer, sink):
+    """The least of the sink's and the buffer's VDS over VDSAT."""
+    return min(v_na - sink.vdsat, v_n1 - v_na - buffer.vdsat)
+
+
+def buffer_point(sizes, models, spec, devices):
+    """The operating point of the current-buffer style, device by device.
+
+    The sink (mcs, from ibias) and the source into n1 (mcp, from pbias) are set by different mirrors at different VDS,
+    so their currents differ. The difference leaves n1 through the pair, which splits the tail unevenly.
+    """
+    vdd, vcm = spec.vdd, spec.vcm
+    vsg = devices["mb"].vgs
+    load = mirrored(models, "pmos", L_SOURCE, UNIT_W * sizes.n_second, vsg, vdd - vcm)
+    second = bias(models, "nmos", sizes.l_mirror, sizes.w_second, load.current, vcm)
+    v_n1 = second.vgs
+    source = mirrored(models, "pmos", sizes.l_buffer_source, sizes.w_buffer_source, vsg, vdd - v_n1)
+    buffer, sink, (bottom, top, replica, v_cb, v_ncb), v_na = buffer_node(sizes, models, spec, v_n1, devices["mbn1"])
+    spill = sink.current - source.current
+
+    # KCL at n1: m2 carries what m4 takes plus the spill; the mirror's own error is carried from the last pass
+    v_tail, error = vcm + 1.0, 0.0
+    for _ in range(50):
+        tail = mirrored(models, "pmos", L_SOURCE, UNIT_W * sizes.n_tail, vsg, max(vdd - v_tail, 0.05))
+        i2 = (tail.current + spill + error) / 2
+        i1 = tail.current - i2
+        if min(i1, i2) <= 0:
+            raise SizingError(f"at {models.name}: the buffer's sink and source differ by {spill * 1e6:.1f} uA, more "
+                              f"than the {tail.current * 1e6:.1f} uA tail can take up")
+        pair = bias(models, "pmos", L_PAIR, sizes.w_pair, i2, max(v_tail - v_n1, 0.05))
+        mirror = bias(models, "nmos", sizes.l_mirror, sizes.w_mirror, i1, 1.0, diode=True)
+        mirror_out = mirrored(models, "nmos", sizes.l_mirror, sizes.w_mirror, mirror.vgs, v_n1)
+        moved = abs(vcm + pair.vgs - v_tail) + abs(mirror_out.current - i1 - error) / tail.current
+        v_tail, error = vcm + pair.vgs, mirror_out.current - i1
+        if moved < 1e-7:
+            break
+    other = bias(models, "pmos", L_PAIR, sizes.w_pair, i1, max(v_tail - mirror.vgs, 0.05))
+    buffer = replace(buffer, gmb=body_gm(models, "nmos", sizes.l_mirror, sizes.w_buffer, buffer.vgs, buffer.vds, v_na))
+    devices.update(m1=other, m2=pair, m3=mirror, m4=mirror_out, m5=second, m6=load, m7=tail,
+                   mcb=buffer, mcs=sink, mcp=source, mcr1=bottom, mcr2=top, mcr3=replica)
+
+    # the pair's differential gm with unequal halves, and the mirror's current gain
+    gm1 = other.gm * pair.gm / (other.gm + pair.gm) * (1 + mirror_out.gm / mirror.gm)
+    g1 = pair.gds + mirror_out.gds + source.gds
+    c1 = second.cgg + mirror_out.cdd + pair.cdd + source.cdd
+    ota = Ota(v_n1, v_tail, pair, mirror, second, load, tail, gm1, second.gm, g1, second.gds + load.gds,
+              c1, second.cdd + load.cdd, pair.cgg, sizes.cc * models.cap, 0.0, devices=devices)
+    ota.gm_buffer, ota.c_bypass = buffer.gm, sizes.ccb * models.cap
+    ota.v_cb, ota.v_ncb, ota.v_na = v_cb, v_ncb, v_na
+    ota.buffer_headroom = _headroom(v_n1, v_na, buffer, sink)
+    ota.headroom = min(vdd - v_tail - tail.vdsat, ota.buffer_headroom)
+    ota.noise_ratio = (sink.gm + source.gm + mirror.gm) / gm1
+
+    # at DC the buffer's drain looks like its gds over the gain of its source node
+    looking_in = buffer.gds * sink.gds / (buffer.gm + buffer.gmb + buffer.gds + sink.gds)
+    ota.gain_db = equations.db(gm1 * second.gm / ((g1 + looking_in) * ota.g2))
     return ota
 
 
@@ -563,15 +713,33 @@ def _ota(net, sizes, ota, closed):
         net.capacitance("nz", "0", 1e-16)
         net.capacitance("nz", "out", ota.cc)
     else:
-        net.conductance("a", "0", ota.g_buffer_node)
-        net.capacitance("a", "0", ota.c_buffer_node)
+        # node a is the buffer's source na; pbias and ibias are held, and mcp sits in g1 and c1
+        for name, drain, gate, source in BUFFER_DEVICES:
+            _device(net, drain, gate, source, ota.devices[name])
         net.capacitance("a", "out", ota.cc)
-        net.transconductance("n1", "a", "0", -ota.gm_buffer)
+        net.capacitance("vcb", "0", ota.c_bypass)
+
+
+# the current buffer's devices in the small-signal model: name, drain, gate, source
+BUFFER_DEVICES = (("mcb", "n1", "vcb", "a"), ("mcs", "a", "0", "0"), ("mcr3", "vcb", "0", "0"),
+                  ("mcr2", "vcb", "vcb", "ncb"), ("mcr1", "ncb", "vcb", "0"))
+INNER = {"rz": ["nz"], "buffer": ["a", "vcb", "ncb"]}
+
+
+def _device(net, drain, gate, source, point):
+    """One device with its gm, gmb, gds and capacitances; the body is at ground, cgb goes with cgs."""
+    net.transconductance(drain, gate, source, point.gm)
+    net.transconductance(source, source, gate, point.gm)
+    net.transconductance(drain, "0", source, point.gmb)
+    net.transconductance(source, source, "0", point.gmb)
+    net.conductance(drain, source, point.gds)
+    net.capacitance(gate, source, max(point.cgg - point.cgd, 0.0))
+    net.capacitance(gate, drain, point.cgd)
+    net.capacitance(drain, "0", max(point.cdd - point.cgd, 0.0))
 
 
 def network(sizes, ota, sw, load, phase, closed=True):
-    inner = "nz" if sizes.style == "rz" else "a"
-    net = Network(["n1", inner, "out", "vg", "cs_bot"])
+    net = Network(["n1", *INNER[sizes.style], "out", "vg", "cs_bot"])
     _ota(net, sizes, ota, closed)
     net.capacitance("out", "0", load)
     net.capacitance("vg", "0", sw.c_vg)
@@ -594,8 +762,7 @@ def loop_gain(sizes, ota, sw, load, phase):
 
 
 def open_loop(sizes, ota, load):
-    inner = "nz" if sizes.style == "rz" else "a"
-    net = Network(["n1", inner, "out"])
+    net = Network(["n1", *INNER[sizes.style], "out"])
     _ota(net, sizes, ota, closed=False)
     net.capacitance("out", "0", load)
     return net.transfer({"n1": -ota.gm1}, "out")
@@ -738,13 +905,46 @@ def noise(sizes, models, spec, ota, sw):
     beta = sw.cs / (sw.cs + sw.c_vg)
     sampled = equations.sampled_noise(sw.cs, sw.c_vg, models.temp)
     amplifier = equations.ota_noise(beta, ota.cc, models.temp, ota.noise_ratio) * (1 + 1 / beta)
+    if sizes.style == "buffer":
+        amplifier += gate_noise(sizes, models, spec, ota, sw)
     return math.sqrt(sampled), math.sqrt(amplifier), math.sqrt(sampled + amplifier)
 
 
-def supply_current(sizes, models, spec, sw):
-    """(static, switching) current into vdd and ibias; clock_gen's own logic is not counted."""
-    static = spec.ibias + UNIT_CURRENT * BIAS_FINGERS + sizes.tail + sizes.second + KEEPER_CURRENT
-    static += sizes.replica_current + sizes.buffer_current
+NOISE_FREQUENCIES = np.geomspace(1e2, 1e12, 2001)
+
+
+def gate_noise(sizes, models, spec, ota, sw):
+    """Variance on the held output from the channel noise of the replica that sets the buffer's gate, in V^2.
+
+    vcb moves the buffer's source, and Cc passes that to the output above the loop's crossover, so this share does not
+    fall with Cc as the pair's does. It is integrated on the small-signal model: at out in hold, and on vg at the end of
+    track, frozen there and raised by 1/beta in hold.
+    """
+    beta = sw.cs / (sw.cs + sw.c_vg)
+    kt = equations.BOLTZMANN * equations.kelvin(models.temp)
+    s = 2j * math.pi * NOISE_FREQUENCIES
+    total = 0.0
+    for phase, node, scale in (("hold", "out", 1.0), ("track", "vg", 1 / beta**2)):
+        net = network(sizes, ota, sw, spec.load, phase)
+        for name, drain, _, source in BUFFER_DEVICES[2:]:
+            injected = {end: sign for end, sign in ((drain, 1.0), (source, -1.0)) if end != "0"}
+            gain = np.abs(net.voltage(s, injected, node)) ** 2
+            density = 4 * kt * NOISE_GAMMA * ota.devices[name].gm
+            total += scale * density * float(np.trapezoid(gain, NOISE_FREQUENCIES))
+    return total
+
+
+# the devices that draw from vdd, beside the ibias source: the pbias diode, the tail, the second stage's load and each
+# style's own sources
+SUPPLIED = ("mb", "m7", "m6", "mr3", "mcp", "mcr3")
+
+
+def supply_current(sizes, models, spec, sw, ota):
+    """(static, switching) current into vdd and ibias; clock_gen's own logic is not counted.
+
+    Each source carries its modelled current at its own VDS, which lies a few percent above the unit's 10 uA.
+    """
+    static = spec.ibias + KEEPER_CURRENT + sum(ota.devices[name].current for name in SUPPLIED if name in ota.devices)
     n, p = L_SWITCH["nmos"], L_SWITCH["pmos"]
     gates = sum(triode(models, RESET_KIND, n, w, spec.vdd - spec.vcm, spec.vcm)[1] for w in (sizes.w_reset, sizes.w_dummy))
     gates += triode(models, "nmos", n, sizes.w_flip_n, spec.vdd - spec.vcm, spec.vcm)[1]
@@ -777,6 +977,7 @@ def evaluate(sizes, models, spec, full=True):
         figures["rz_gate_v"] = ota.v_rz_gate
     else:
         figures["buffer_ratio"] = ota.gm_buffer / (2 * math.pi * fc_track * ota.cc)
+        figures.update(vcb_v=ota.v_cb, ncb_v=ota.v_ncb, na_v=ota.v_na, buffer_headroom_v=ota.buffer_headroom)
     if not full:
         return figures, ota, sw
     figures["gbw_mhz"] = unity_frequency(open_loop(sizes, ota, spec.load)) / 1e6
@@ -792,7 +993,7 @@ def evaluate(sizes, models, spec, full=True):
     figures["boost_v"] = sw.boost[round(spec.vin_max, 6)]
     sampled, amplifier, total = noise(sizes, models, spec, ota, sw)
     figures.update(noise_sampled_uv=1e6 * sampled, noise_ota_uv=1e6 * amplifier, noise_uv=1e6 * total)
-    static, switching = supply_current(sizes, models, spec, sw)
+    static, switching = supply_current(sizes, models, spec, sw, ota)
     figures.update(current_static_ua=1e6 * static, current_ua=1e6 * (static + switching))
     return figures, ota, sw
 
@@ -1254,17 +1455,58 @@ def dummy_step(sizes, spec, pedestals):
                  "alone_mv": alone[corner] * 1e3}), count * RESET_FINGER, found, alone
 
 
-def buffer_step(sizes, spec, models, points):
-    """Current-buffer current: its gm BUFFER_GM_RATIO times the Cc admittance at the track crossover."""
+def buffer_step(sizes, spec, models, points, iteration):
+    """The current buffer: its current, its replica's fingers, mcr1's length and the bypass on its gate.
+
+    The current gives the buffer a gm BUFFER_GM_RATIO times the Cc admittance at the track crossover. The replica diode
+    has the whole fingers that carry one unit at BUFFER_GM_ID at tt, and the buffer n_buffer times as many. mcr1 takes
+    the table length that leaves the most headroom under the sink and the buffer at their worst corner. The bypass
+    brings the replica's noise on the held output to GATE_NOISE_SHARE of the sampled_noise row at its worst corner.
+    """
     ratios = {name: figures["buffer_ratio"] for name, figures in points.items()}
     corner = _pick(ratios, lower=BUFFER_GM_RATIO)
     count = max(1, math.ceil(sizes.n_buffer * BUFFER_GM_RATIO / ratios[corner]))
+    count = _count(count * UNIT_CURRENT, sizes.n_buffer, iteration)
     model = models["tt"] if "tt" in models else models[corner]
-    density = density_for_gm_id(model, "nmos", sizes.l_mirror, BUFFER_GM_ID, 0.3, BUFFER_NODE)
-    sink = density_for_gm_id(model, "nmos", L_SOURCE, SINK_GM_ID, BUFFER_NODE)
-    current = count * UNIT_CURRENT
+    ota = ota_point(sizes, model, spec)
+    density = density_for_gm_id(model, "nmos", sizes.l_mirror, BUFFER_GM_ID, ota.v_n1 - ota.v_na, ota.v_na)
+    fingers = max(1, round(UNIT_CURRENT / density / FINGER))
+    sizes = replace(sizes, n_buffer=count, n_buffer_replica=fingers)
+
+    # n1 sits at m5's VGS whatever mcr1's length, so each length needs only the buffer's node
+    headroom = {}
+    n1 = {name: ota_point(sizes, model, spec).v_n1 for name, model in models.items()}
+    diodes = {name: ota_point(sizes, model, spec).devices["mbn1"] for name, model in models.items()}
+    for length in models[corner].nmos.axes["l"]:
+        trial = replace(sizes, l_buffer_bias=float(length))
+        try:
+            found = []
+            for name, model in models.items():
+                buffer, sink, _, v_na = buffer_node(trial, model, spec, n1[name], diodes[name])
+                found.append(_headroom(n1[name], v_na, buffer, sink))
+        except FAILURES:
+            continue
+        headroom[trial.l_buffer_bias] = min(found)
+    if not headroom:
+        raise SizingError("the buffer's replica has no solution at every corner with mcr1 at any table length")
+    length = max(headroom, key=headroom.get)
+    sizes = replace(sizes, l_buffer_bias=length)
+
+    # the variance goes with about 1/ccb once the gate's pole lies below the crossover
+    target = GATE_NOISE_SHARE * spec.row("sampled_noise").max
+    for _ in range(8):
+        found = {}
+        for name, model in models.items():
+            ota = ota_point(sizes, model, spec)
+            found[name] = math.sqrt(gate_noise(sizes, model, spec, ota, switches(sizes, model, spec, ota)))
+        worst_noise = max(found.values())
+        if abs(worst_noise / target - 1) < 0.02:
+            break
+        sizes = replace(sizes, ccb=cap_value(cap_side(sizes.ccb * (worst_noise / target) ** 2)))
     return Step("current buffer", corner, f"buffer gm {BUFFER_GM_RATIO:g} times the Cc admittance at {corner}",
-                {"buffer_ua": current * 1e6}), count, current / density, current / sink
+                {"buffer_ua": sizes.buffer_current * 1e6, "replica_fingers": fingers, "l_bias_um": length,
+                 "headroom_v": headroom[length], "bypass_pf": sizes.ccb * 1e12,
+                 "gate_noise_uv": worst_noise * 1e6}), sizes
 
 
 # THE ENGINE
@@ -1289,7 +1531,8 @@ CONSTRAINTS = {
     "Rz and its replica": f"Rz gate at most {RZ_GATE_MAX - 0.1:g} V and Rz*gm2 within {RZ_WINDOW[0]:g} to {RZ_WINDOW[1]:g}",
     "reset switch": f"reset pole {RESET_POLE_DESIGN:g} times the track crossover",
     "flip transmission gate": f"flip pole {FLIP_POLE_RATIO:g} times the hold crossover",
-    "current buffer": f"buffer gm {BUFFER_GM_RATIO:g} times the Cc admittance",
+    "current buffer": f"buffer gm {BUFFER_GM_RATIO:g} times the Cc admittance, and the replica's noise at most "
+                      f"{GATE_NOISE_SHARE:.0%} of the sampled_noise row",
     "bootstrap capacitor": f"every judged pair of the boosted path at most {STRESS_TARGET:g} V",
     "input switch": f"switch HD2 {SFDR_MARGIN_DB:g} dB below the sfdr row and tracking error {TRACK_ERROR:g}",
     "gate rise": f"peak VGD at most {STRESS_TARGET:g} V on the wake-up step",
@@ -1324,8 +1567,6 @@ def size(spec, models, style="rz", rz_device="nmos", iterations=30, simulation=N
     if not models:
         raise SizingError("no corner has tables")
     floor = spec.row("dc_gain").min + GAIN_MARGIN_DB
-    # the ngspice steps need a netlist, which only the Rz style has
-    simulation = simulation if style == "rz" else None
     try:
         # the buffer's current source loads the first stage, so with that style it is lengthened first
         lengths = [Sizes(style=style, l_mirror=length) for length in MIRROR_LENGTHS]
@@ -1352,9 +1593,12 @@ def size(spec, models, style="rz", rz_device="nmos", iterations=30, simulation=N
             figures.update(pedestal_mv=1e3 * predicted[name], pedestal_alone_mv=1e3 * alone[name])
         if simulation:
             result.pedestal_source = "ngspice runs of the reset edge"
-        check(result)
     except SizingError as error:
         raise SizingError(f"{style} style: {error}") from None
+    try:
+        check(result)
+    except SizingError as error:
+        raise Missed(f"{style} style: {error}", result) from None
     return result
 
 
@@ -1415,11 +1659,8 @@ def _size(spec, models, sizes, iterations):
                         w_flip_p=2 * w_flip)
         if style == "buffer":
             with _step("current buffer"):
-                step, count, w_buffer, w_sink = buffer_step(sizes, spec, models, points)
+                step, sizes = buffer_step(sizes, spec, models, points, iteration)
             steps.append(step)
-            count = _count(count * UNIT_CURRENT, sizes.n_buffer, iteration)
-            sizes = replace(sizes, n_buffer=count, w_buffer=whole(w_buffer * count / sizes.n_buffer),
-                            w_sink=whole(w_sink * count / sizes.n_buffer))
 
         with _step("bootstrap capacitor"):
             step, cb, boost = boost_step(sizes, spec, models)

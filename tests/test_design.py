@@ -58,3 +58,56 @@ def test_length_just_at_the_minimum_passes(tmp_path):
 def test_missing_design_fails(tmp_path):
     with pytest.raises(design.DesignError, match="no such design file"):
         design.load(tmp_path / "absent.toml")
+
+
+# CELLS OF EACH COMPENSATION STYLE
+
+def test_style_cell_of_each_style_in_the_committed_file():
+    assert design.style_cell(design.DEFAULT_DESIGN, "rz") == design.load()["miller_ota"]
+    buffer = design.style_cell(design.DEFAULT_DESIGN, "buffer")
+    names = {mos.name for mos in buffer.mos}
+    assert {"mcb", "mcs", "mcp", "mcr1", "mcr2", "mcr3"} <= names
+    assert not names & {"mz", "mr1", "mr2", "mr3"}
+    assert buffer.ports == design.load()["miller_ota"].ports
+
+
+def committed_text():
+    return design.DEFAULT_DESIGN.read_text()
+
+
+def test_a_missing_style_fails():
+    with pytest.raises(design.DesignError, match="no style 'miller'"):
+        design.style_cell(design.DEFAULT_DESIGN, "miller")
+
+
+def test_a_style_without_a_cell_fails(tmp_path):
+    text = committed_text()
+    start, end = text.index("[style.buffer]"), text.index("[cells.miller_ota]")
+    refused = '[style.buffer]\nname = "current buffer (Fig. 5.25)"\nrefused = "buffer style: no ncb at ss_hot"\n\n'
+    with pytest.raises(design.DesignError, match="style 'buffer' has no cell; it was refused: buffer style: no ncb"):
+        design.style_cell(write(tmp_path, text[:start] + refused + text[end:]), "buffer")
+
+
+def test_a_file_without_a_sizing_record_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="not a sized design file"):
+        design.style_cell(write(tmp_path, GOOD), "rz")
+
+
+@pytest.mark.parametrize("style, change, message", [
+    ("buffer", ('name = "mcb", type = "nmos"', 'name = "mcb", type = "npn"'), "nmos or pmos"),
+    ("buffer", ('g = "vcb", s = "vss", b = "vss", w = 5, l = 10,', 'g = "vcb", s = "vss", b = "vss", w = 5, l = 0.3,'),
+     "below"),
+    ("buffer", ('name = "ccb", plus = "vcb", minus = "vss", w = ', 'name = "ccb", plus = "vcb", minus = "vss", w = -'),
+     "positive"),
+    ("buffer", ('name = "mcs", type = "nmos", d = "na", g = "ibias",', 'name = "mcs", type = "nmos", g = "ibias",'),
+     "missing"),
+    ("buffer", ('  {name = "mcr3"', '  "mcr3",\n  {name = "mcr3"'), "lists of devices"),
+    ("rz", ('name = "mz", type = "nmos", d = "n1", g = "rzg", s = "nz", b = "vss", w = 5, l = 1, fingers = 12',
+            'name = "mz", type = "nmos", d = "n1", g = "rzg", s = "nz", b = "vss", w = 5, l = 1, fingers = 1.5'),
+     "whole number"),
+])
+def test_a_garbled_entry_fails(tmp_path, style, change, message):
+    text = committed_text()
+    assert text.count(change[0]) == 1
+    with pytest.raises(design.DesignError, match=message):
+        design.style_cell(write(tmp_path, text.replace(*change)), style)

@@ -2,7 +2,8 @@ from dataclasses import replace
 
 import pytest
 
-from quiet_sampler import op_compare, reset_edge, simulate, simulated, sized, sizing
+from quiet_sampler import op_compare, reset_edge, simulate, simulated, sized, sizing, spec
+from quiet_sampler.design import DEFAULT_DESIGN
 
 CI_CORNERS = ("tt", "ss_hot", "ff_cold")
 MODELLED = {"m1", "m2", "m3", "m4", "m5", "m6", "m7", "mb", "mbn1", "mbn2", "mr1", "mr2", "mr3"}
@@ -122,3 +123,57 @@ def test_pedestal_over_the_limit_is_a_miss_whatever_the_prediction():
 def test_a_corner_missing_from_the_run_fails():
     with pytest.raises(ValueError, match="simulated at"):
         pedestal_misses({"tt": 1e-3, "ss_hot": 1e-3}, {"tt": 1e-3})
+
+
+# THE CURRENT-BUFFER STYLE'S CELL, ENGINE AGAINST NGSPICE
+
+@pytest.fixture(scope="module")
+def buffer_sizes():
+    return sized.read_sizes(DEFAULT_DESIGN, "buffer")
+
+
+def buffer_deck(cell, extra):
+    """The operating-point deck of op_compare with more figures printed after the op."""
+    return op_compare.deck(cell).replace("op\n", "op\n" + "".join(f"{line}\n" for line in extra), 1)
+
+
+# 10 mV is a fortieth of ncb at tt, so a replica solved at half or twice its voltage fails by far; a 5% error in mcr1's
+# current (op_compare's tolerance) moves ncb by about 18 mV at mcr1's gm/ID of 2.8 /V, so the check is tighter than that
+NODE_TOLERANCE = 0.01  # V
+
+
+def test_ncb_and_the_buffer_gate_against_ngspice_at_tt(buffer_sizes, models, tmp_path):
+    ota = sizing.ota_point(buffer_sizes, models["tt"], spec.load())
+    nodes = {"ncb_v": "ncb", "vcb_v": "vcb", "na_v": "na"}
+    deck = buffer_deck(sized.cell(buffer_sizes), [f"let {name} = v(xdut.{node})" for name, node in nodes.items()]
+                       + ["print " + " ".join(nodes)])
+    found = simulate.run(deck, models["tt"].corner, tmp_path, tuple(nodes))
+    engine = {"ncb_v": ota.v_ncb, "vcb_v": ota.v_cb, "na_v": ota.v_na}
+    print(", ".join(f"{name} {engine[name]:.4f} (ngspice {found[name]:.4f})" for name in nodes))
+    for name in nodes:
+        assert engine[name] == pytest.approx(found[name], abs=NODE_TOLERANCE), name
+
+
+@pytest.mark.parametrize("corner", CI_CORNERS)
+def test_every_buffer_device_lies_within_its_tolerance(buffer_sizes, models, corner, tmp_path):
+    ota = sizing.ota_point(buffer_sizes, models[corner], spec.load())
+    predicted = simulated.predicted(ota, "buffer")
+    found = op_compare.simulate(sized.cell(buffer_sizes), models[corner].corner, tmp_path)
+    print(op_compare.table(predicted, found))
+    assert set(predicted.devices) == MODELLED - {"mr1", "mr2", "mr3"} | {"mcb", "mcs", "mcp", "mcr1", "mcr2", "mcr3"}
+    assert found.rz_gm2 is None and predicted.rz_gm2 is None
+    assert op_compare.compare(predicted, found) == []
+
+
+def test_power_down_leaves_the_buffer_branch_without_current(buffer_sizes, models, tmp_path):
+    cell = sized.cell(buffer_sizes)
+    deck = buffer_deck(cell, ["let idd = -i(vdd)", "let vcb_v = v(xdut.vcb)", "print idd vcb_v"])
+    deck = deck.replace("Vpd pd 0 0", "Vpd pd 0 {vdd}")
+    run = simulate.run(deck, models["tt"].corner, tmp_path, ("idd", "vcb_v") + tuple(op_compare.expected(cell)))
+    found = op_compare.parse(cell, (tmp_path / "run.out").read_text())
+    # the bench's 10 uA into ibias flows to vss through the power-down switch
+    leak = run["idd"] - 10e-6
+    print(f"leakage {leak * 1e9:.3f} nA, vcb {run['vcb_v']:.3f} V")
+    assert abs(leak) < spec.load().row("powerdown_current").max
+    for name in ("mcb", "mcs", "mcp", "mcr1", "mcr2", "mcr3"):
+        assert found.devices[name]["id"] < 1e-9, name

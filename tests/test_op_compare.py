@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -157,3 +158,40 @@ def test_device_left_out_of_the_deck_fails(ota, tmp_path):
         op_compare.parse(ota, (tmp_path / "run.out").read_text())
     with pytest.raises(simulate.SimulationError, match="m7_id"):
         simulate.run(deck, simulate.load()["tt"], tmp_path, op_compare.expected(ota))
+
+
+# A CELL WITHOUT THE NULLING DEVICE
+
+def without_nulling(point):
+    return Simulated({name: values for name, values in point.devices.items() if name != "mz"}, point.gain_db)
+
+
+def test_a_cell_without_mz_is_judged_without_rz_gm2():
+    predicted, simulated = without_nulling(predicted_point(m1_gm=0.07)), without_nulling(simulated_point())
+    misses = op_compare.compare(predicted, simulated)
+    assert [(miss.device, miss.quantity) for miss in misses] == [("m1", "gm")]
+    rows = op_compare.table(predicted, simulated).splitlines()
+    assert [row.split("|")[1].strip() for row in rows[2:]] == ["m1", "m2", "mpd1", "DC gain (dB)"]
+
+
+def test_rz_gm2_on_one_side_only_fails():
+    predicted, simulated = without_nulling(predicted_point()), without_nulling(simulated_point())
+    with pytest.raises(op_compare.CompareError, match="simulated rz_gm2"):
+        op_compare.compare(replace(predicted, rz_gm2=1.0), simulated)
+    with pytest.raises(op_compare.CompareError, match="prediction rz_gm2"):
+        op_compare.compare(predicted, replace(simulated, rz_gm2=1.0))
+
+
+def test_deck_and_parse_of_a_cell_without_mz(ota):
+    trimmed = replace(ota, mos=tuple(mos for mos in ota.mos if mos.name not in ("mz", "mr1", "mr2", "mr3")))
+    assert "xmz" not in op_compare.deck(trimmed)
+    names = [mos.name for mos in trimmed.mos]
+    text = "".join(f"{name}_{quantity} = 1e-05\n" for name in names for quantity in op_compare.QUANTITIES)
+    point = op_compare.parse(trimmed, text + f"gain_db = 70\ndevices = {len(names)}\n")
+    assert point.rz_gm2 is None and point.gain_db == 70
+    assert list(point.devices) == names
+
+
+def test_a_cell_without_m5_fails(ota):
+    with pytest.raises(op_compare.CompareError, match="no device m5"):
+        op_compare.deck(replace(ota, mos=tuple(mos for mos in ota.mos if mos.name != "m5")))

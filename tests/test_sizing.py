@@ -1,12 +1,14 @@
 import math
+import pickle
+import re
 import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from quiet_sampler import cli, equations, sizing, spec as specification, tables
-from quiet_sampler.design import ROOT
+from quiet_sampler import cli, equations, sized, sizing, spec as specification, tables
+from quiet_sampler.design import DEFAULT_DESIGN, ROOT, DesignError, load, style_cell
 from quiet_sampler.equations import BOLTZMANN
 from quiet_sampler.sizing import SizingError
 
@@ -166,11 +168,19 @@ def test_rz_by_hand_and_its_window_at_every_corner(design, models):
         assert figures["rz_gate_v"] <= 2.7, corner
 
 
-def test_static_current_by_hand(design):
-    sizes = design.sizes
-    # ibias, the two bias fingers, tail, second stage, Rz replica and keeper
-    total = design.spec.ibias + (2 + sizes.n_tail + sizes.n_second + sizes.n_replica) * 10e-6 + 0.1e-6
+def static_by_hand(sizes, figures, ota, spec):
+    """ibias and the keeper, and each PMOS source's modelled current, within 6% of its units at 10 uA each."""
+    units = {"mb": 2, "m7": sizes.n_tail, "m6": sizes.n_second}
+    units |= {"mr3": sizes.n_replica} if sizes.style == "rz" else {"mcp": sizes.n_buffer, "mcr3": 1}
+    for name, count in units.items():
+        assert ota.devices[name].current == close(count * 10e-6, 0.06), name
+    return spec.ibias + 0.1e-6 + sum(ota.devices[name].current for name in units)
+
+
+def test_static_current_by_hand(design, models):
     for corner, figures in design.figures.items():
+        ota = sizing.ota_point(design.sizes, models[corner], design.spec)
+        total = static_by_hand(design.sizes, figures, ota, design.spec)
         assert figures["current_static_ua"] == close(1e6 * total, 1e-9), corner
 
 
@@ -288,9 +298,9 @@ def test_the_committed_design_file_matches_the_one_make_test_writes():
 
 # CURRENT-BUFFER STYLE
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with whole 5 um fingers, an even tail and m5 a whole number of "
-                   "mirror fingers, the current-buffer style draws 860.2 uA at ff_cold_wcs against the 800 uA "
-                   "active_current row (789 uA before the unit fingers); the Rz style is the block's own")
+@pytest.mark.xfail(strict=True, reason="listed miss: the current-buffer style draws 837 uA at ff_cold_wcs against the "
+                   "800 uA active_current row, with each source at its modelled current (about 10.4 uA a unit); its "
+                   "sizes are kept for the compensation study, and the Rz style is the block's own")
 def test_the_current_buffer_style_sizes_the_default_specification():
     # the sizing that make test writes holds both styles, so this reads it rather than sizing again
     fresh = ROOT / "build" / "designs" / DESIGN_NAME
@@ -301,6 +311,127 @@ def test_the_current_buffer_style_sizes_the_default_specification():
     pair = next(item for item in buffer["step"] if item["name"] == "input pair")
     assert pair["gm_id"] <= sizing.PAIR_GM_ID[1]
     assert buffer["sizes"]["n_buffer"] >= 1
+
+
+BUFFER_DEVICES = {  # type, drain, gate, source, body
+    "mcb": ("nmos", "n1", "vcb", "na", "vss"),
+    "mcs": ("nmos", "na", "ibias", "vss", "vss"),
+    "mcp": ("pmos", "n1", "pbias", "vdd", "vdd"),
+    "mcr3": ("pmos", "vcb", "pbias", "vdd", "vdd"),
+    "mcr2": ("nmos", "vcb", "vcb", "ncb", "vss"),
+    "mcr1": ("nmos", "ncb", "vcb", "vss", "vss"),
+}
+
+
+def test_the_buffer_cell_draws_the_devices_the_engine_models(models):
+    sizes = sized.read_sizes(DEFAULT_DESIGN, "buffer")
+    cell = sized.cell(sizes)
+    nets = {mos.name: (mos.type, mos.d, mos.g, mos.s, mos.b) for mos in cell.mos}
+    assert {name: nets[name] for name in BUFFER_DEVICES} == BUFFER_DEVICES
+    assert not set(nets) & {"mz", "mr1", "mr2", "mr3"}
+    assert [(cap.name, cap.plus, cap.minus) for cap in cell.caps] == [("cc", "na", "out"), ("ccb", "vcb", "vss")]
+    assert cell.ports == load()["miller_ota"].ports
+
+    buffer, sink, replica, bottom = (cell.device(name) for name in ("mcb", "mcs", "mcr2", "mcr1"))
+    # the buffer is n_buffer copies of its replica diode, which sets the density that puts na on ncb
+    assert (buffer.w, buffer.l) == (replica.w, replica.l) == (sizing.FINGER, sizes.l_mirror)
+    assert buffer.fingers == sizes.n_buffer * replica.fingers
+    # the sink is n_buffer copies of the ibias diode's finger, so it carries n_buffer units
+    assert sink.fingers == sizes.n_buffer
+    assert (sink.w, sink.l) == (cell.device("mbn1").w, cell.device("mbn1").l)
+    source, unit = cell.device("mcp"), cell.device("mcr3")
+    assert (unit.w, unit.l, unit.fingers) == (sizing.UNIT_W, sizing.L_SOURCE, 1)
+    assert (source.l, source.total_w) == (sizes.l_buffer_source, sizes.w_buffer_source)
+    assert bottom.w == sizing.FINGER and bottom.fingers == 1
+    assert bottom.l in list(models["tt"].nmos.axes["l"])
+
+    # the committed cell is the one the engine models
+    assert style_cell(DEFAULT_DESIGN, "buffer").mos == cell.mos
+
+
+def test_buffer_static_current_by_hand(models):
+    sizes = sized.read_sizes(DEFAULT_DESIGN, "buffer")
+    spec = specification.load()
+    predictions = tomllib.loads(DEFAULT_DESIGN.read_text())["style"]["buffer"]["prediction"]
+    for corner, figures in predictions.items():
+        ota = sizing.ota_point(sizes, models[corner], spec)
+        assert figures["current_static_ua"] == close(1e6 * static_by_hand(sizes, figures, ota, spec), 1e-3), corner
+
+
+def test_the_buffer_sits_on_its_replica_with_headroom_at_every_corner():
+    predictions = tomllib.loads(DEFAULT_DESIGN.read_text())["style"]["buffer"]["prediction"]
+    for corner, figures in predictions.items():
+        # the buffer runs at its replica's density, less the sink's few percent of mirror error
+        assert figures["na_v"] == pytest.approx(figures["ncb_v"], abs=0.01), corner
+        assert figures["buffer_headroom_v"] >= 0.1, corner
+
+
+# A STYLE REFUSED AT THE FINAL CHECK
+
+def test_a_check_refusal_crosses_a_process_pool_with_its_result():
+    error = pickle.loads(pickle.dumps(sizing.Missed("buffer style: current_ua: 801", {"n_buffer": 36})))
+    assert isinstance(error, sizing.Missed)
+    assert (str(error), error.result) == ("buffer style: current_ua: 801", {"n_buffer": 36})
+
+
+def with_active_current(folder, limit):
+    text = specification.DEFAULT_SPEC.read_text()
+    assert text.count('max = "800 uA"') == 1
+    path = folder / "spec.toml"
+    path.write_text(text.replace('max = "800 uA"', f'max = "{limit}"'))
+    return path
+
+
+def block(text, header):
+    start = text.index(header)
+    return text[start:text.index("\n\n", start)]
+
+
+def test_a_style_short_at_the_check_is_written_with_its_refusal():
+    # the default specification: the buffer style sizes at every step and misses the active_current row at the check
+    short_of_current = DEFAULT_DESIGN
+    text = short_of_current.read_text()
+    data = tomllib.loads(text)
+    assert data["sizing"]["style"] == "rz"
+    assert "refused" not in data["style"]["rz"]
+    buffer = data["style"]["buffer"]
+    assert re.fullmatch(r"buffer style: current_ua: \d+(\.\d+)? at \w+ against a limit of 800 \(active_current row\); "
+                        r"misses by \d+(\.\d+)?", buffer["refused"])
+    assert buffer["passes"] >= 1 and buffer["sizes"]["n_buffer"] >= 1
+    assert {step["name"] for step in buffer["step"]} >= {"current buffer", "second pole", "pedestal dummy"}
+    assert list(buffer["prediction"]) == data["sizing"]["corners"]
+    assert list(buffer["ngspice"]) == ["tt", "ss_hot", "ff_cold", "ff_hot"]
+    assert all(set(found) == {"gain_db"} for found in buffer["ngspice"].values())
+
+    # its cell in the format of the block's own, which stays the Rz style's
+    nets = {mos.name: (mos.type, mos.d, mos.g, mos.s, mos.b) for mos in style_cell(short_of_current, "buffer").mos}
+    assert {name: nets[name] for name in BUFFER_DEVICES} == BUFFER_DEVICES
+    assert load(short_of_current)["miller_ota"] == load()["miller_ota"] == style_cell(short_of_current, "rz")
+
+    def shapes(lines):
+        return {re.sub(r"= -?[\d.e+-]+", "= 0", re.sub(r'"[^"]*"', '""', line)) for line in lines.splitlines()[1:]}
+
+    assert shapes(block(text, "[style.buffer.cell]")) == shapes(text[text.index("[cells.miller_ota]"):])
+
+
+def test_a_style_refused_by_a_step_keeps_its_refusal_alone(design, tmp_path):
+    why = "buffer style: current buffer (buffer gm 4 times the Cc admittance): no ncb at ss_hot"
+    out = sized.write({"rz": design}, specification.DEFAULT_SPEC, tmp_path / DESIGN_NAME, tables.DEFAULT,
+                      {"buffer": why})
+    assert tomllib.loads(out.read_text())["style"]["buffer"] == {"name": sized.STYLE_NAMES["buffer"], "refused": why}
+    with pytest.raises(DesignError, match="has no cell; it was refused"):
+        style_cell(out, "buffer")
+    assert style_cell(out, "rz") == sized.cell(design.sizes)
+
+
+def test_the_block_style_short_at_the_check_stops_the_command(tmp_path, capsys):
+    # the Rz style draws 474.2 uA at its worst corner
+    out = tmp_path / DESIGN_NAME
+    spec = with_active_current(tmp_path, "450 uA")
+    assert cli.main(["size", "--spec", str(spec), "--style", "rz", "--out", str(out)]) == 1
+    assert re.search(r"^quiet-sampler: rz style: current_ua: .* against a limit of 450", capsys.readouterr().err,
+                     re.MULTILINE)
+    assert not out.exists()
 
 
 # THE FINAL CHECK

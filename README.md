@@ -19,6 +19,8 @@ The main job is `quiet-sampler size` (`make size`). It sizes the sample-and-hold
 
 `make characterise` prints the operating point, open-loop AC and slew of miller_ota on the schematic at every corner and crossing.
 
+`make verify` (`quiet-sampler verify`, run by `make test`) compares the engine's predictions with ngspice on the schematic at tt, ss_hot and ff_cold: GBW from the open-loop ota_ac deck, phase margin and crossover of the hold and track loops, and the settling of a 0.8 V step in hold to ±1.6 mV in both directions. The loops are measured on the generated benches with a Tian double-injection probe (quiet_sampler/probe.py), which gathers every device between vout and cs_bot in hold, or between vout and vg in track, onto one net and probes there. A figure more than 25% from ngspice is a miss. It prints the table and the misses, and it fails when the misses and the `verify:` rows of signoff/pending differ. `make study` runs the same comparison for both compensation styles at the CI corners and the sf and fs crossings and prints them side by side (doc/compensation_study.rst).
+
 `make tables` sweeps sg13_hv_nmos and sg13_hv_pmos on two 5 um fingers, and sg13_hv_nmos on two 1 um fingers (the kind nmos_narrow, for the reset switch and its dummy), in batch ngspice at tt, ss and ff at -40, 27 and 125 °C and at sf and fs at 27 °C, and writes their gm/ID tables to build/tables/ci. The grid is the coarse one that CI uses (about 3 minutes on two cores, runs/device_tables.md). `make tables-full` writes the finer grid for design work to build/tables/full; runs/device_tables.md gives its time for the older set of tables, and it was not rebuilt with the new kinds. Tables are never committed. quiet_sampler/tables.py looks up any stored quantity (ID/W, gm/ID, gm/gds, gds/W, fT, Cgg/W, Cgd/W, Cdd/W, VTH, VDSAT) at a length and bias, and the inverse lookups such as VGS at a given gm/ID:
 
 ```
