@@ -3,7 +3,7 @@ Design review
 
 The plan of the sample-and-hold was read in two reviews. The first found thirteen faults, each fixed in the plan before any cell was drawn. The second added four cases against the benches. This table keeps each finding with its fix and the test or run that covers it. Most of those tests belong to cells and benches that are not built yet, and the table names the part in each such row. The rows of signoff/pending track the same parts.
 
-Only miller_ota, its ota_ac bench, the design-work decks (ota_op, ota_slew), the device tables, the equation module, the corner picker and the sizing engine (doc/sizing.rst) exist so far.
+Only miller_ota, its ota_ac bench, the design-work decks (ota_op, ota_slew), the hold- and track-configuration benches, the device tables, the equation module, the corner picker, the sizing engine (doc/sizing.rst), ``make verify`` with its loop probe and the compensation study (doc/compensation_study.rst) exist so far.
 
 First review
 ------------
@@ -47,19 +47,19 @@ First review
      - After extraction the transmission gate is split into fingers on separate pieces of vout, so a probe on one device leaves the loop closed through the rest.
      - high
      - The probe gathers every device between a piece of vout and a piece of cs_bot onto one net and probes there. It fails on no device, on a summed W more than 1% off, and on a return ratio more than 3 dB from ota_ac.gain_db + 20·log10(β).
-     - Not built yet: the hold_loop command (with make verify, which uses the same probe code).
+     - Partly built: quiet_sampler/probe.py gathers every device between a piece of vout and a piece of cs_bot onto one net and fails when it finds none. ``make verify`` measures the hold and track loops with it on the schematic. tests/test_probe.py splits the flip gate into four fingers on separate pieces of vout and cs_bot and gets the same margin within 1°, finds that a probe on half the gate leaves the loop closed with no crossover, and fails on a netlist without the gate. The summed-W and 1 MHz checks and the extracted netlist belong to the hold_loop command, which is not built yet.
    * - 6
      - Track loop is never sized or measured
      - With p2 placed for 60° in hold, the track loop runs near 29°, and the ringing leaves up to 12 mV on the next sample.
      - high
      - The engine sizes for the worse of hold and track with the reset pole at least four times above crossover. track_loop is a project check at 60°. hold_step takes each polarity's final value after its own 500 ns track and hold.
-     - Partly built: the engine sizes the reset switch (pole six times the track crossover) and the second stage for 63° in both loops, and predicts the track residual (runs/sizing_5msps.md). track_loop, hold_step and the reset_quarter_width fault are not built yet.
+     - Partly built: the engine sizes the reset switch (pole six times the track crossover) and the second stage for 63° in both loops, and predicts the track residual (runs/sizing_5msps.md). ``make verify`` measures the track loop on the schematic at 64.3 to 64.8° at the CI corners against 66.1 to 66.9° predicted (runs/verify_5msps.md). track_loop with a clocked boost level, hold_step and the reset_quarter_width fault are not built yet.
    * - 7
      - A PMOS in triode cannot be Rz in this polarity
      - The first-stage output sits about 0.87 V above vss, so a PMOS Rz with its well at vdd is off.
      - medium
      - Rz is an sg13_hv_nmos in triode with its gate at vdd. Rz·gm2 is held between 0.7 and 1.4 at every corner and crossing.
-     - Built in miller_ota (device mz). The first cut measures Rz·gm5 from 0.82 to 1.37 over the corners and crossings (runs/ota_first_cut.md). The engine refuses a PMOS Rz (tests/test_sizing.py) and holds Rz·gm2 between 0.7 and 1.4 at all nine corners and crossings (0.96 to 1.03, runs/sizing_5msps.md). An ngspice operating point of the sized OTA gives Rz·gm2 within 3.3 to 4.8% of the engine at tt, ss_hot, ff_cold and ff_hot (tests/test_engine_ngspice.py).
+     - Built in miller_ota (device mz). The first cut measures Rz·gm5 from 0.82 to 1.37 over the corners and crossings (runs/ota_first_cut.md). The engine refuses a PMOS Rz (tests/test_sizing.py) and holds Rz·gm2 between 0.7 and 1.4 at all nine corners and crossings (0.96 to 1.03, runs/sizing_5msps.md). An ngspice operating point of the sized OTA gives Rz·gm2 within 3.3 to 4.8% of the engine at tt, ss_hot, ff_cold and ff_hot (tests/test_engine_ngspice.py). The compensation study prints Rz·gm2 and both phase margins of both styles at tt, ss_hot, ff_cold, sf and fs (runs/compensation_study.md).
    * - 8
      - Wake-up figure depends on the phase of pd
      - A release 150 ns after a track edge gives 850 ns and one 151 ns after gives 1049 ns.
@@ -149,7 +149,7 @@ Findings after the first landing
    * - 20
      - The first-cut OTA misses the hold margin at ff_cold
      - The engine places the second pole for 63° in both loops on the schematic.
-     - Partly built: the engine's design predicts 77.0° in hold and 63.6° in track at its worst corner (runs/sizing_5msps.md). miller_ota is now generated from that design, and its extracted unity-gain margin with the bare 1 pF load is 71.6° at ff_cold against 56.7° for the first cut (runs/signoff_miller_ota.md). hold_loop is not built.
+     - Partly built: the engine's design predicts 77.0° in hold and 63.6° in track at its worst corner (runs/sizing_5msps.md). miller_ota is now generated from that design, and its extracted unity-gain margin with the bare 1 pF load is 71.6° at ff_cold against 56.7° for the first cut (runs/signoff_miller_ota.md). On the schematic the hold loop reads 74.1° at ff_cold, its least over tt, ss_hot, ff_cold, sf and fs (runs/compensation_study.md). hold_loop on the extracted netlist is not built.
    * - 21
      - Rz is overstressed at wake-up with its gate at vdd
      - Rz's gate comes from a replica at 2.7 V or less, and floating nodes have defined levels in power-down.
@@ -157,7 +157,7 @@ Findings after the first landing
    * - 22
      - A 1 TΩ DC path cannot hold the hold-state operating point at 125 °C
      - A 1e12 H inductor replaces it in the loop bench.
-     - Not built yet: the hold_loop command. The engine's hold model uses a 1 pS path in its place.
+     - Partly built: the hold bench (benches/hold_config.spice) has the 1e12 H inductor, and ``make verify`` measures the hold loop through it, with vout equal to vg at the operating point. The engine's hold model uses a 1 pS path in its place. In a transient the inductor is replaced (finding 28). The hold_loop command and its 10 mV check are not built yet.
 
 Findings after the sizing engine landed
 ---------------------------------------
@@ -182,3 +182,19 @@ Findings after the sizing engine landed
      - A feasible-looking specification ends in a traceback
      - Every step runs inside a guard that turns what it raises into a refusal naming the style, the step, the constraint, the corner and by how much. The boost step refuses a boost that reaches the 3.1 V charge rail.
      - Built. tests/test_refusals.py holds a case for each step that can raise.
+
+Found while building make verify
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 40 34
+
+   * - #
+     - Finding
+     - Fix
+     - Status
+   * - 28
+     - The 1e12 H inductor from vout to vg upsets a transient. With the step source at zero, the hold bench's vout jumps by 0.1 to 3 mV at random times, the current-buffer style's step never settles, and a run with a 10 ps step limit aborts with a timestep too small on vout. In the first runs of ``make verify``, before the fix, it moved the Rz style's settling at ss_hot from 28.3 ns to 38.9 ns. The time-step control judges the inductor's current, whose tiny errors the 1e12 H turns into volts.
+     - Transient decks of the hold bench replace it with 1e6 H, which still sets vg's DC level and passes 0.24 pA after 300 ns with 0.8 V across it. AC runs keep 1e12 H. The plan's static trnoise check, which uses the same inductor in a transient, must do the same.
+     - Built in quiet_sampler/verify.py. tests/test_verify.py runs the hold bench of both styles at ss_hot with no step and requires vout to stay within 20 uV. The trnoise check is not built yet.

@@ -3,7 +3,7 @@ Sizing engine
 
 ``quiet-sampler size`` turns a specification file into a sized sample-and-hold. It reads the device tables of all nine corners and crossings, sizes the block step by step at the worst corner that the corner picker returns for each quantity, and repeats the steps until no size moves by more than 1% (or by one finger) from one pass to the next. Two steps then run ngspice. The first is an operating point of the sized miller_ota, compared device by device with the engine's own figures. The second is a set of runs of the reset edge, which size the pedestal dummy. Finally the engine predicts every figure at every corner and refuses the design when one of them misses its requirement. The output is designs/NAME.toml. It holds the sizes, the steps with their binding constraints, the predictions, the ngspice gain and Rz·gm2, and the device list of miller_ota. The block's own style (Cc with Rz) is the miller_ota cell under [cells.miller_ota]. The current-buffer style keeps its own device list under [style.buffer.cell], in the same format, so that the compensation study can simulate it. ``design.style_cell`` reads either. ``quiet-sampler views`` writes the cell's SPICE view, its xschem schematic and symbol, and the hold- and track-configuration benches from that file, and ``quiet-sampler layout`` draws the cell from it.
 
-The figures quoted here come from the run kept in runs/sizing_5msps.md. Apart from the operating point and the pedestal, they are predictions from the tables and the closed forms below. GBW, phase margin and settling are compared with ngspice by ``make verify``, which is not built yet.
+The figures quoted here come from the run kept in runs/sizing_5msps.md. Apart from the operating point and the pedestal, they are predictions from the tables and the closed forms below. ``make verify`` compares GBW, phase margin, crossover and settling with ngspice on the schematic (runs/verify_5msps.md).
 
 Steps
 -----
@@ -84,7 +84,7 @@ Models behind the predictions
 - The lumped switch model of the first engine stays as a first estimate and a hand check. It sizes the dummy only when the engine runs without ngspice. While the channel conducts, half of the channel charge goes to each side, and the overlaps couple the gate edge. It predicted almost perfect cancellation with a half-width dummy, where ngspice leaves 1.6 to 2.3 mV (finding 26). Its integration is bounded by a count of 20000 evaluations of its slope, and fails with a clear error past it.
 - The boosted path assumes the boot_switch topology that its cell will have. Cb charges to a 3.1 V rail. The protection NMOS under the boosted gate has its gate on that rail. A 0.1 uA keeper holds the node below it in track, so that this node has a defined voltage. The protection VDS is the boosted gate minus that node, from the tables. A test compares it with an ngspice operating point at ss, -40 °C.
 - The peak gate to cs_bot at the start of track comes from integrating cs_bot through the switch's table current while the gate ramps linearly over the rise time.
-- The supply current is the static current plus the charge of the switch gates and of Cb's top plate each period. clock_gen's own logic is not counted.
+- The supply current is the static current of every source at its modelled current, plus the charge of the switch gates and of Cb's top plate each period. clock_gen's own logic is not counted.
 - Wiring is an estimate until the layout exists: 30 fF on vg, 20 fF on the boosted gate and 20 fF on cs_bot.
 
 Refusals
@@ -146,10 +146,10 @@ From runs/sizing_5msps.md, Cc with the NMOS Rz. The worst of the nine corners is
      - 3.10
      - 3.19 (ss_cold)
    * - Supply current (uA)
-     - 453
-     - 453
-     - 453
-     - 453
+     - 470
+     - 466
+     - 474
+     - 474 (ff_cold_wcs)
    * - DC gain, engine (dB)
      - 71.5
      - 70.9
@@ -225,13 +225,13 @@ The small-signal model draws the buffer, the sink and the replica device by devi
 
 In power-down the existing switches clamp pbias to vdd, ibias to vss and n1 to vss. mcp, mcs and mcr3 turn off, so vcb has no source. It drifts down to where mcr3's leakage meets that of mcr2 and mcr1 (0.15 V at tt) and no device of the branch conducts. At tt the cell draws 0.04 nA beyond the bench's 10 uA into ibias. After a wake-up mcr3 charges ccb and the buffer's gate. In ngspice vcb reaches 99% of its final value 0.40 us after pd falls at tt and 0.48 us at ss_hot, against the 1000 ns wakeup row.
 
-The style now passes every check on the engine's count of supply current. It draws 798.6 uA at ff_cold_wcs against the 800 uA row. That count takes every PMOS unit at 10 uA. In the ngspice operating point the units carry 10.4 uA, and the cell draws 829 uA statically at ff_cold_wcs, so on the simulated currents the style misses the row. A style other than the block's own that misses only the final check is still written in full, with its refusal under [style.NAME] refused. A style that a step cannot size is written with its refusal alone.
+The engine refuses the style for its supply current, 837 uA at ff_cold_wcs against the 800 uA row. A style other than the block's own that misses only the final check is still written in full, with its refusal under [style.NAME] refused, so that the compensation study (doc/compensation_study.rst) can simulate it. A style that a step cannot size is written with its refusal alone.
 
 Limits of the engine
 --------------------
 
 - The small-signal models leave out the flip gate's and the reset switch's gate capacitance to their clocks, the cap_cmim plate parasitics, and the mirror pole at n1a.
 - The two-pole settling estimate of the settling step takes the hold loop's crossover for the asymptote of its first-order part. At 63° the crossover is about 0.89 of it.
-- The supply current counts every PMOS unit at its nominal 10 uA. ngspice puts the static current 4.7% higher in both styles (471 against 450 uA for Cc with Rz at ff_cold_wcs).
+- The supply current takes each PMOS source at its modelled current, about 10.4 uA a unit at its own VDS. At tt it lies within 0.2 uA of the hold bench's operating point in both styles (tests/test_verify.py).
 - The engine does not judge the systematic offset. In the buffer style it is set by the mismatch between mcp and mcs.
-- GBW, phase margin and settling are predictions until ``make verify`` compares them with simulation. The stress figures wait for the stress bench.
+- ``make verify`` finds every GBW, phase margin and crossover of the Rz style within 6% of ngspice, and its settling within 18%. The current-buffer style's settling is 60% short, because the step's kick on pbias unbalances mcp against mcs, which the linear model has no path for (doc/compensation_study.rst). The stress figures wait for the stress bench.

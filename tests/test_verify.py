@@ -339,7 +339,7 @@ def test_the_hold_bench_rests_quietly_without_a_step(tmp_path, style):
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the engine predicts 33.4 ns for the buffer style's settling at tt "
                    "and ngspice gives 86.4 ns (-61%); the 0.8 V step disturbs pbias by about 5 mV, which moves mcp's "
-                   "current into n1 against the sink's and decays over some 50 ns, and the engine's linear model "
+                   "current into n1 against the sink's and decays over about 40 ns, and the engine's linear model "
                    "has no such path; the buffer style is not the block's (doc/compensation_study.rst)")
 def test_buffer_style_settling_within_25_percent_of_ngspice_at_tt(tmp_path):
     runs = verify.Runs(design.DEFAULT_DESIGN, tmp_path, "buffer")

@@ -13,7 +13,7 @@ make          # installs the package into .venv, builds the CI tables, sizes the
 make test     # the same set-up, then the unit tests, the pending list and a whole sign-off run
 ```
 
-The main job is `quiet-sampler size` (`make size`). It sizes the sample-and-hold from specs/sample_hold_5msps.toml and the device tables at the worst of the nine corners and crossings for each step, in whole fingers of the tables' own 5 um reference finger. It then runs two ngspice steps: an operating point of the sized miller_ota, compared device by device with the engine's figures, and runs of the reset edge that size the pedestal dummy. It prints a report of each step with its binding constraint, the sizes, the predicted figures at tt, ss_hot and ff_cold and the device-by-device comparison, and writes designs/sample_hold_5msps.toml. It sizes both compensation styles of the OTA (Cc with an NMOS Rz, and the current buffer of Fig. 5.25), and a specification that cannot be met ends in a refusal that names the step, the constraint, the corner and by how much. doc/sizing.rst describes the steps and the models behind the predictions.
+The main job is `quiet-sampler size` (`make size`). It sizes the sample-and-hold from specs/sample_hold_5msps.toml and the device tables at the worst of the nine corners and crossings for each step, in whole fingers of the tables' own 5 um reference finger. It then runs two ngspice steps: an operating point of the sized miller_ota, compared device by device with the engine's figures, and runs of the reset edge that size the pedestal dummy. It prints a report of each step with its binding constraint, the sizes, the predicted figures at tt, ss_hot and ff_cold and the device-by-device comparison, and writes designs/sample_hold_5msps.toml. It sizes both compensation styles of the OTA (Cc with an NMOS Rz, and the current buffer of Fig. 5.25), and a specification that cannot be met ends in a refusal that names the step, the constraint, the corner and by how much. The block uses the Rz style (doc/compensation_study.rst). The current-buffer style misses the active_current row, and its sizes and cell are kept in the design file with that refusal for the study. doc/sizing.rst describes the steps and the models behind the predictions.
 
 `quiet-sampler views` (`make views`, which `make` and `make layout` run first) writes every view of the committed design file: the SPICE view of each cell, the two configuration benches, and an xschem schematic and symbol of each, with the kit's symbols referenced from its library. xschem/xschemrc loads the kit's settings and adds the project's folder, so `xschem --rcfile xschem/xschemrc xschem/hold_config.sch` opens a bench with PDK=ihp-sg13g2 set. The benches hold miller_ota with Cs, the reset switch and its dummy, the input switch and the flip gate at the levels of each phase. hold_config has a 1e12 H inductor from vout to vg for the DC level of vg and a step source in series with Cs, whose `step` parameter moves vout and cs_bot by that many volts. Neither bench sets vdd, the models or an analysis, which the deck that includes it adds. tests/test_views.py netlists each schematic with xschem and compares it device by device with the SPICE views.
 

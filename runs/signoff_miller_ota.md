@@ -63,3 +63,5 @@ Mismatch was not simulated in this run (signoff notes it), and the stretch rows 
 At commit 2cca91e, after the sizing engine gained its ngspice steps and the tables their sf, fs and nmos_narrow kinds, `bash .ci/run` on a clean clone with an empty HOME, pinned to two cores of an eight-core machine by `taskset -c 0,1` while other jobs ran on the other cores, took 667 s of wall time (measured by `/usr/bin/time`). It built 33 tables, sized both styles with the ngspice steps, ran pytest (586 passed, 14 xfailed, 161.6 s) and ended in SIGNOFF OPEN. The bench set of signoff is unchanged, so no bench's time was measured again.
 
 At commit e2f7d0d, with miller_ota generated from the design file, the two configuration benches and the xschem views, `bash .ci/run` on a clean clone with an empty HOME, pinned to two cores of an eight-core machine by `taskset -c 0,1`, took 492 s of wall time with a peak resident set of 1.99 GB (both from `/usr/bin/time -v`). It built 33 tables, sized both styles, ran pytest (654 passed, 14 xfailed, 207 s, of which the xschem netlisting and the bench runs of tests/test_views.py take about 5 s) and ended in SIGNOFF OPEN. In that clone lock was N/A because the clone has no ../shared/lock beside it.
+
+At commit 8e67e56, with `make verify` in `make test`, the current-buffer style's netlist and its ngspice steps in the sizing, and the tests of the probe and of verification, `bash .ci/run` on a clean clone with an empty HOME, pinned to two cores of an eight-core machine by `taskset -c 0,1`, took 572 s of wall time with a peak resident set of 2.01 GB (both from `/usr/bin/time -v`). It built 33 tables, ran `quiet-sampler verify` (no misses), sized both styles (the buffer style is refused at the final check for its current and written for the compensation study), ran pytest (750 passed, 15 xfailed, 256 s) and ended in SIGNOFF OPEN. drc, lvs, pex and faults passed, and the spec items of miller_ota passed as before. Alone on the same two cores, `quiet-sampler verify` took 12.5 s and 0.09 GB (15 ngspice runs), and tests/test_verify.py with tests/test_probe.py took 37 s. The bench set of signoff is unchanged, so no bench's time was measured again.
