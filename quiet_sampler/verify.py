@@ -9,29 +9,21 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, characterise, design, netlist, pending, probe, simulate, sizing
+from . import benches, characterise, design, netlist, pending, probe, simulate, sized, sizing
 from .design import ROOT, DesignError, read_toml
 
 TOLERANCE = 0.25                 # a figure more than this far from ngspice, relative to ngspice, is a miss
 CORNERS = ("tt", "ss_hot", "ff_cold")
 STUDY_CROSSINGS = ("sf", "fs")
-STEP_V = 0.8                     # the largest step of the OTA in hold
-BAND_V = 1.6e-3                  # the settling band, either side of the final value
 STEP_START = 10e-9               # s, the bench's delay
 STEP_RISE = 0.1e-9
 STEP_SPAN = 300e-9               # s of transient
 STEP_SAMPLE = 0.02e-9
 SETTLED_SHARE = 0.2              # the last part of the run that must lie within a quarter of the band
 
-# figure, unit and label, in the order of the table
-FIGURES = [
-    ("gbw_mhz", "MHz", "GBW, open loop into the load"),
-    ("pm_hold_deg", "deg", "phase margin in hold"),
-    ("crossover_hold_mhz", "MHz", "hold-loop crossover"),
-    ("pm_track_deg", "deg", "phase margin in track"),
-    ("crossover_track_mhz", "MHz", "track-loop crossover"),
-    ("settling_ns", "ns", "settling of the 0.8 V step to 1.6 mV, from the step"),
-]
+# the engine's figures that ngspice checks, in the order of the table, with their units from the sizing report
+FIGURES = ("gbw_mhz", "pm_hold_deg", "crossover_hold_mhz", "pm_track_deg", "crossover_track_mhz", "settling_ns")
+UNITS = {name: unit for name, unit, _ in sized.PREDICTIONS if name in FIGURES}
 PENDING_KEY = re.compile(r"verify:(\w+):(\w+)")
 
 
@@ -67,7 +59,7 @@ def predicted(path, style=None):
         raise VerifyError(f"{path}: no predictions of style {style!r} ({error})") from None
     rows = {}
     for corner, figures in found.items():
-        rows[corner] = {name: figures[name] for name, _, _ in FIGURES if name in figures}
+        rows[corner] = {name: figures[name] for name in FIGURES if name in figures}
         if "settling_ns" in rows[corner]:
             rows[corner]["settling_ns"] -= sizing.CLOCK_GAP * 1e9
     return rows
@@ -204,14 +196,12 @@ class Runs:
         self.style = style or chosen_style(design_path)
         self.workers = workers or len(os.sched_getaffinity(0))
         self.corners = simulate.load(crossings=True)
-        if self.style == chosen_style(design_path):
-            cell = design.load(self.design_path)["miller_ota"]
-        else:
-            cell = design.style_cell(self.design_path, self.style)
+        cell = design.style_cell(self.design_path, self.style)
         self.cells = self.folder / "cells"
         self.cells.mkdir(parents=True, exist_ok=True)
         self.cell_path = self.cells / "miller_ota.spice"
         self.cell_path.write_text(netlist.subcircuit(cell, self.design_path.name))
+        self.spec = benches.sized(self.design_path, self.style)[0]
         built = benches.build(self.design_path, self.style)
         self.benches = {name: benches.spice(bench, self.design_path.name) for name, bench in built.items()}
 
@@ -231,10 +221,11 @@ class Runs:
                                   "-90, so the loop is positive or not broken")
             return {f"pm_{phase}_deg": found["phase_margin_deg"], f"crossover_{phase}_mhz": found["crossover_mhz"],
                     f"supply_{phase}_ua": found["supply_ua"]}
-        step = STEP_V if job.kind == "step_rise" else -STEP_V
+        # the engine's settling: half the input range, into the band of its tracking error
+        step = self.spec.swing / 2 if job.kind == "step_rise" else -self.spec.swing / 2
         simulate.run(step_deck(self.benches["hold_config"], self.cell_path, step), corner, folder)
         time, value = waveform(folder / "step.txt")
-        return {job.kind: 1e9 * settling_time(time, value, STEP_START, BAND_V)}
+        return {job.kind: 1e9 * settling_time(time, value, STEP_START, sizing.TRACK_ERROR * self.spec.swing)}
 
     def all(self, corners=CORNERS):
         unknown = [name for name in corners if name not in self.corners]
@@ -334,7 +325,7 @@ class Row:
 
     @property
     def unit(self):
-        return next(unit for name, unit, _ in FIGURES if name == self.figure)
+        return UNITS[self.figure]
 
     def __str__(self):
         return (f"{self.key}  predicted {self.predicted:.4g} {self.unit}, ngspice {self.simulated:.4g} {self.unit}, "
@@ -345,7 +336,7 @@ def compare(predictions, simulations, corners=CORNERS):
     """A row for every figure at every corner; a figure missing on either side, or not a finite number, fails."""
     rows = []
     for corner in corners:
-        for figure, _, _ in FIGURES:
+        for figure in FIGURES:
             values = []
             for side, found in (("predicted", predictions), ("simulated", simulations)):
                 value = found.get(corner, {}).get(figure)
@@ -376,7 +367,7 @@ def listed(text):
         if not key.startswith("verify:"):
             continue
         match = PENDING_KEY.fullmatch(key)
-        if not match or match[1] not in {name for name, _, _ in FIGURES}:
+        if not match or match[1] not in FIGURES:
             raise VerifyError(f"{key} is not a verify key this project knows")
         found[key] = reason
     return found

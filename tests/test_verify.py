@@ -8,7 +8,7 @@ import pytest
 from quiet_sampler import design, simulate, verify
 from quiet_sampler.verify import VerifyError
 
-FIGURES = [name for name, _, _ in verify.FIGURES]
+FIGURES = verify.FIGURES
 
 
 def predicted_and_simulated(corner="tt", **errors):
@@ -351,3 +351,17 @@ def test_buffer_style_settling_within_25_percent_of_ngspice_at_tt(tmp_path):
     row = verify.Row("settling_ns", "tt", predicted, found["tt"]["settling_ns"])
     print(row)
     assert not row.missed
+
+
+# THE COMMAND
+
+def test_the_command_fails_on_a_listed_miss_that_no_longer_misses(tmp_path, capsys):
+    from quiet_sampler import cli
+
+    pending = tmp_path / "pending"
+    pending.write_text(verify.pending.PENDING.read_text()
+                       + "verify:pm_hold_deg:tt  predicted 78.76 deg, ngspice 50 deg, error +57.5%\n")
+    assert cli.main(["verify", "--folder", str(tmp_path / "runs"), "--pending", str(pending)]) == 1
+    captured = capsys.readouterr()
+    assert "misses = 0" in captured.out
+    assert "verify:pm_hold_deg:tt is listed but no longer misses" in captured.err
