@@ -38,7 +38,7 @@ def _verify(args):
     corners = list(args.corner or verify.CORNERS)
     if args.crossings:
         corners += [name for name in verify.STUDY_CROSSINGS if name not in corners]
-    chosen = verify.chosen_style(args.design)
+    chosen = design.chosen_style(args.design)
     style = args.style or chosen
     runs = verify.Runs(args.design, Path(args.folder) / style, style, args.workers)
     simulated = runs.all(corners)

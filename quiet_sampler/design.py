@@ -138,6 +138,19 @@ def load(path=DEFAULT_DESIGN):
     return cells
 
 
+def _chosen(path, data):
+    record = data.get("sizing")
+    chosen = record.get("style") if isinstance(record, dict) else None
+    if chosen is None:
+        raise DesignError(f"{path}: no [sizing] style, so it is not a sized design file")
+    return chosen
+
+
+def chosen_style(path):
+    """The compensation style that a sized design file draws as miller_ota."""
+    return _chosen(path, read_toml(path, DesignError, "design file"))
+
+
 def style_cell(path, style):
     """miller_ota of one compensation style of a sized design file.
 
@@ -145,10 +158,7 @@ def style_cell(path, style):
     """
     path = Path(path)
     data = read_toml(path, DesignError, "design file")
-    record = data.get("sizing")
-    chosen = record.get("style") if isinstance(record, dict) else None
-    if chosen is None:
-        raise DesignError(f"{path}: no [sizing] style, so it is not a sized design file")
+    chosen = _chosen(path, data)
     styles = data.get("style")
     if not isinstance(styles, dict) or not isinstance(styles.get(style), dict):
         raise DesignError(f"{path}: no style {style!r}")

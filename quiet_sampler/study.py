@@ -44,8 +44,8 @@ def run(path, folder, corners=CORNERS, workers=None):
         runs = verify.Runs(path, Path(folder) / style, style, workers)
         simulated = runs.all(corners)
         predictions = verify.predicted(path, style)
-        engine = {corner: dict(read_toml(path, DesignError)["style"][style]["prediction"][corner])
-                  for corner in corners}
+        found = read_toml(path, DesignError, "design file")["style"][style]["prediction"]
+        engine = {corner: found.get(corner, {}) for corner in corners}
         cell = design.style_cell(path, style)
         results[style] = {"rows": verify.compare(predictions, simulated, corners), "simulated": simulated,
                           "engine": engine, "area": device_area(cell), "refused": refused}

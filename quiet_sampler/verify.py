@@ -41,19 +41,11 @@ def shown(path):
         return str(path)
 
 
-def chosen_style(path):
-    data = read_toml(path, DesignError, "design file")
-    try:
-        return data["sizing"]["style"]
-    except (KeyError, TypeError):
-        raise VerifyError(f"{path}: not a sized design file, no [sizing] style") from None
-
-
 def predicted(path, style=None):
     """The engine's figures of a style by corner; settling counts from the OTA's step, without the clock gap."""
     data = read_toml(path, DesignError, "design file")
+    style = style or design.chosen_style(path)
     try:
-        style = style or data["sizing"]["style"]
         found = data["style"][style]["prediction"]
     except (KeyError, TypeError) as error:
         raise VerifyError(f"{path}: no predictions of style {style!r} ({error})") from None
@@ -193,7 +185,7 @@ class Runs:
     def __init__(self, design_path, folder, style=None, workers=None):
         self.design_path = Path(design_path)
         self.folder = Path(folder)
-        self.style = style or chosen_style(design_path)
+        self.style = style or design.chosen_style(design_path)
         self.workers = workers or len(os.sched_getaffinity(0))
         self.corners = simulate.load(crossings=True)
         cell = design.style_cell(self.design_path, self.style)
