@@ -47,11 +47,12 @@ tables-full: install
 size: tables
 	$(PY) -m quiet_sampler.cli size
 
-# committed views must equal the ones just generated; the design file is compared figure by figure in pytest
+# committed views must equal the ones just generated; the design file is compared figure by figure in pytest,
+# and pytest reads the sizing of this run rather than sizing again
 test: layout tables
 	git diff --exit-code --stat -- cells/ benches/ xschem/
 	$(PY) -m quiet_sampler.cli verify
-	$(PY) -m quiet_sampler.cli size --out build/designs/sample_hold_5msps.toml
+	$(PY) -m quiet_sampler.cli size --out build/designs/sample_hold_5msps.toml --results build/designs/sample_hold_5msps.pickle
 	$(PY) -m pytest -q -rxX
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -3,7 +3,7 @@ Design review
 
 The plan of the sample-and-hold was read in two reviews. The first found thirteen faults, each fixed in the plan before any cell was drawn. The second added four cases against the benches. This table keeps each finding with its fix and the test or run that covers it. Most of those tests belong to cells and benches that are not built yet, and the table names the part in each such row. The rows of signoff/pending track the same parts.
 
-Only miller_ota, its ota_ac bench, the design-work decks (ota_op, ota_slew), the hold- and track-configuration benches, the device tables, the equation module, the corner picker, the sizing engine (doc/sizing.rst), ``make verify`` with its loop probe and the compensation study (doc/compensation_study.rst) exist so far.
+Only miller_ota, its ota_ac bench, the design-work decks (ota_op, ota_slew), the hold- and track-configuration benches and the flip-around step, the device tables, the equation module, the corner picker, the sizing engine (doc/sizing.rst), ``make verify`` with its loop probe and the compensation study (doc/compensation_study.rst) exist so far.
 
 First review
 ------------
@@ -180,7 +180,7 @@ Findings after the sizing engine landed
      - Built. With 6 of 14 fingers the engine predicts 1.39 to 1.86 mV. tests/test_engine_ngspice.py runs the chosen dummy at tt, ss_hot and ff_cold and gets 1.512, 1.536 and 1.395 mV, within 0.5 mV of the prediction and under 3 mV. The kit's model adds a charge of its own to each dummy instance, so a line through the run without a dummy misses by 0.38 mV (a listed miss in tests/test_reset_edge.py).
    * - 27
      - A feasible-looking specification ends in a traceback
-     - Every step runs inside a guard that turns what it raises into a refusal naming the style, the step, the constraint, the corner and by how much. The boost step refuses a boost that reaches the 3.1 V charge rail.
+     - Every step runs inside a guard that turns what it raises into a refusal naming the style, the step, the constraint, the corner and by how much. The boost step refuses a boost that leaves the switch less than 0.5 V of overdrive.
      - Built. tests/test_refusals.py holds a case for each step that can raise.
 
 Found while building make verify
@@ -198,3 +198,23 @@ Found while building make verify
      - The 1e12 H inductor from vout to vg upsets a transient. With the step source at zero, the hold bench's vout jumps by 0.1 to 3 mV at random times, the current-buffer style's step never settles, and a run with a 10 ps step limit aborts with a timestep too small on vout. In the first runs of ``make verify``, before the fix, it moved the Rz style's settling at ss_hot from 28.3 ns to 38.9 ns. The time-step control judges the inductor's current, whose tiny errors the 1e12 H turns into volts.
      - Transient decks of the hold bench replace it with 1e6 H, which still sets vg's DC level and passes 0.24 pA after 300 ns with 0.8 V across it. AC runs keep 1e12 H. The plan's static trnoise check, which uses the same inductor in a transient, must do the same.
      - Built in quiet_sampler/verify.py. tests/test_verify.py runs the hold bench of both styles at ss_hot with no step and requires vout to stay within 20 uV. The trnoise check is not built yet.
+
+Found at the review after the engine repair, views and verification landed
+---------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 40 34
+
+   * - #
+     - Finding
+     - Fix
+     - Status
+   * - 29
+     - The settling prediction misses a true flip-around, both ways: 29.2 ns predicted at tt against 23.5 to 25.8 ns on a flip-around deck, and at 2 pF up to 29% short. ``make verify`` measured a step from a source in series with Cs and could not see it.
+     - ``quiet-sampler views`` writes the flip-around step (benches/flip_step.spice and its schematic) with the design's input switch, reset switch and dummy, flip gate and Cs as cap_cmim, with the engine's edges. ``make verify`` takes settling from it, from the clk edge, each polarity to its own final value, with the pedestal beside, and holds settling to 10%. The engine's settling in the Rz style comes from a time-domain model of the flip-around step that holds the input switch's kick, the flip gate's closing, slewing, the mirror node and the slow return of pbias and the Rz gate (doc/sizing.rst, Models behind the predictions).
+     - Built. tests/test_flip.py runs the bench at 0.5, 1 and 2 pF (specifications of our own in tests/cases/, rows unchanged) at tt, ss_hot and ff_cold, and the model lands within 6% in eight of the nine cases. At 1 pF and ff_cold it gives 22.59 ns against 26.85 ns (-15.9%), a listed miss in tests/test_flip.py and the row verify:settling_ns:ff_cold of signoff/pending. tests/test_views.py netlists the bench with xschem and runs it at tt in both directions. ``make verify`` figures are in runs/verify_5msps.md.
+   * - 30
+     - A narrower input range (1.05 to 2.25 V) was refused, because the boost step aimed at the largest boost that the stress target allows and refused when that lay above what the 3.1 V rail can give.
+     - The boost is the lesser of the stress bound and the 2.86 V that the rail gives a Cb of twelve boosted gates. The step refuses only a boost that leaves the switch less than 0.5 V of overdrive at the top of the input range.
+     - Built. tests/test_refusals.py sizes the narrower range (boost 2.862 V and Cb 0.774 pF at ss_hot, every judged pair at or below 3.2 V) and the earlier fast-clock case that was refused for the rail. The overdrive floor lies beyond the supply with the kit's tables, so the cases just past it (3.04 V, refused with 0.49 V of overdrive) and just inside it (3.02 V, 0.51 V) read the ss_cold switch's threshold 0.5 V high. The default design is unchanged by the fix.

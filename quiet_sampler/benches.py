@@ -7,8 +7,9 @@ from types import SimpleNamespace
 from . import netlist, reset_edge, simulated, spec
 from .design import ROOT, Cap, DesignError, read_toml
 
-NAMES = ("hold_config", "track_config")
+NAMES = ("hold_config", "track_config", "flip_step")
 L_VG = 1e12  # H, gives vg its DC level in hold and is open at every frequency of interest
+FLIP_START = 5e-9  # s, the clk edge of the flip-around step: the reset gate starts to fall
 
 
 @dataclass(frozen=True)
@@ -78,8 +79,28 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def _ns(seconds):
+    return f"{seconds * 1e9:.6g}n"
+
+
+def flip_clocks():
+    """The phase drives of the flip-around step: track from the operating point, then the clk edge at start.
+
+    The reset gate falls first, the input switch's boosted gate half a gap later, and the flip gate closes a gap after
+    the clk edge, each in one edge time.
+    """
+    def ramp(net, before, after, at):
+        return Part(f"V{net}", net, "0", f"pwl(0 {before} {{{at}}} {before} {{{at} + edge}} {after})")
+
+    return (ramp("reset", "{vdd}", "0", "start"),
+            ramp("dummy", "0", "{vdd}", "start"),
+            ramp("boosted", "{vin + boost}", "0", "start + gap / 2"),
+            ramp("hold", "0", "{vdd}", "start + gap"),
+            ramp("hold_b", "{vdd}", "0", "start + gap"))
+
+
 def build(path, style=None):
-    """Both benches of a sized design file, with the switches and Cs of a style (by default the chosen one)."""
+    """Every bench of a sized design file, with the switches and Cs of a style (by default the chosen one)."""
     bench_edge, specification = edge(path, style)
     params = {"vcm": _number(specification.vcm), "vin": _number(specification.vcm), "boost": _number(bench_edge.boost)}
     supplies = (
@@ -99,10 +120,13 @@ def build(path, style=None):
     cs = reset_edge.hold_cap(bench_edge)
     benches = {}
     for name in NAMES:
-        parts = supplies + tuple(Part(f"V{net}", net, "0", level) for net, level in clocks[name].items())
+        parts = supplies + tuple(Part(f"V{net}", net, "0", level) for net, level in clocks.get(name, {}).items())
         caps = (cs,)
         extra = {}
-        if name == "hold_config":
+        if name == "flip_step":
+            parts = supplies + flip_clocks()
+            extra = {"start": _ns(FLIP_START), "edge": _ns(bench_edge.edge), "gap": _ns(bench_edge.gap)}
+        elif name == "hold_config":
             # the step source in series with Cs moves vout and cs_bot by step and leaves the flip gate on both
             caps = (Cap(cs.name, cs.plus, "cs_plate", cs.w, cs.l),)
             parts += (Part("Vstep", "cs_bot", "cs_plate", "dc 0 pwl(0 0 {delay} 0 {delay + rise} {step})"),

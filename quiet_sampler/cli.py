@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, simulate, sizing, spec, sweep, tables
+from . import design, record, simulate, sizing, spec, sweep, tables
 from .probe import ProbeError
 from .verify import VerifyError
 
@@ -48,9 +48,7 @@ def _verify(args):
     print()
     print(verify.table(rows))
     print()
-    print("settling by polarity: " + ", ".join(
-        f"{name} {figures['step_rise']:.4g} ns rising, {figures['step_fall']:.4g} ns falling"
-        for name, figures in simulated.items()))
+    print(verify.by_polarity(simulated, verify.predicted_pedestals(args.design, style)))
     misses = [row for row in rows if row.missed]
     print(f"misses = {len(misses)}")
     for row in misses:
@@ -154,7 +152,9 @@ def _size(args):
         print(f"\rreading tables {number}/{count}", end="" if number < count else "\n", file=sys.stderr, flush=True)
 
     # the tables are read here first, so that a missing table stops the command before any worker starts
-    sizing.load_models(args.tables, progress)
+    models = sizing.load_models(args.tables, progress)
+    # taken before the sizing, so that a source edited while it runs makes the record stale
+    started = record.inputs(args.spec, models)
     cores = args.workers or len(os.sched_getaffinity(0))
     workers = max(1, min(len(styles), cores))
     results, refused = {}, {}
@@ -184,6 +184,8 @@ def _size(args):
     out = Path(args.out or design.ROOT / "designs" / f"{specification.name}.toml")
     sized.write(results, args.spec, out, args.tables, refused)
     print(f"\nwrote {out}")
+    if args.results:
+        print(f"wrote {record.write(args.results, results, refused, started)}")
 
 
 def main(argv=None):
@@ -244,6 +246,7 @@ def main(argv=None):
     command = commands.add_parser("size", help="size the block from its specification and the device tables")
     command.add_argument("--spec", default=str(spec.DEFAULT_SPEC), help="specification file")
     command.add_argument("--out", help="design file to write (default: designs/NAME.toml)")
+    command.add_argument("--results", help="also keep the sized results in this file, for the tests to read")
     command.add_argument("--tables", default=str(sweep.TABLES / "ci"), help="the device tables")
     command.add_argument("--style", action="append", choices=sizing.STYLES, help="a compensation style (default: both)")
     command.add_argument("--rz-device", default="nmos", help="device of Rz (only nmos is accepted)")

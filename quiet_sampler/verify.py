@@ -13,11 +13,14 @@ from . import benches, characterise, design, netlist, pending, probe, simulate, 
 from .design import ROOT, DesignError, read_toml
 
 TOLERANCE = 0.25                 # a figure more than this far from ngspice, relative to ngspice, is a miss
+# settling from the flip-around bench is held closer (design review finding 29)
+TOLERANCES = {"settling_ns": 0.10}
 CORNERS = ("tt", "ss_hot", "ff_cold")
 STUDY_CROSSINGS = ("sf", "fs")
 STEP_START = 10e-9               # s, the bench's delay
 STEP_RISE = 0.1e-9
 STEP_SPAN = 300e-9               # s of transient
+FLIP_SPAN = benches.FLIP_START + 500e-9  # s, 500 ns of the flip-around step after its clk edge
 STEP_SAMPLE = 0.02e-9
 SETTLED_SHARE = 0.2              # the last part of the run that must lie within a quarter of the band
 
@@ -42,7 +45,7 @@ def shown(path):
 
 
 def predicted(path, style=None):
-    """The engine's figures of a style by corner; settling counts from the OTA's step, without the clock gap."""
+    """The engine's figures of a style by corner; settling counts from the clk edge, with the clock gap."""
     data = read_toml(path, DesignError, "design file")
     style = style or design.chosen_style(path)
     try:
@@ -52,9 +55,28 @@ def predicted(path, style=None):
     rows = {}
     for corner, figures in found.items():
         rows[corner] = {name: figures[name] for name in FIGURES if name in figures}
-        if "settling_ns" in rows[corner]:
-            rows[corner]["settling_ns"] -= sizing.CLOCK_GAP * 1e9
     return rows
+
+
+def predicted_pedestals(path, style=None):
+    """The engine's pedestal of a style by corner, in mV."""
+    data = read_toml(path, DesignError, "design file")
+    style = style or design.chosen_style(path)
+    try:
+        return {corner: figures["pedestal_mv"] for corner, figures in data["style"][style]["prediction"].items()}
+    except (KeyError, TypeError) as error:
+        raise VerifyError(f"{path}: no pedestal of style {style!r} ({error})") from None
+
+
+def by_polarity(simulated, pedestals):
+    """The flip-around step's settling of each polarity, with its pedestal beside and the engine's."""
+    lines = ["| corner | rising (ns) | falling (ns) | pedestal rising (mV) | pedestal falling (mV) | "
+             "engine's pedestal (mV) |", "| --- | --- | --- | --- | --- | --- |"]
+    for corner, figures in simulated.items():
+        lines.append(f"| {corner} | {figures['step_rise']:.4g} | {figures['step_fall']:.4g} | "
+                     f"{figures['pedestal_rise_mv']:.3g} | {figures['pedestal_fall_mv']:.3g} | "
+                     f"{pedestals[corner]:.3g} |")
+    return "\n".join(lines)
 
 
 # DECKS
@@ -106,6 +128,14 @@ def step_deck(bench_text, cell_path, step):
     return (f"* hold step of {step:+g} V\n.include {cell_path}\n" + text + ".options reltol=1e-4\n"
             ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
             f"tran {STEP_SAMPLE:g} {STEP_SPAN:g}\nlinearize v(vout)\nwrdata step.txt v(vout)\n.endc\n.end\n")
+
+
+def flip_deck(bench_text, cell_path, vin):
+    """The flip-around step from track at vin: vout goes from vcm to vin, each polarity to its own final value."""
+    text = with_params(bench_text, vin=f"{vin:g}")
+    return (f"* flip-around step to vin = {vin:g} V\n.include {cell_path}\n" + text + ".options reltol=1e-4\n"
+            ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
+            f"tran {STEP_SAMPLE:g} {FLIP_SPAN:g}\nlinearize v(vout)\nwrdata step.txt v(vout)\n.endc\n.end\n")
 
 
 # SETTLING
@@ -184,7 +214,8 @@ class Runs:
 
     def __init__(self, design_path, folder, style=None, workers=None):
         self.design_path = Path(design_path)
-        self.folder = Path(folder)
+        # each run's deck includes the cell by this path from its own folder
+        self.folder = Path(folder).resolve()
         self.style = style or design.chosen_style(design_path)
         self.workers = workers or len(os.sched_getaffinity(0))
         self.corners = simulate.load(crossings=True)
@@ -213,11 +244,15 @@ class Runs:
                                   "-90, so the loop is positive or not broken")
             return {f"pm_{phase}_deg": found["phase_margin_deg"], f"crossover_{phase}_mhz": found["crossover_mhz"],
                     f"supply_{phase}_ua": found["supply_ua"]}
-        # the engine's settling: half the input range, into the band of its tracking error
+        # the engine's settling: the flip-around step of half the input range from the clk edge, into the band of
+        # its tracking error; what vout keeps off vin at the end is the pedestal
         step = self.spec.swing / 2 if job.kind == "step_rise" else -self.spec.swing / 2
-        simulate.run(step_deck(self.benches["hold_config"], self.cell_path, step), corner, folder)
+        vin = self.spec.vcm + step
+        simulate.run(flip_deck(self.benches["flip_step"], self.cell_path, vin), corner, folder)
         time, value = waveform(folder / "step.txt")
-        return {job.kind: 1e9 * settling_time(time, value, STEP_START, sizing.TRACK_ERROR * self.spec.swing)}
+        polarity = job.kind.split("_")[1]
+        return {job.kind: 1e9 * settling_time(time, value, benches.FLIP_START, sizing.TRACK_ERROR * self.spec.swing),
+                f"pedestal_{polarity}_mv": 1e3 * (value[-1] - vin)}
 
     def all(self, corners=CORNERS):
         unknown = [name for name in corners if name not in self.corners]
@@ -308,8 +343,12 @@ class Row:
         return (self.predicted - self.simulated) / abs(self.simulated)
 
     @property
+    def tolerance(self):
+        return TOLERANCES.get(self.figure, TOLERANCE)
+
+    @property
     def missed(self):
-        return abs(self.error) > TOLERANCE
+        return abs(self.error) > self.tolerance
 
     @property
     def key(self):

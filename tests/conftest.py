@@ -2,7 +2,8 @@ import shutil
 
 import pytest
 
-from quiet_sampler import simulated, sizing, spec, tables
+from quiet_sampler import record, sizing, spec, tables
+from quiet_sampler.design import ROOT
 
 
 @pytest.fixture(scope="session")
@@ -28,7 +29,10 @@ def copied(tmp_path):
     return target
 
 
-# ONE SIZING FOR THE WHOLE SESSION
+# THE SIZING OF MAKE TEST
+
+RECORD = ROOT / "build" / "designs" / "sample_hold_5msps.pickle"
+
 
 @pytest.fixture(scope="session")
 def models():
@@ -36,7 +40,9 @@ def models():
 
 
 @pytest.fixture(scope="session")
-def design(models, tmp_path_factory):
-    """The default specification sized in the Rz style, with the engine's ngspice steps."""
-    simulation = simulated.Simulation(tmp_path_factory.mktemp("sizing"))
-    return sizing.size(spec.load(), models, style="rz", simulation=simulation)
+def design(models):
+    """The default specification in the Rz style, with its ngspice steps, as `make test` sized it."""
+    try:
+        return record.read(RECORD, spec.DEFAULT_SPEC, models, style="rz")
+    except record.RecordError as error:
+        pytest.fail(f"{error}; run `make test`, which sizes the block into it")

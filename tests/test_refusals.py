@@ -80,6 +80,22 @@ class RaisedThreshold:
         return self.device.vgs_at(quantity, value, vds, vsb) + self.shift
 
 
+class ReadThreshold:
+    """The device with only its vth read shift higher."""
+
+    def __init__(self, device, shift):
+        self.device = device
+        self.table = device.table
+        self.shift = shift
+
+    def lookup(self, quantity, *point):
+        value = self.device.lookup(quantity, *point)
+        return value + self.shift if quantity == "vth" else value
+
+    def vgs_at(self, *args, **kwargs):
+        return self.device.vgs_at(*args, **kwargs)
+
+
 def without(table, quantity, l):
     """A copy of a table that holds no value of one quantity at one length."""
     arrays = dict(table.arrays)
@@ -203,23 +219,60 @@ def test_current_buffer_refuses_a_doctored_tt_nmos_with_0_35_of_its_gm_id(models
 
 # BOOTSTRAP CAPACITOR
 
-BOOST_AT_THE_RAIL = refusal("bootstrap capacitor", "at tt: ", r"3\.2 V stress target", r"3\.1 V charge rail", by("V"))
+# This case was refused with "the 3.130 V boost that the 3.2 V stress target allows at vin = 2.25 V needs more than
+# the 3.1 V charge rail". Design review finding 30 takes that refusal for a fault, so the case now checks the cap.
+def test_a_fast_clock_with_a_small_load_and_range_takes_the_boost_under_the_rail(models):
+    result = sizing.size(case("spec_fast_clock_small_range"), models, style="rz")
+    chosen = next(item for item in result.steps if item.name == "bootstrap capacitor")
+    assert chosen.binding.startswith("Cb at 12 boosted gates at ")
+    assert chosen.chosen["boost_v"] == pytest.approx(3.1 * 12 / 13, abs=1e-9)
 
 
-def test_bootstrap_capacitor_refuses_a_fast_clock_with_a_small_load_and_range(models):
-    with pytest.raises(SizingError, match=BOOST_AT_THE_RAIL):
-        sizing.size(case("spec_fast_clock_small_range"), models, style="rz")
-
-
-def test_size_command_refuses_the_fast_clock_case_without_a_traceback(tmp_path, capsys):
+def test_size_command_refuses_without_a_traceback(tmp_path, capsys):
     out = tmp_path / "x.toml"
-    code = cli.main(["size", "--spec", str(CASES / "spec_fast_clock_small_range.toml"), "--out", str(out),
-                     "--style", "rz"])
+    code = cli.main(["size", "--spec", str(CASES / "spec_clock_100mhz.toml"), "--out", str(out), "--style", "rz"])
     printed = capsys.readouterr()
     assert code == 1
-    assert re.search("^quiet-sampler: " + BOOST_AT_THE_RAIL.removeprefix("^"), printed.err, re.MULTILINE)
+    assert re.search("^quiet-sampler: " + refusal("input switch", by("ns")).removeprefix("^"), printed.err,
+                     re.MULTILINE)
     assert "Traceback" not in printed.err + printed.out
     assert not out.exists()
+
+
+def test_a_narrow_input_range_takes_the_boost_that_twelve_gates_give(models):
+    # the stress target allows 3.03 to 3.19 V at 2.25 V, so the rail caps the boost at 3.1*12/13 at every corner
+    result = sizing.size(case("spec_narrow_range"), models, style="rz")
+    chosen = next(item for item in result.steps if item.name == "bootstrap capacitor")
+    assert chosen.corner == "ss_hot"
+    assert chosen.binding == "Cb at 12 boosted gates at ss_hot"
+    assert chosen.chosen["boost_v"] == pytest.approx(3.1 * 12 / 13, abs=1e-9)
+    assert chosen.chosen["cb_pf"] == pytest.approx(0.774, abs=0.002)
+    for name, model in models.items():
+        sw = sizing.switches(result.sizes, model, result.spec, sizing.ota_point(result.sizes, model, result.spec))
+        assert max(sizing.stress(result.sizes, model, result.spec, sw).values()) <= 3.2, name
+
+
+# Above a top of about 2.42 V the stress target sets the boost, which then falls volt for volt with the top. At
+# ss_cold, the corner that sets Cb, a 3.3 V top leaves a 1.98 V boost and 0.70 V of overdrive, so with the kit's own
+# tables the 0.5 V floor lies beyond the supply and the tables' VSB. With the ss_cold switch threshold read 0.5 V high
+# the floor falls at a top of 3.030 V (boost 2.254 V, threshold 1.754 V), where 3.02 V leaves 0.51 V of overdrive and
+# 3.04 V leaves 0.49 V.
+def high_threshold(models):
+    raised = Doctored(models["ss_cold"], "nmos", sizing.L_SWITCH["nmos"], lambda device: ReadThreshold(device, 0.5))
+    return {**models, "ss_cold": raised}
+
+
+def test_bootstrap_capacitor_refuses_an_overdrive_under_0_5_v_at_3_04_v(models):
+    overdrive = r"terminal_voltage: the boost allowed at ss_cold \(2\.24 V\) leaves the switch 0\.49 V of overdrive"
+    with pytest.raises(SizingError, match=refusal("bootstrap capacitor", overdrive, r"at 3\.04 V, below 0\.5 V")):
+        sizing.size(case("spec_vin_max_3v04"), high_threshold(models), style="rz")
+
+
+def test_bootstrap_capacitor_takes_an_overdrive_of_0_51_v_at_3_02_v(models):
+    result = sizing.size(case("spec_vin_max_3v02"), high_threshold(models), style="rz")
+    chosen = next(item for item in result.steps if item.name == "bootstrap capacitor")
+    assert chosen.corner == "ss_cold"
+    assert chosen.chosen["boost_v"] == pytest.approx(2.264, abs=1e-3)
 
 
 # INPUT SWITCH AND GATE RISE

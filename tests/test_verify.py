@@ -18,7 +18,7 @@ def predicted_and_simulated(corner="tt", **errors):
     return predictions, simulated
 
 
-# THE 25% RULE
+# THE 25% RULE, AND 10% FOR SETTLING
 
 @pytest.mark.parametrize("error, missed", [(0.2501, True), (0.2499, False), (-0.2501, True), (-0.2499, False)])
 def test_a_figure_just_past_25_percent_either_way_misses(error, missed):
@@ -28,6 +28,13 @@ def test_a_figure_just_past_25_percent_either_way_misses(error, missed):
     assert row.missed is missed
     assert math.copysign(1, row.error) == math.copysign(1, error)
     assert [row.figure for row in rows if row.missed] == (["pm_hold_deg"] if missed else [])
+
+
+@pytest.mark.parametrize("error, missed", [(0.1001, True), (0.0999, False), (-0.1001, True), (-0.0999, False)])
+def test_settling_just_past_10_percent_either_way_misses(error, missed):
+    predictions, simulated = predicted_and_simulated(settling_ns=error)
+    rows = verify.compare(predictions, simulated, ["tt"])
+    assert [row.figure for row in rows if row.missed] == (["settling_ns"] if missed else [])
 
 
 def test_the_error_is_relative_to_ngspice_whatever_the_sign():
@@ -55,10 +62,11 @@ def test_a_corner_without_a_run_fails():
         verify.compare(predictions, simulated, ["tt", "ss_hot"])
 
 
-def test_predicted_settling_leaves_out_the_clock_gap():
+def test_predicted_settling_counts_from_the_clk_edge_as_the_design_file_does():
     found = verify.predicted(design.DEFAULT_DESIGN)
     assert sorted(found) == ["ff_cold", "ff_cold_wcs", "ff_hot", "fs", "sf", "ss_cold", "ss_hot", "ss_hot_bcs", "tt"]
-    assert found["tt"]["settling_ns"] == pytest.approx(29.16 - 2.0)
+    data = design.read_toml(design.DEFAULT_DESIGN, design.DesignError, "design file")
+    assert found["tt"]["settling_ns"] == data["style"]["rz"]["prediction"]["tt"]["settling_ns"]
     assert found["tt"]["pm_hold_deg"] == pytest.approx(78.76)
 
 
@@ -337,11 +345,12 @@ def test_the_hold_bench_rests_quietly_without_a_step(tmp_path, style):
 
 # THE CURRENT-BUFFER STYLE OF THE COMPENSATION STUDY
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the engine predicts 33.4 ns for the buffer style's settling at tt "
-                   "and ngspice gives 86.4 ns (-61%); the 0.8 V step disturbs pbias by about 5 mV, which moves mcp's "
-                   "current into n1 against the sink's and decays over about 40 ns, and the engine's linear model "
-                   "has no such path; the buffer style is not the block's (doc/compensation_study.rst)")
-def test_buffer_style_settling_within_25_percent_of_ngspice_at_tt(tmp_path):
+@pytest.mark.xfail(strict=True, reason="listed miss: the engine predicts 35.4 ns for the buffer style's settling at tt "
+                   "and the flip-around bench gives 89.4 ns (-60%); the step disturbs pbias by about 5 mV, which "
+                   "moves mcp's current into n1 against the sink's and decays over about 40 ns, and the buffer "
+                   "style keeps the linear model, which has no such path; the buffer style is not the block's "
+                   "(doc/compensation_study.rst)")
+def test_buffer_style_settling_within_10_percent_of_ngspice_at_tt(tmp_path):
     runs = verify.Runs(design.DEFAULT_DESIGN, tmp_path, "buffer")
     found = {"tt": {}}
     for kind in ("step_rise", "step_fall"):
@@ -363,5 +372,6 @@ def test_the_command_fails_on_a_listed_miss_that_no_longer_misses(tmp_path, caps
                        + "verify:pm_hold_deg:tt  predicted 78.76 deg, ngspice 50 deg, error +57.5%\n")
     assert cli.main(["verify", "--folder", str(tmp_path / "runs"), "--pending", str(pending)]) == 1
     captured = capsys.readouterr()
-    assert "misses = 0" in captured.out
+    # the one miss is the listed settling row at ff_cold (doc/design_review.rst, row 29)
+    assert "misses = 1" in captured.out
     assert "verify:pm_hold_deg:tt is listed but no longer misses" in captured.err

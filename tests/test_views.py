@@ -7,7 +7,7 @@ from quiet_sampler.schematic_check import NetlistError
 
 ROOT = design.ROOT
 XSCHEM = ROOT / "xschem"
-SCHEMATICS = ("miller_ota", "hold_config", "track_config")
+SCHEMATICS = ("miller_ota", "hold_config", "track_config", "flip_step")
 TT = simulate.load()["tt"]
 
 
@@ -28,7 +28,7 @@ def home(tmp_path_factory):
 def test_views_of_the_design_file_are_the_committed_ones(tmp_path):
     written = views.write(design.DEFAULT_DESIGN, tmp_path / "cells", tmp_path / "benches", tmp_path / "xschem")
     assert sorted(path.name for path in written) == sorted(
-        ["miller_ota.spice", "hold_config.spice", "track_config.spice"]
+        ["miller_ota.spice", "hold_config.spice", "track_config.spice", "flip_step.spice"]
         + [f"{name}.{kind}" for name in SCHEMATICS for kind in ("sch", "sym")])
     for path in written:
         committed = ROOT / path.parent.name / path.name
@@ -43,6 +43,18 @@ def test_benches_hold_the_design_file_s_switches_and_cs():
     assert "Xcs vg cs_plate cap_cmim w=25.6u l=25.6u" in text
     track = (ROOT / "benches" / "track_config.spice").read_text()
     assert "Vboosted boosted 0 {vin + boost}" in track and "boost=2.834" in track
+    flip = (ROOT / "benches" / "flip_step.spice").read_text()
+    assert "Xcs vg cs_bot cap_cmim w=25.6u l=25.6u" in flip and "Xswitch vin boosted cs_bot" in flip
+
+
+def test_the_flip_step_clocks_come_in_the_engine_s_order():
+    # the reset gate falls at the clk edge, the input switch half a gap later, the flip gate closes a gap after it
+    flip = (ROOT / "benches" / "flip_step.spice").read_text()
+    assert "start=5n edge=0.3n gap=2n" in flip
+    assert "Vreset reset 0 pwl(0 {vdd} {start} {vdd} {start + edge} 0)" in flip
+    assert "Vboosted boosted 0 pwl(0 {vin + boost} {start + gap / 2} {vin + boost} {start + gap / 2 + edge} 0)" in flip
+    assert "Vhold hold 0 pwl(0 0 {start + gap} 0 {start + gap + edge} {vdd})" in flip
+    assert "Vhold_b hold_b 0 pwl(0 {vdd} {start + gap} {vdd} {start + gap + edge} 0)" in flip
 
 
 @pytest.mark.parametrize("change, message", [
@@ -236,11 +248,15 @@ def _run(name, folder, step=0.0):
         f".include {ROOT / 'cells' / 'miller_ota.spice'}",
         f".include {ROOT / 'benches' / f'{name}.spice'}",
         f".param step={step:g}" if name == "hold_config" else "",
+        f".param vin={1.65 + step:g}" if name == "flip_step" else "",
         ".control", "set num_threads=1", "op",
         "let vout_op = v(vout)", "let vg_op = v(vg)", "let cs_bot_op = v(cs_bot)", "print vout_op vg_op cs_bot_op",
         "tran 0.05n 150n" if name == "hold_config" else "",
         "meas tran vout_end find v(vout) at=149n" if name == "hold_config" else "",
         "meas tran vg_end find v(vg) at=149n" if name == "hold_config" else "",
+        "tran 0.05n 200n" if name == "flip_step" else "",
+        "meas tran vout_end find v(vout) at=199n" if name == "flip_step" else "",
+        "meas tran vg_end find v(vg) at=199n" if name == "flip_step" else "",
         ".endc", ".end", ""])
     return simulate.run(deck, TT, folder)
 
@@ -254,6 +270,16 @@ def test_the_hold_step_moves_vout_by_step_and_returns_vg_to_vcm(tmp_path, step):
     assert found["vg_op"] == pytest.approx(found["vout_op"], abs=1e-6)
     assert found["vout_end"] - found["vout_op"] == pytest.approx(step, abs=1e-3)
     assert found["vg_end"] == pytest.approx(found["vg_op"], abs=1e-3)
+
+
+@pytest.mark.parametrize("step", [0.8, -0.8])
+def test_the_flip_step_takes_vout_from_vcm_to_vin(tmp_path, step):
+    # the operating point is the track phase; after the flip vout is vin, off by the pedestal (1 to 2 mV in verify)
+    found = _run("flip_step", tmp_path, step)
+    assert found["vout_op"] == pytest.approx(1.65, abs=1e-3)
+    assert found["cs_bot_op"] == pytest.approx(1.65 + step, abs=1e-4)
+    assert found["vout_end"] == pytest.approx(1.65 + step, abs=5e-3)
+    assert found["vg_end"] == pytest.approx(found["vout_op"], abs=5e-3)
 
 
 def test_the_track_configuration_holds_vout_and_vg_at_vcm_and_cs_bot_at_vin(tmp_path):

@@ -19,6 +19,9 @@ FLIP_POLE_RATIO = 8.0               # flip-gate pole over the hold-loop crossove
 PEDESTAL_LIMIT = 3e-3               # V, before mismatch (design review finding 18)
 STRESS_TARGET = 3.2                 # V on every judged pair at the worst crossing
 CHARGE_RAIL = 3.1                   # V, Cb's charge level and the protection gate's bias
+# Where the stress target allows more boost than the rail can give, Cb is sized to twelve boosted gates, which keeps
+# 92% of the rail (2.86 V). The 0.85 to 2.45 V range needs 10.6 gates at ss_cold, so stress still sets its Cb.
+CB_GATE_RATIO = 12.0
 RZ_WINDOW = (0.7, 1.4)              # Rz*gm2 at every corner
 RZ_GATE_MAX = 2.7                   # V (design review finding 21)
 CLOCK_GAP = 2e-9                    # s, from the clk edge to the switch that starts a phase

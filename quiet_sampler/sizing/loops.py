@@ -9,6 +9,7 @@ from ..equations import EquationError
 from ..smallsignal import Network, unity_frequency
 from .constants import CLOCK_GAP, L_SWITCH, TRACK_ERROR, SizingError
 from .devices import triode
+from .flip import flip_settling
 
 
 # LOOPS
@@ -127,8 +128,13 @@ def track_time(spec):
     return spec.period / 2 - 2 * CLOCK_GAP
 
 
-def settling(sizes, spec, ota, sw, fc_hold, fc_track):
-    """Hold settling of the largest step, and the residual left on vg at the end of track."""
+def settling(sizes, models, spec, ota, sw, fc_hold, fc_track, flip=True):
+    """Hold settling of the largest step from the clk edge, and the residual left on vg at the end of track.
+
+    With flip, in the Rz style, the settling is the worse polarity of the flip-around model (quiet_sampler.sizing.flip).
+    Otherwise it is the gap, the slew and the linear settling of the hold network from the slew's knee: the settling
+    step's estimate, and the current-buffer style's prediction.
+    """
     step = spec.swing / 2
     tolerance = TRACK_ERROR * spec.swing
     c_hold = spec.load + ota.c2 + sw.c_cs_bot + sw.cs * sw.c_vg / (sw.cs + sw.c_vg)
@@ -151,5 +157,7 @@ def settling(sizes, spec, ota, sw, fc_hold, fc_track):
         residual = step - slew_track * track_time(spec)
     else:
         residual = abs(track.trace({"out": knee_track}, [remaining], "vg")[0])
-    return {"settling_ns": 1e9 * (CLOCK_GAP + t_slew + t_linear), "slew_v_per_us": slew / 1e6,
-            "residual_uv": 1e6 * residual}
+    settled = CLOCK_GAP + t_slew + t_linear
+    if flip and sizes.style == "rz":
+        settled = max(flip_settling(sizes, models, spec, ota, sw).values())
+    return {"settling_ns": 1e9 * settled, "slew_v_per_us": slew / 1e6, "residual_uv": 1e6 * residual}

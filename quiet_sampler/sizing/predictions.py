@@ -38,7 +38,7 @@ def evaluate(sizes, models, spec, full=True):
     if not full:
         return figures, ota, sw
     figures["gbw_mhz"] = unity_frequency(open_loop(sizes, ota, spec.load)) / 1e6
-    figures.update(settling(sizes, spec, ota, sw, fc_hold, fc_track))
+    figures.update(settling(sizes, models, spec, ota, sw, fc_hold, fc_track))
     figures["pedestal_mv"] = 1e3 * pedestal(sizes, models, spec, ota, sw)
     figures["pedestal_alone_mv"] = 1e3 * pedestal(sizes, models, spec, ota, sw, dummy=False)
     figures["peak_vgd_v"] = track_start(sizes, models, spec, sw, WAKE_STEP_START, spec.vin_max, sizes.rise)

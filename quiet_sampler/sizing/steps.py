@@ -10,10 +10,10 @@ from .. import equations, tables
 from ..corners import worst
 from .bootstrap import protection_node, track_start
 from .budgets import gate_noise, noise
-from .constants import (BUFFER_GM_ID, BUFFER_GM_RATIO, CHARGE_RAIL, CLOCK_GAP, FAILURES, FINGER, FLIP_POLE_RATIO,
-                        GATE_NOISE_SHARE, L_PAIR, L_RZ, L_SWITCH, MIRROR_GM_ID, NOISE_SHARE_OF_LIMIT, PAIR_GM_ID,
-                        PEDESTAL_LIMIT, PHASE_MARGIN_TARGET, RESET_FINGER, RESET_POLE_DESIGN, RZ_GATE_MAX, RZ_WINDOW,
-                        SETTLING_SHARE_OF_LIMIT, SFDR_MARGIN_DB, STRESS_TARGET, TRACK_ERROR, UNIT_CURRENT,
+from .constants import (BUFFER_GM_ID, BUFFER_GM_RATIO, CB_GATE_RATIO, CHARGE_RAIL, CLOCK_GAP, FAILURES, FINGER,
+                        FLIP_POLE_RATIO, GATE_NOISE_SHARE, L_PAIR, L_RZ, L_SWITCH, MIRROR_GM_ID, NOISE_SHARE_OF_LIMIT,
+                        PAIR_GM_ID, PEDESTAL_LIMIT, PHASE_MARGIN_TARGET, RESET_FINGER, RESET_POLE_DESIGN, RZ_GATE_MAX,
+                        RZ_WINDOW, SETTLING_SHARE_OF_LIMIT, SFDR_MARGIN_DB, STRESS_TARGET, TRACK_ERROR, UNIT_CURRENT,
                         WAKE_STEP_START, SizingError, at_corner)
 from .devices import cap_side, cap_value, whole
 from .loops import crossovers, settling, track_time
@@ -104,10 +104,12 @@ def settling_step(sizes, spec, models):
     sw_by_corner = {name: switches(sizes, model, spec, ota_by_corner[name]) for name, model in models.items()}
     budget = SETTLING_SHARE_OF_LIMIT * limit - CLOCK_GAP
     trial = {}
+    # the corner is picked on the closed form; the flip-around model judges the sized design in its predictions
     for name in models:
         with at_corner(name):
-            trial[name] = settling(sizes, spec, ota_by_corner[name], sw_by_corner[name],
-                                   *crossovers(sizes, spec, ota_by_corner[name], sw_by_corner[name]))["settling_ns"] * 1e-9
+            trial[name] = settling(sizes, models[name], spec, ota_by_corner[name], sw_by_corner[name],
+                                   *crossovers(sizes, spec, ota_by_corner[name], sw_by_corner[name]),
+                                   flip=False)["settling_ns"] * 1e-9
     trial = {name: value if math.isfinite(value) else 1.0 for name, value in trial.items()}
     corner = _pick(trial, upper=limit)
     ota, sw = ota_by_corner[corner], sw_by_corner[corner]
@@ -261,7 +263,11 @@ def flip_step(sizes, spec, models, points):
 
 
 def boost_step(sizes, spec, models):
-    """Cb: the largest boost that keeps every judged pair at or below STRESS_TARGET at every corner."""
+    """Cb: the largest boost that keeps every judged pair at or below STRESS_TARGET at every corner.
+
+    The boost is capped at what the charge rail gives a Cb of CB_GATE_RATIO boosted gates.
+    """
+    reachable = CHARGE_RAIL * CB_GATE_RATIO / (1 + CB_GATE_RATIO)
     allowed, needed = {}, {}
     for name, model in models.items():
         ota = ota_point(sizes, model, spec)
@@ -274,20 +280,20 @@ def boost_step(sizes, spec, models):
             if abs(bound - vgs) < 1e-6:
                 break
             vgs = bound
-        gate = gate_capacitance(sizes, model, bound, spec.vin_max)
-        if bound >= CHARGE_RAIL:
-            raise SizingError(f"at {name}: the {bound:.3f} V boost that the {STRESS_TARGET:g} V "
-                              f"stress target allows at vin = {spec.vin_max:g} V needs more than the {CHARGE_RAIL:g} V "
-                              f"charge rail, by {bound - CHARGE_RAIL:.3f} V")
-        allowed[name] = bound
-        needed[name] = equations.cb_for_vgs(bound, CHARGE_RAIL, gate) / model.cap
+        allowed[name] = min(bound, reachable)
+        gate = gate_capacitance(sizes, model, allowed[name], spec.vin_max)
+        needed[name] = equations.cb_for_vgs(allowed[name], CHARGE_RAIL, gate) / model.cap
     corner = min(needed, key=needed.get)
     model = models[corner]
     vth = model.device("nmos", L_SWITCH["nmos"]).lookup("vth", allowed[corner], 0.01, spec.vin_max)
     if allowed[corner] - vth < 0.5:
         raise SizingError(f"terminal_voltage: the boost allowed at {corner} ({allowed[corner]:.2f} V) leaves the switch "
                           f"{allowed[corner] - vth:.2f} V of overdrive at {spec.vin_max:g} V, below 0.5 V")
-    return Step("bootstrap capacitor", corner, f"protection VDS at most {STRESS_TARGET:g} V at {corner}",
+    if allowed[corner] < reachable:
+        binding = f"protection VDS at most {STRESS_TARGET:g} V at {corner}"
+    else:
+        binding = f"Cb at {CB_GATE_RATIO:g} boosted gates at {corner}"
+    return Step("bootstrap capacitor", corner, binding,
                 {"cb_pf": needed[corner] * 1e12, "boost_v": allowed[corner]}), needed[corner], allowed[corner]
 
 

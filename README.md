@@ -2,7 +2,7 @@
 
 quiet-sampler sizes a sample-and-hold for the IHP SG13G2 process from its specification, writes its SPICE views, benches and klayout.db layouts, and proves the result in ngspice and in sign-off. Every device is a 3.3 V device of the kit (sg13_hv_nmos, sg13_hv_pmos, cap_cmim).
 
-The first cell is built: miller_ota, the two-stage Miller OTA that holds the sample, with Cc, the NMOS Rz and the replica that biases Rz's gate. Its sizes come from the sizing engine's design file, designs/sample_hold_5msps.toml, from which its netlist (cells/miller_ota.spice), its xschem schematic and symbol (xschem/), its layout (quiet_sampler/layout) and the hold- and track-configuration benches (benches/hold_config.spice, benches/track_config.spice and their schematics) are generated. The hand-sized first cut that came before it is described in doc/ota_first_cut.rst. The other cells and most rows of the specification are not built yet; signoff/pending lists each of them with its reason.
+The first cell is built: miller_ota, the two-stage Miller OTA that holds the sample, with Cc, the NMOS Rz and the replica that biases Rz's gate. Its sizes come from the sizing engine's design file, designs/sample_hold_5msps.toml, from which its netlist (cells/miller_ota.spice), its xschem schematic and symbol (xschem/), its layout (quiet_sampler/layout), the hold- and track-configuration benches (benches/hold_config.spice, benches/track_config.spice) and the flip-around step (benches/flip_step.spice), each with its schematic, are generated. The hand-sized first cut that came before it is described in doc/ota_first_cut.rst. The other cells and most rows of the specification are not built yet; signoff/pending lists each of them with its reason.
 
 ## Set-up and use
 
@@ -13,13 +13,15 @@ make          # installs the package into .venv, builds the CI tables, sizes the
 make test     # the same set-up, then the unit tests, the pending list and a whole sign-off run
 ```
 
+`make test` sizes the block with `quiet-sampler size --out build/designs/sample_hold_5msps.toml --results build/designs/sample_hold_5msps.pickle`, and the unit tests read the sizing of that run from the pickle rather than sizing again, so they fail when it is missing, garbled or sized from another specification, other sources or other tables.
+
 The main job is `quiet-sampler size` (`make size`). It sizes the sample-and-hold from specs/sample_hold_5msps.toml and the device tables at the worst of the nine corners and crossings for each step, in whole fingers of the tables' own 5 um reference finger. It then runs two ngspice steps: an operating point of the sized miller_ota, compared device by device with the engine's figures, and runs of the reset edge that size the pedestal dummy. It prints a report of each step with its binding constraint, the sizes, the predicted figures at tt, ss_hot and ff_cold and the device-by-device comparison, and writes designs/sample_hold_5msps.toml. It sizes both compensation styles of the OTA (Cc with an NMOS Rz, and the current buffer of Fig. 5.25), and a specification that cannot be met ends in a refusal that names the step, the constraint, the corner and by how much. The block uses the Rz style (doc/compensation_study.rst). The current-buffer style misses the active_current row, and its sizes and cell are kept in the design file with that refusal for the study. doc/sizing.rst describes the steps and the models behind the predictions.
 
-`quiet-sampler views` (`make views`, which `make` and `make layout` run first) writes every view of the committed design file: the SPICE view of each cell, the two configuration benches, and an xschem schematic and symbol of each, with the kit's symbols referenced from its library. xschem/xschemrc loads the kit's settings and adds the project's folder, so `xschem --rcfile xschem/xschemrc xschem/hold_config.sch` opens a bench with PDK=ihp-sg13g2 set. The benches hold miller_ota with Cs, the reset switch and its dummy, the input switch and the flip gate at the levels of each phase. hold_config has a 1e12 H inductor from vout to vg for the DC level of vg and a step source in series with Cs, whose `step` parameter moves vout and cs_bot by that many volts. Neither bench sets vdd, the models or an analysis, which the deck that includes it adds. tests/test_views.py netlists each schematic with xschem and compares it device by device with the SPICE views.
+`quiet-sampler views` (`make views`, which `make` and `make layout` run first) writes every view of the committed design file: the SPICE view of each cell, the two configuration benches, the flip-around step, and an xschem schematic and symbol of each, with the kit's symbols referenced from its library. xschem/xschemrc loads the kit's settings and adds the project's folder, so `xschem --rcfile xschem/xschemrc xschem/hold_config.sch` opens a bench with PDK=ihp-sg13g2 set. The benches hold miller_ota with Cs, the reset switch and its dummy, the input switch and the flip gate at the levels of each phase. hold_config has a 1e12 H inductor from vout to vg for the DC level of vg and a step source in series with Cs, whose `step` parameter moves vout and cs_bot by that many volts. flip_step starts in track at vin and takes the block into hold with the engine's edges: at its clk edge (5 ns) the reset gate falls and the dummy's rises, the input switch's boosted gate falls from vin plus the boost half a gap later, and the flip gate closes a gap (2 ns) after the clk edge, each over 0.3 ns. No bench sets vdd, the models or an analysis, which the deck that includes it adds. tests/test_views.py netlists each schematic with xschem and compares it device by device with the SPICE views.
 
 `make characterise` prints the operating point, open-loop AC and slew of miller_ota on the schematic at every corner and crossing.
 
-`make verify` (`quiet-sampler verify`, run by `make test`) compares the engine's predictions with ngspice on the schematic at tt, ss_hot and ff_cold: GBW from the open-loop ota_ac deck, phase margin and crossover of the hold and track loops, and the settling of a 0.8 V step in hold to ±1.6 mV in both directions. The loops are measured on the generated benches with a Tian double-injection probe (quiet_sampler/probe.py), which gathers every device between vout and cs_bot in hold, or between vout and vg in track, onto one net and probes there. A figure more than 25% from ngspice is a miss. It prints the table and the misses, and it fails when the misses and the `verify:` rows of signoff/pending differ. `make study` runs the same comparison for both compensation styles at the CI corners and the sf and fs crossings and prints them side by side (doc/compensation_study.rst).
+`make verify` (`quiet-sampler verify`, run by `make test`) compares the engine's predictions with ngspice on the schematic at tt, ss_hot and ff_cold: GBW from the open-loop ota_ac deck, phase margin and crossover of the hold and track loops, and the settling of the flip-around step from vcm to vcm ± 0.8 V, from the clk edge to ±1.6 mV of each polarity's own final value, with the pedestal (final value less vin) printed beside the engine's. The loops are measured on the generated benches with a Tian double-injection probe (quiet_sampler/probe.py), which gathers every device between vout and cs_bot in hold, or between vout and vg in track, onto one net and probes there. A figure more than 25% from ngspice is a miss, and settling more than 10% from it. It prints the table and the misses, and it fails when the misses and the `verify:` rows of signoff/pending differ. `make study` runs the same comparison for both compensation styles at the CI corners and the sf and fs crossings and prints them side by side (doc/compensation_study.rst).
 
 `make tables` sweeps sg13_hv_nmos and sg13_hv_pmos on two 5 um fingers, and sg13_hv_nmos on two 1 um fingers (the kind nmos_narrow, for the reset switch and its dummy), in batch ngspice at tt, ss and ff at -40, 27 and 125 °C and at sf and fs at 27 °C, and writes their gm/ID tables to build/tables/ci. The grid is the coarse one that CI uses (about 3 minutes on two cores, runs/device_tables.md). `make tables-full` writes the finer grid for design work to build/tables/full; runs/device_tables.md gives its time for the older set of tables, and it was not rebuilt with the new kinds. Tables are never committed. quiet_sampler/tables.py looks up any stored quantity (ID/W, gm/ID, gm/gds, gds/W, fT, Cgg/W, Cgd/W, Cdd/W, VTH, VDSAT) at a length and bias, and the inverse lookups such as VGS at a given gm/ID:
 
