@@ -8,7 +8,7 @@ The block uses the Rz style. The design file's [cells.miller_ota], cells/miller_
 Comparison
 ----------
 
-Every ngspice figure below comes from the ``make study`` run at commit 8e67e56 (runs/compensation_study.md), as the least and greatest over its five corners. The engine's figures come from the same design file. Rz·gm2 in ngspice comes from the engine's operating-point step, in the [style.rz.ngspice] tables of the design file.
+Every ngspice figure below comes from the ``make study`` run at commit e935edb (runs/compensation_study.md), as the least and greatest over its five corners, except the vout − vcm line, which comes from the run at commit 8e67e56 (see below). The engine's figures come from the same design file. Rz·gm2 in ngspice comes from the engine's operating-point step, in the [style.rz.ngspice] tables of the design file.
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +66,12 @@ Every ngspice figure below comes from the ``make study`` run at commit 8e67e56 (
      - ngspice
      - 5.9%
      - 10.9%
-   * - Prediction error of settling
+   * - Prediction error of settling (flip-around step)
      - ngspice
-     - −13.8% to +18.2%
-     - −59.6% to −62.9%
+     - −15.9% to +4.7%
+     - −59.2% to −61.5%
 
-The noise of both styles is the engine's, because the noise command is not built yet. Both land on the same figure because the engine sizes Cs and Cc to the same share of the sampled_noise row. The area is the sum of the devices' gate areas and the capacitors, not a layout. Only the Rz style has a layout, with a 9435 um2 bounding box (runs/signoff_miller_ota.md). The vout − vcm line is the first sample of each style's hold-step waveform at tt in the same run.
+The noise of both styles is the engine's, because the noise command is not built yet. Both land on the same figure because the engine sizes Cs and Cc to the same share of the sampled_noise row. The area is the sum of the devices' gate areas and the capacitors, not a layout. Only the Rz style has a layout, with a 9435 um2 bounding box (runs/signoff_miller_ota.md). The vout − vcm line is the first sample of each style's hold-step waveform at tt in the run at commit 8e67e56, when settling came from the series-source hold step; the flip-around step starts in track, so the run at e935edb has no such sample.
 
 Choice
 ------
@@ -79,7 +79,7 @@ Choice
 We use the Rz style, for three reasons:
 
 - Current. The buffer style draws 815 to 829 uA in ngspice before the switches and clock_gen are counted, which is over the 800 uA active_current row. The engine refuses it for the same reason (837 uA at ff_cold_wcs), but it still writes its sizes so that this study can run. The Rz style leaves about 330 uA of the row for the rest of the block.
-- Settling. The buffer style's 0.8 V step settles in 76.5 to 101 ns, against the 60 ns row, while the engine predicts 28 to 41 ns. A separate probe of the buffer style's tt step (not committed) shows what the engine's model leaves out. The step couples about 5 mV onto pbias through the gate-drain capacitance of the second-stage load and of the 36-finger source mcp. mcp then delivers a different current into n1 from the sink mcs, which hangs on ibias. That difference is an error at the OTA input, and it decays with pbias's own time constant of about 40 ns. In copies of the cell, a 200 pF capacitor from pbias to vdd removes the tail (vout lies within 0.1 mV of its final value from 60 ns on), while removing the gate bypass ccb leaves it. In the Rz style no source on pbias feeds n1, so the same kick changes only the tail and second-stage currents, and the loop suppresses those.
+- Settling. The buffer style's 0.8 V flip-around step settles in 79.1 to 105.1 ns from the clk edge, against the 60 ns row, while the engine predicts 30.4 to 42.9 ns. The Rz style settles in 25.7 to 32.5 ns. A separate probe of the buffer style's tt step (not committed) shows what the engine's model leaves out. The step couples about 5 mV onto pbias through the gate-drain capacitance of the second-stage load and of the 36-finger source mcp. mcp then delivers a different current into n1 from the sink mcs, which hangs on ibias. That difference is an error at the OTA input, and it decays with pbias's own time constant of about 40 ns. In copies of the cell, a 200 pF capacitor from pbias to vdd removes the tail (vout lies within 0.1 mV of its final value from 60 ns on), while removing the gate bypass ccb leaves it. In the Rz style no source on pbias feeds n1, so the same kick changes only the tail and second-stage currents, and the loop suppresses those.
 - Area. The buffer's sink and source add noise current at n1, so the noise step asks for three times the Cc and, with a smaller sampled share, three times the Cs. Its devices and capacitors take 3.5 times the area.
 
 The buffer style's higher margins are its only gain. The Rz style holds 74° in hold and 64° in track on the schematic at all five corners. That is above the engine's 63° target, which leaves room for the 2.7° that extraction cost the first cut (design review finding 20).

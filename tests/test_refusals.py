@@ -50,18 +50,30 @@ class Doctored(sizing.Models):
         return self.wrap(device) if (kind, l) == self.doctored else device
 
 
-class ScaledGmId:
-    def __init__(self, device, factor):
+class Changed:
+    """The device with the lookups of one quantity passed through change."""
+
+    def __init__(self, device, quantity, change):
         self.device = device
         self.table = device.table
-        self.factor = factor
+        self.quantity = quantity
+        self.change = change
 
     def lookup(self, quantity, *point):
         value = self.device.lookup(quantity, *point)
-        return value * self.factor if quantity == "gm_id" else value
+        return self.change(value) if quantity == self.quantity else value
 
     def vgs_at(self, *args, **kwargs):
         return self.device.vgs_at(*args, **kwargs)
+
+
+def scaled_gm_id(factor):
+    return lambda device: Changed(device, "gm_id", lambda value: factor * value)
+
+
+def read_vth_higher(shift):
+    """Only the threshold that the device reads moves; its curves stay."""
+    return lambda device: Changed(device, "vth", lambda value: value + shift)
 
 
 class RaisedThreshold:
@@ -78,22 +90,6 @@ class RaisedThreshold:
 
     def vgs_at(self, quantity, value, vds, vsb=0.0):
         return self.device.vgs_at(quantity, value, vds, vsb) + self.shift
-
-
-class ReadThreshold:
-    """The device with only its vth read shift higher."""
-
-    def __init__(self, device, shift):
-        self.device = device
-        self.table = device.table
-        self.shift = shift
-
-    def lookup(self, quantity, *point):
-        value = self.device.lookup(quantity, *point)
-        return value + self.shift if quantity == "vth" else value
-
-    def vgs_at(self, *args, **kwargs):
-        return self.device.vgs_at(*args, **kwargs)
 
 
 def without(table, quantity, l):
@@ -155,7 +151,7 @@ def test_input_pair_refuses_a_mirror_density_beyond_the_table_at_20_uv(models):
 # MIRROR FINGERS AND RZ
 
 def test_mirror_fingers_refuse_a_doctored_tt_nmos_with_a_quarter_of_its_gm_id(models, default):
-    doctored = {**models, "tt": Doctored(models["tt"], "nmos", 0.6, lambda device: ScaledGmId(device, 0.25))}
+    doctored = {**models, "tt": Doctored(models["tt"], "nmos", 0.6, scaled_gm_id(0.25))}
     with pytest.raises(SizingError, match=refusal("mirror fingers",
                                                   r"reaches gm/ID \d+\.\d /V at most at tt, below the 8\.0 /V needed")):
         sizing.size(default, doctored, style="rz")
@@ -210,7 +206,7 @@ def test_flip_gate_refuses_a_doctored_zero_pole_ratio_at_ss_hot(models, default,
 
 def test_current_buffer_refuses_a_doctored_tt_nmos_with_0_35_of_its_gm_id(models, default):
     # the buffer style's own step; the mirror's gm/ID of 8 still lies within reach
-    doctored = {**models, "tt": Doctored(models["tt"], "nmos", 0.6, lambda device: ScaledGmId(device, 0.35))}
+    doctored = {**models, "tt": Doctored(models["tt"], "nmos", 0.6, scaled_gm_id(0.35))}
     with pytest.raises(SizingError, match=refusal("current buffer",
                                                   r"reaches gm/ID \d+\.\d /V at most at tt, below the 12\.0 /V needed",
                                                   style="buffer")):
@@ -258,7 +254,7 @@ def test_a_narrow_input_range_takes_the_boost_that_twelve_gates_give(models):
 # the floor falls at a top of 3.030 V (boost 2.254 V, threshold 1.754 V), where 3.02 V leaves 0.51 V of overdrive and
 # 3.04 V leaves 0.49 V.
 def high_threshold(models):
-    raised = Doctored(models["ss_cold"], "nmos", sizing.L_SWITCH["nmos"], lambda device: ReadThreshold(device, 0.5))
+    raised = Doctored(models["ss_cold"], "nmos", sizing.L_SWITCH["nmos"], read_vth_higher(0.5))
     return {**models, "ss_cold": raised}
 
 

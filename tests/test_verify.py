@@ -290,6 +290,15 @@ def test_a_step_run_that_writes_no_waveform_fails(runs, fake_ngspice):
         runs.run(verify.Job("tt", "step_rise"))
 
 
+def test_a_relative_run_folder_finds_the_cell_its_decks_include(tmp_path, monkeypatch):
+    # each run's deck includes the cell by the folder's path, from the run's own folder, so the path must be absolute
+    monkeypatch.chdir(tmp_path)
+    runs = verify.Runs(design.DEFAULT_DESIGN, "relative")
+    assert runs.cell_path.is_absolute()
+    found = runs.run(verify.Job("tt", "step_rise"))
+    assert 15 < found["step_rise"] < 40
+
+
 def test_an_unknown_corner_fails(runs):
     with pytest.raises(VerifyError, match="unknown corners: nokit_hot"):
         runs.all(["nokit_hot"])

@@ -1,13 +1,12 @@
 # Sizing of sample_hold_5msps
 
-Run: `quiet-sampler size` (the main job of `make`) with the sizing code of commit 8e67e56, on 2026-12-25 on an 8-core machine, from specs/sample_hold_5msps.toml and the CI device tables of all nine corners and crossings that `make tables` built here. The design file it wrote is designs/sample_hold_5msps.toml. Wall time of the command: 100 s. Both styles are sized in parallel. The Rz style settles in 3 passes and the current-buffer style in 11, and each runs its ngspice steps (four operating points, and the runs of the reset edge) on its share of the cores.
+Run: `quiet-sampler size` (the main job of `make`) with the sizing code of commit e935edb, on 2026-12-25 on two cores of an 8-core machine (`taskset -c 6,7`), from specs/sample_hold_5msps.toml and the CI device tables of all nine corners and crossings that `make tables` built here. The design file it wrote is designs/sample_hold_5msps.toml. Wall time of the command: 130 s, peak memory 1.1 GB. Both styles are sized in parallel. The Rz style's settling now comes from the flip-around model (doc/sizing.rst); the sizes are the ones of the run before it, and only the settling predictions of the Rz style moved. The Rz style settles in 3 passes and the current-buffer style in 11, and each runs its ngspice steps (four operating points, and the runs of the reset edge) on its share of the cores.
 
 The engine's figures come from the tables and closed forms, except for two steps that ran ngspice. The operating point of each style's miller_ota is compared device by device below, each cell reading engine / ngspice (error). The pedestal comes from runs of the reset edge. GBW, phase margin and settling are compared with ngspice by `make verify` (runs/verify_5msps.md) and, for both styles, by `make study` (runs/compensation_study.md).
 
 The current-buffer style is refused at the final check: it draws 837 uA at ff_cold_wcs against the 800 uA row. Its sizes, predictions and cell are still written for the compensation study.
 
 ```
-reading tables 1/21reading tables 2/21reading tables 3/21reading tables 4/21reading tables 5/21reading tables 6/21reading tables 7/21reading tables 8/21reading tables 9/21reading tables 10/21reading tables 11/21reading tables 12/21reading tables 13/21reading tables 14/21reading tables 15/21reading tables 16/21reading tables 17/21reading tables 18/21reading tables 19/21reading tables 20/21reading tables 21/21
 sizing sample_hold_5msps at tt, ss_hot, ff_cold, ss_cold, ff_hot, ss_hot_bcs, ff_cold_wcs, sf, fs
 
 Cc with the NMOS Rz and its replica (Fig. 5.23): settled in 3 passes
@@ -55,7 +54,7 @@ Cc with the NMOS Rz and its replica (Fig. 5.23): settled in 3 passes
 | phase margin in track                                   | deg  | 66.87      | 66.05    | 66.78      | 63.64 (ss_hot_bcs)  |
 | hold-loop crossover                                     | MHz  | 35.39      | 26.34    | 45.35      |                     |
 | track-loop crossover                                    | MHz  | 40.45      | 29.16    | 53.45      |                     |
-| settling of the 0.8 V step to 1.6 mV, from the clk edge | ns   | 29.16      | 36.71    | 24.05      | 36.71 (ss_hot)      |
+| settling of the 0.8 V step to 1.6 mV, from the clk edge | ns   | 27.15      | 33.69    | 22.59      | 33.69 (ss_hot)      |
 | residual on vg at the end of track                      | uV   | 4.4627e-07 | 0.003992 | 8.1370e-11 |                     |
 | pedestal with the dummy                                 | mV   | 1.507      | 1.53     | 1.394      | 1.862 (ss_hot_bcs)  |
 | pedestal of the reset switch alone                      | mV   | 20.73      | 18.06    | 24.31      |                     |
@@ -382,5 +381,5 @@ miller_ota at ff_hot: engine against an ngspice operating point
 misses = 0
 current buffer (Fig. 5.25): refused, buffer style: current_ua: 837 at ff_cold_wcs against a limit of 800 (active_current row); misses by 37
 
-wrote /work/main/designs/sample_hold_5msps.toml
+wrote designs/sample_hold_5msps.toml
 ```
