@@ -1,4 +1,6 @@
 import math
+import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -117,24 +119,30 @@ def _case(load, corner):
 
 
 @pytest.fixture(scope="module")
-def bench_runs(tmp_path_factory):
-    return {load: verify.Runs(path, tmp_path_factory.mktemp(load), "rz") for load, path in LOADS.items()}
+def bench(tmp_path_factory):
+    """Both polarities of the flip-around bench of each load at each corner, one ngspice run a core at once."""
+    runs = {load: verify.Runs(path, tmp_path_factory.mktemp(load), "rz") for load, path in LOADS.items()}
+    jobs = [(load, verify.Job(corner, kind)) for load in LOADS for corner in CORNERS
+            for kind in ("step_rise", "step_fall")]
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        done = list(pool.map(lambda job: runs[job[0]].run(job[1]), jobs))
+    found = {(load, corner): {} for load in LOADS for corner in CORNERS}
+    for (load, job), figures in zip(jobs, done):
+        found[load, job.corner].update(figures)
+    return found
 
 
 @pytest.mark.parametrize("load, corner", [_case(load, corner) for load in LOADS for corner in CORNERS])
-def test_flip_around_settling_within_10_percent_of_the_bench(bench_runs, models, load, corner):
-    runs = bench_runs[load]
+def test_flip_around_settling_within_10_percent_of_the_bench(bench, models, load, corner):
     spec = benches.sized(LOADS[load], "rz")[0]
     sizes = sized.read_sizes(LOADS[load], "rz")
     model = models[corner]
     predicted = 1e9 * max(flip.flip_settling(sizes, model, spec, *_at(sizes, model, spec)).values())
-    found = {}
-    for kind in ("step_rise", "step_fall"):
-        found.update(runs.run(verify.Job(corner, kind)))
-    bench = verify.worse_polarity(found)
-    print(f"{load} {corner}: model {predicted:.2f} ns, bench {bench:.2f} ns "
+    found = bench[load, corner]
+    simulated = verify.worse_polarity(found)
+    print(f"{load} {corner}: model {predicted:.2f} ns, bench {simulated:.2f} ns "
           f"(rise {found['step_rise']:.2f}, fall {found['step_fall']:.2f})")
-    assert predicted == pytest.approx(bench, rel=WITHIN)
+    assert predicted == pytest.approx(simulated, rel=WITHIN)
 
 
 def test_a_model_that_diverges_fails(design, models, monkeypatch):
@@ -148,11 +156,9 @@ def test_a_model_that_diverges_fails(design, models, monkeypatch):
         circuit.step(2.45)
 
 
-def test_the_bench_s_pedestal_against_the_engine_s_at_tt(bench_runs):
+def test_the_bench_s_pedestal_against_the_engine_s_at_tt(bench):
     # vout ends above vin by the pedestal in both directions; a swapped sign or a lost dummy would be off by 3 mV or more
-    found = {}
-    for kind in ("step_rise", "step_fall"):
-        found.update(bench_runs["1pf"].run(verify.Job("tt", kind)))
+    found = bench["1pf", "tt"]
     engine = verify.predicted_pedestals(design.DEFAULT_DESIGN)["tt"]
     print(f"pedestal rising {found['pedestal_rise_mv']:.3f} mV, falling {found['pedestal_fall_mv']:.3f} mV, "
           f"engine {engine:.3f} mV")
