@@ -47,4 +47,4 @@ Both runs are `bash .ci/run` on a clean clone with an empty HOME, pinned to two 
 | a4408ae (before) | the block with the command, and again in the pytest fixture | 10 min 35 s, of which pytest 305 s (751 passed, 15 xfailed) |
 | e935edb (after) | the block once, with the command; pytest reads that run's results | 14 min 28 s, of which pytest 544 s (794 passed, 16 xfailed) |
 
-The fixture no longer sizes: in the helper's run on two cores of the `once` change alone, its set-up took 46.1 s before and 0.015 s after, and the whole suite 315.7 s before and 269.6 s after. CI still grew, because the same commit added tests that run ngspice or size: tests/test_flip.py runs the flip-around bench 18 times (175 s on two cores at e935edb), and tests/test_refusals.py sizes four more specifications (the narrower range, the fast-clock case that now sizes, and the two overdrive cases). The next commit runs the 18 bench runs of tests/test_flip.py on both cores at once, which takes that file from 175 s to 64 s on two cores (`pytest tests/test_flip.py` under `taskset -c 2,3`); the clean-clone run of that commit is not in this table.
+The fixture no longer sizes: in a pytest run on two cores of that change alone (before the flip-around tests), its set-up took 46.1 s before and 0.015 s after, and the whole suite 315.7 s before and 269.6 s after. CI still grew, because the same commit added tests that run ngspice or size: tests/test_flip.py runs the flip-around bench 18 times (175 s on two cores at e935edb), and tests/test_refusals.py sizes four more specifications (the narrower range, the fast-clock case that now sizes, and the two overdrive cases). The next commit runs the 18 bench runs of tests/test_flip.py on both cores at once, which takes that file from 175 s to 64 s on two cores (`pytest tests/test_flip.py` under `taskset -c 2,3`); the clean-clone run of that commit is not in this table.
