@@ -234,4 +234,4 @@ Limits of the engine
 - The two-pole settling estimate of the settling step takes the hold loop's crossover for the asymptote of its first-order part. At 63° the crossover is about 0.89 of it.
 - The supply current takes each PMOS source at its modelled current, about 10.4 uA a unit at its own VDS. At tt it lies within 0.2 uA of the hold bench's operating point in both styles (tests/test_verify.py).
 - The engine does not judge the systematic offset. In the buffer style it is set by the mismatch between mcp and mcs.
-- ``make verify`` finds every GBW, phase margin and crossover of the Rz style within 6% of ngspice. Settling comes from the flip-around bench and is held to 10%. The flip-around model lands within 6% of the bench at 0.5, 1 and 2 pF at tt, ss_hot and ff_cold (tests/test_flip.py), except at 1 pF and ff_cold, where it gives 22.59 ns against 26.85 ns (-15.9%). There the bench's rising step overshoots by 2.3 mV and the model's by 1.2 mV, so only the bench leaves the 1.6 mV band again. The model stops there: a settling time that turns on whether an overshoot of a few millivolts crosses the band moves by several nanoseconds for a millivolt of error in the overshoot. The current-buffer style's settling is 60% short, because the step's kick on pbias unbalances mcp against mcs, which the linear model has no path for (doc/compensation_study.rst). The stress figures wait for the stress bench.
+- ``make verify`` finds every GBW, phase margin and crossover of the Rz style within 6% of ngspice. Settling comes from the flip-around bench and is held to 10%. The flip-around model lands within 6% of the bench at 0.5, 1 and 2 pF at tt, ss_hot and ff_cold (tests/test_flip.py), except at 1 pF and ff_cold, where it gives 22.59 ns against 26.85 ns (-15.9%). There the bench's rising step overshoots by 2.3 mV and the model's by 1.2 mV, so only the bench leaves the 1.6 mV band again. The model stops there: a settling time that turns on whether an overshoot of a few millivolts crosses the band moves by several nanoseconds for a millivolt of error in the overshoot. Three changes to the model were tried against that case, each in a run of the model over the nine cases with the bench figures above (the scripts were not committed), and none closed it: the flip gate's conductance taken with each device turning on from its own source (22.64 ns, -15.7%, and the 2 pF ss_hot case moved to -9.1%); the kick scaled by 0.87 to the drop of cs_bot that the bench shows before the flip gate closes (22.42 ns, -16.5%); and an EKV slope factor of 1.2 or 1.4 in place of 1.3 (22.56 and 22.63 ns). A run that prints every node of the model beside the bench's at ff_cold shows them within a few millivolts from 14 ns on, pbias and the Rz gate included, and the bench's node at the flip gate lower by about 25 mV just after it closes. The current-buffer style's settling is 60% short, because the step's kick on pbias unbalances mcp against mcs, which the linear model has no path for (doc/compensation_study.rst). The stress figures wait for the stress bench.

@@ -142,9 +142,11 @@ def settling(sizes, models, spec, ota, sw, fc_hold, fc_track, flip=True):
     slew = min(rising, falling)
     wc = 2 * math.pi * fc_hold
     knee = min(step, slew / wc)
-    t_slew = (step - knee) / slew
-    hold = network(sizes, ota, sw, spec.load, "hold")
-    t_linear = settle_time(hold, "out", {"cs_bot": knee}, knee, tolerance, 400e-9)
+    if flip and sizes.style == "rz":
+        settled = max(flip_settling(sizes, models, spec, ota, sw).values())
+    else:
+        hold = network(sizes, ota, sw, spec.load, "hold")
+        settled = CLOCK_GAP + (step - knee) / slew + settle_time(hold, "out", {"cs_bot": knee}, knee, tolerance, 400e-9)
 
     c_track = spec.load + ota.c2 + sw.cs + sw.c_vg
     rising, falling = equations.slew_rates(sizes.second, sizes.tail, ota.cc, c_track)
@@ -157,7 +159,4 @@ def settling(sizes, models, spec, ota, sw, fc_hold, fc_track, flip=True):
         residual = step - slew_track * track_time(spec)
     else:
         residual = abs(track.trace({"out": knee_track}, [remaining], "vg")[0])
-    settled = CLOCK_GAP + t_slew + t_linear
-    if flip and sizes.style == "rz":
-        settled = max(flip_settling(sizes, models, spec, ota, sw).values())
     return {"settling_ns": 1e9 * settled, "slew_v_per_us": slew / 1e6, "residual_uv": 1e6 * residual}
