@@ -112,19 +112,21 @@ def build(path, style=None):
         Part("Vin", "vin", "0", "{vin}"),
         Part("Cload", "vout", "0", _number(specification.load)),
     )
-    clocks = {
+    levels = {
         "hold_config": {"reset": "0", "dummy": "{vdd}", "boosted": "0", "hold": "{vdd}", "hold_b": "0"},
         "track_config": {"reset": "{vdd}", "dummy": "0", "boosted": "{vin + boost}", "hold": "0", "hold_b": "{vdd}"},
     }
+    clocks = {name: tuple(Part(f"V{net}", net, "0", level) for net, level in nets.items())
+              for name, nets in levels.items()}
+    clocks["flip_step"] = flip_clocks()
     ota = Instance("Xota", "miller_ota", ("vcm", "vg", "vout", "ibias", "pd", "vdd", "vss"))
     cs = reset_edge.hold_cap(bench_edge)
     benches = {}
     for name in NAMES:
-        parts = supplies + tuple(Part(f"V{net}", net, "0", level) for net, level in clocks.get(name, {}).items())
+        parts = supplies + clocks[name]
         caps = (cs,)
         extra = {}
         if name == "flip_step":
-            parts = supplies + flip_clocks()
             extra = {"start": _ns(FLIP_START), "edge": _ns(bench_edge.edge), "gap": _ns(bench_edge.gap)}
         elif name == "hold_config":
             # the step source in series with Cs moves vout and cs_bot by step and leaves the flip gate on both
