@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import design, record, simulate, sizing, spec, sweep, tables
 from .probe import ProbeError
+from .stress import StressError
 from .verify import VerifyError
 
 
@@ -63,11 +64,28 @@ def _verify(args):
 
 
 def _block(args):
-    from . import block_runs
+    from . import block_runs, wakeup
 
     corners = simulate.load(crossings=args.crossings)
     chosen = [corners[name] for name in args.corner] if args.corner else list(corners.values())
-    print(block_runs.table(block_runs.run(chosen, args.folder)))
+    phases = wakeup.LONG_PHASES if args.long_wakeup else wakeup.CI_PHASES
+    benches = args.bench or block_runs.BENCHES
+    print(block_runs.table(block_runs.run(chosen, args.folder, benches, phases)))
+
+
+def _stress(args):
+    from . import stress
+
+    corners = simulate.load(crossings=True)
+    for name in args.corner or list(simulate.load()):
+        folder = Path(args.folder) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        corner = corners[name]
+        found, peaks, _ = stress.measure(stress.own_header(corner, folder), stress.own_netlist(folder), folder,
+                                         corner.vdd)
+        print(f"stress at {name} (per-device report in {folder / 'stress.txt'})")
+        print("\n".join(stress.lines(found, peaks)))
+        print()
 
 
 def _study(args):
@@ -218,11 +236,20 @@ def main(argv=None):
     command.add_argument("--folder", default=str(design.ROOT / "build" / "characterise"))
     command.set_defaults(run=_characterise)
 
-    command = commands.add_parser("block", help="hold_step and supply of sample_hold on the schematic")
+    command = commands.add_parser("block", help="hold_step, supply and wakeup of sample_hold on the schematic")
     command.add_argument("--corner", action="append", help="a corner's name (default: all)")
     command.add_argument("--crossings", action="store_true", help="add the crossings run outside CI")
+    command.add_argument("--bench", action="append", choices=("hold_step", "supply", "wakeup"),
+                         help="a bench (default: all three)")
+    command.add_argument("--long-wakeup", action="store_true",
+                         help="wakeup at sixteen phases of pd against clk, in place of the four of CI")
     command.add_argument("--folder", default=str(design.ROOT / "build" / "block"))
     command.set_defaults(run=_block)
+
+    command = commands.add_parser("stress", help="terminal voltages of sample_hold's devices on the schematic")
+    command.add_argument("--corner", action="append", help="a corner or crossing (default: the CI corners)")
+    command.add_argument("--folder", default=str(design.ROOT / "build" / "stress"))
+    command.set_defaults(run=_stress)
 
     command = commands.add_parser("verify", help="the engine's predictions against ngspice on the schematic")
     command.add_argument("--style", help="a compensation style of the design file (default: the block's own)")
@@ -271,7 +298,8 @@ def main(argv=None):
     try:
         args.run(args)
     except (design.DesignError, simulate.CornerError, simulate.SimulationError, sweep.SweepError,
-            tables.TableError, sizing.SizingError, spec.SpecError, VerifyError, ProbeError) as error:
+            tables.TableError, sizing.SizingError, spec.SpecError, VerifyError, ProbeError,
+            StressError) as error:
         print(f"quiet-sampler: {error}", file=sys.stderr)
         return 1
     return 0

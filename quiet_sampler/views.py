@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import benches, block, design, hold_step, netlist, schematic, supply
+from . import benches, block, design, hold_step, netlist, schematic, supply, wakeup
 
 CELLS = design.ROOT / "cells"
 BENCHES = design.ROOT / "benches"
@@ -29,6 +29,7 @@ def write(design_path=design.DEFAULT_DESIGN, cells_folder=CELLS, benches_folder=
         files[Path(xschem_folder) / f"{cell.name}.sym"] = schematic.symbol(cell.name, cell.ports, source, outputs)
     files[Path(benches_folder) / "hold_step.sp"] = hold_step.deck()
     files[Path(benches_folder) / "supply.sp"] = supply.deck()
+    files[Path(benches_folder) / "wakeup.sp"] = wakeup.deck()
     for bench in bench_list.values():
         files[Path(benches_folder) / f"{bench.name}.spice"] = benches.spice(bench, source)
         files[Path(xschem_folder) / f"{bench.name}.sch"] = schematic.bench_schematic(bench, cells, source)

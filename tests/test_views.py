@@ -31,7 +31,7 @@ def home(tmp_path_factory):
 def test_views_of_the_design_file_are_the_committed_ones(tmp_path):
     written = views.write(design.DEFAULT_DESIGN, tmp_path / "cells", tmp_path / "benches", tmp_path / "xschem")
     assert sorted(path.name for path in written) == sorted(
-        [f"{name}.spice" for name in SCHEMATICS] + ["hold_step.sp", "supply.sp"]
+        [f"{name}.spice" for name in SCHEMATICS] + ["hold_step.sp", "supply.sp", "wakeup.sp"]
         + [f"{name}.{kind}" for name in SCHEMATICS for kind in ("sch", "sym")])
     for path in written:
         committed = ROOT / path.parent.name / path.name

@@ -19,7 +19,7 @@ The main job is `quiet-sampler size` (`make size`). It sizes the sample-and-hold
 
 `quiet-sampler views` (`make views`, which `make` and `make layout` run first) writes every view of the committed design file: the SPICE view of each cell, the two configuration benches, the flip-around step, and an xschem schematic and symbol of each, with the kit's symbols referenced from its library. xschem/xschemrc loads the kit's settings and adds the project's folder, so `xschem --rcfile xschem/xschemrc xschem/hold_config.sch` opens a bench with PDK=ihp-sg13g2 set. The benches hold miller_ota with Cs, the reset switch and its dummy, the input switch and the flip gate at the levels of each phase. hold_config has a 1e12 H inductor from vout to vg for the DC level of vg and a step source in series with Cs, whose `step` parameter moves vout and cs_bot by that many volts. flip_step starts in track at vin and takes the block into hold with the engine's edges: at its clk edge (5 ns) the reset gate falls and the dummy's rises, the input switch's boosted gate falls from vin plus the boost at the end of track (1.26 ns later), and the flip gate closes a gap (7.06 ns, clock_gen's at tt) after the clk edge, each over 0.3 ns. These configuration benches set no vdd, models or analysis, which the deck that includes it adds. tests/test_views.py netlists each schematic with xschem and compares it device by device with the SPICE views.
 
-The views also include the two clocked benches of sample_hold that signoff runs. benches/hold_step.sp starts from the operating point with pd high, releases the block, and takes a 1.6 V sample-to-sample step each way, then each polarity's final value after a 500 ns track and a 500 ns hold. Its post script (`python -m quiet_sampler.hold_step`) prints settling_ns, the worse polarity from the clk edge to the last exit from ±1.6 mV of its own final value, with residual_mv on vg and each polarity's pedestal beside. benches/supply.sp prints active_ua, the mean current into vdd and ibias over 10 periods of the fft bench's input after 2, and powerdown_na at the operating point with pd high. `quiet-sampler block` runs both at any corners or crossings, one run at a time, and prints their figures with each run's simulated and CPU time (runs/sample_hold_schematic.md).
+The views also include the three clocked benches of sample_hold that signoff runs. benches/hold_step.sp starts from the operating point with pd high, releases the block, and takes a 1.6 V sample-to-sample step each way, then each polarity's final value after a 500 ns track and a 500 ns hold. Its post script (`python -m quiet_sampler.hold_step`) prints settling_ns, the worse polarity from the clk edge to the last exit from ±1.6 mV of its own final value, with residual_mv on vg and each polarity's pedestal beside. benches/supply.sp prints active_ua, the mean current into vdd and ibias over 10 periods of the fft bench's input after 2, and powerdown_na at the operating point with pd high. benches/wakeup.sp starts from the same operating point and lets pd fall at t0 with the clock running and vin at 2.45 V, once for each t0 (1 ns before and after each clk edge). Its post script (`python -m quiet_sampler.wakeup`) prints wakeup_ns, the worst phase's time from t0 to the end of the first hold from which every later held value lies within ±1.6 mV of the last, with that phase's t0 and each phase's own figure. `quiet-sampler block` runs the three at any corners or crossings, one run at a time, and prints their figures with each run's simulated and CPU time (runs/sample_hold_schematic.md). `--long-wakeup` runs wakeup at sixteen phases across the period, outside CI.
 
 `make characterise` prints the operating point, open-loop AC and slew of miller_ota on the schematic at every corner and crossing.
 
