@@ -380,33 +380,37 @@ def deck(stimulus, header, netlist, nets, extra=()):
 TOP_LINE = "xdut vin vout vcm ibias clk pd vdd vss sample_hold"
 
 
-def run(header, netlist, folder, stimuli=STIMULI, extra=(), top_line=TOP_LINE):
-    """Each stimulus in folder, one ngspice run after another; returns (name, time, voltages) of each."""
+def transient(name, text, folder, stop):
+    """Run a deck that writes NAME.raw and prints stop_ns in folder; returns (name, time, voltages)."""
     if shutil.which("ngspice") is None:
         raise StressError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(simulate.spiceinit(), folder / ".spiceinit")
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=1800)
+    (folder / f"{name}.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise StressError(f"run {name}: ngspice exited {done.returncode}; see {folder / (name + '.out')}")
+    try:
+        reached = simulate.figures(done.stdout + done.stderr).get("stop_ns")
+    except simulate.SimulationError as error:
+        raise StressError(f"run {name}: {error}") from None
+    if reached is None or reached < stop * 1e9 - 1e-3:
+        raise StressError(f"run {name} stopped at {reached} ns, before {stop * 1e9:g} ns")
+    return (name, *read_raw(raw))
+
+
+def run(header, netlist, folder, stimuli=STIMULI, extra=(), top_line=TOP_LINE):
+    """Each stimulus in folder, one ngspice run after another; returns the parts and (name, time, voltages) of each."""
     parts = flatten(Path(netlist).read_text(), top_line)
     nets = terminal_nets(parts)
-    shutil.copy(simulate.spiceinit(), folder / ".spiceinit")
-    runs = []
-    for stimulus in stimuli:
-        raw = folder / f"{stimulus.name}.raw"
-        raw.unlink(missing_ok=True)
-        (folder / f"{stimulus.name}.sp").write_text(deck(stimulus, Path(header).resolve(), Path(netlist).resolve(),
-                                                          nets, extra))
-        done = subprocess.run(["ngspice", "-b", f"{stimulus.name}.sp"], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, PDK="ihp-sg13g2"), timeout=1800)
-        (folder / f"{stimulus.name}.out").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise StressError(f"run {stimulus.name}: ngspice exited {done.returncode}; see {folder}")
-        try:
-            stop = simulate.figures(done.stdout + done.stderr).get("stop_ns")
-        except simulate.SimulationError as error:
-            raise StressError(f"run {stimulus.name}: {error}") from None
-        if stop is None or stop < stimulus.stop * 1e9 - 1e-3:
-            raise StressError(f"run {stimulus.name} stopped at {stop} ns, before {stimulus.stop * 1e9:g} ns")
-        runs.append((stimulus.name, *read_raw(raw)))
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    runs = [transient(stimulus.name, deck(stimulus, header, netlist, nets, extra), folder, stimulus.stop)
+            for stimulus in stimuli]
     return parts, runs
 
 
