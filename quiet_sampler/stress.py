@@ -248,9 +248,9 @@ def judge(runs, parts, vdd, plates=BOOT_CAP, switch=SWITCH, margin=RAIL_MARGIN):
     return result
 
 
-def figures(result, ota=OTA):
-    """The printed figures: terminal_v over the judged devices, the ungated peaks beside it, and the least and
-    greatest voltage of every net inside the OTA."""
+def figures(result, ota=OTA, switch=SWITCH):
+    """The printed figures: terminal_v over the judged devices, the ungated peaks beside it, the input switch's
+    largest bulk pair, and the least and greatest voltage of every net inside the OTA."""
     judged = result.peak(PAIRS, True)
     if judged.value < 0:
         raise StressError("no judged device")
@@ -260,11 +260,13 @@ def figures(result, ota=OTA):
         found |= {"unjudged_v": others.value, "unjudged_t_ns": others.time * 1e9}
     bulk = result.peak(BULK_PAIRS)
     found |= {"bulk_v": bulk.value, "bulk_t_ns": bulk.time * 1e9, "judged_devices": float(len(result.judged))}
+    switch_bulk = max((result.devices[switch][pair] for pair in BULK_PAIRS), key=lambda peak: peak.value)
+    found |= {"switch_bulk_v": switch_bulk.value, "switch_bulk_t_ns": switch_bulk.time * 1e9}
     inside = sorted(net for net in result.nets if net.startswith(ota + "."))
     for net in inside:
         short = net[len(ota) + 1:].replace(".", "_")
         found[f"ota_{short}_min_v"], found[f"ota_{short}_max_v"] = result.nets[net]
-    return found, {"terminal_v": judged, "unjudged_v": others, "bulk_v": bulk}
+    return found, {"terminal_v": judged, "unjudged_v": others, "bulk_v": bulk, "switch_bulk_v": switch_bulk}
 
 
 def report(result):
@@ -425,7 +427,8 @@ def measure(header, netlist, folder, vdd, stimuli=STIMULI, extra=(), top_line=TO
 
 
 def lines(found, peaks):
-    out = [peaks[name].line(name) for name in ("terminal_v", "unjudged_v", "bulk_v") if peaks[name].value >= 0]
+    out = [peaks[name].line(name) for name in ("terminal_v", "unjudged_v", "bulk_v", "switch_bulk_v")
+           if peaks[name].value >= 0]
     out += [f"{name} = {value:.6g}" for name, value in found.items()]
     return out
 

@@ -71,6 +71,10 @@ def _judge(runs):
     return stress.judge(runs, _parts(), 3.3, plates=CASE_PLATES, switch=CASE_SWITCH)
 
 
+def _figures(result):
+    return stress.figures(result, switch=CASE_SWITCH)
+
+
 def test_a_net_0p11_v_past_vdd_is_judged_and_one_0p09_v_past_is_not():
     volts, time = _levels()
     result = _judge([("run", time, volts)])
@@ -87,7 +91,7 @@ def test_a_net_0p11_v_below_vss_is_judged():
 
 def test_the_judged_figure_and_the_ungated_line_come_apart():
     volts, time = _levels(hot=[3.0, 3.45, 3.0, 3.0])
-    found, peaks = stress.figures(_judge([("run", time, volts)]))
+    found, peaks = _figures(_judge([("run", time, volts)]))
     assert found["terminal_v"] == pytest.approx(3.31)
     assert peaks["terminal_v"].device == "xdut.xhot" and peaks["terminal_v"].pair == "vds"
     assert found["terminal_t_ns"] == pytest.approx(1.0)
@@ -101,7 +105,7 @@ def test_the_larger_of_two_runs_wins_in_either_order(order):
     second, _ = _levels(hot=[3.0, 3.0, 3.5, 3.0])
     runs = [("first", time, first), ("second", time, second)]
     runs = [runs[index] for index in order]
-    found, peaks = stress.figures(_judge(runs))
+    found, peaks = _figures(_judge(runs))
     assert found["terminal_v"] == pytest.approx(3.36)
     assert peaks["terminal_v"].run == "second" and found["terminal_t_ns"] == pytest.approx(2.0)
 
@@ -111,17 +115,19 @@ def test_the_larger_of_two_runs_wins_in_either_order(order):
 def test_the_larger_of_two_devices_wins_in_either_order(hot, plate, winner, value):
     # the plate's device has mid (1.7 V) on its gate, so its VGD is 1.7 V less the plate
     volts, time = _levels(hot=[3.0, hot, 3.0, 3.0], plate=[1.0, 1.0, plate, 1.0])
-    found, peaks = stress.figures(_judge([("run", time, volts)]))
+    found, peaks = _figures(_judge([("run", time, volts)]))
     assert peaks["terminal_v"].device == winner
     assert found["terminal_v"] == pytest.approx(value)
 
 
 def test_bulk_pairs_are_printed_and_not_judged():
     volts, time = _levels(hot=[3.0, 3.45, 3.0, 3.0])
-    found, peaks = stress.figures(_judge([("run", time, volts)]))
+    found, peaks = _figures(_judge([("run", time, volts)]))
     assert found["bulk_v"] == pytest.approx(3.45)
     assert peaks["bulk_v"].pair == "vdb" and peaks["bulk_v"].device == "xdut.xhot"
     assert found["terminal_v"] < found["bulk_v"]
+    # the switch's own bulk pair is printed beside: its source on vout at 1.2 V over vss
+    assert found["switch_bulk_v"] == pytest.approx(1.7) and peaks["switch_bulk_v"].pair == "vgb"
 
 
 def test_a_missing_net_fails():
@@ -141,7 +147,7 @@ def test_the_ota_nets_get_their_least_and_greatest_value():
     volts, time = _levels(mid=[1.7, 1.2, 2.1, 1.7])
     result = _judge([("run", time, volts)])
     result.nets["xdut.xota.n1"] = [-0.02, 1.9]
-    found, _ = stress.figures(result)
+    found, _ = _figures(result)
     assert (found["ota_n1_min_v"], found["ota_n1_max_v"]) == (-0.02, 1.9)
 
 
@@ -239,7 +245,7 @@ def test_a_judged_device_just_past_3p3_v_and_just_under(tmp_path, peak, past):
     corner = simulate.load()["tt"]
     header = stress.own_header(corner, tmp_path)
     run = stress.transient("case", _case_deck(header, peak), tmp_path, 10e-9)
-    found, peaks = stress.figures(stress.judge([run], _parts(), corner.vdd, plates=CASE_PLATES, switch=CASE_SWITCH))
+    found, peaks = _figures(stress.judge([run], _parts(), corner.vdd, plates=CASE_PLATES, switch=CASE_SWITCH))
     assert peaks["terminal_v"].device == "xdut.xhot" and peaks["terminal_v"].pair == "vds"
     assert found["terminal_v"] == pytest.approx(peak - 0.14, abs=1e-6)
     assert found["terminal_t_ns"] == pytest.approx(6.0, abs=0.01)
