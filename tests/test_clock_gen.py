@@ -26,7 +26,8 @@ Xhld_b_load mid hld_b mid vdd sg13_hv_pmos w=10u l=0.5u ng=2
 
 GAPS = ("g1_ns", "g2_ns", "g3_rst_ns", "g3_trk_ns")
 EDGES = tuple(f"{net}_{edge}_ns" for net in ("rst", "rst_b", "hld", "hld_b") for edge in ("fall", "rise"))
-FIGURES = ("release_ns", "first_hold_ns", "hold_early_v", "track_kept_v", *GAPS, "stage_ns",
+FIGURES = ("release_ns", "waiting_ns", "wait_rst_v", "wait_rst_b_v", "first_hold_ns", "hold_early_v", "track_kept_v",
+           *GAPS, "stage_ns",
            "rst_skew_fall_ns", "rst_skew_rise_ns", *EDGES, "rst_hld_v", "trk_hld_v",
            "pd_on_start_v", "pd_on_end_v", "pd_off_start_v", "pd_off_end_v", "idle_on_v", "idle_off_v",
            "static_track_na", "static_hold_na", "rail_excess_mv", "rail_excess_all_mv")
@@ -87,12 +88,14 @@ def deck(stages=clock_gen.DELAY_STAGES):
         f"tran 10p {STOP}n 0 200p",
 
         # RELEASE AND FIRST HOLD
-        _crossing("release", "rst", "rise", PD_LOW[0]),
+        _crossing("release", "trk", "rise", PD_LOW[0]),
+        _crossing("waiting", "rst", "rise", PD_LOW[0]),
         _crossing("first_hold", "hld", "rise", 0),
         "meas tran hold_early_v max v(hld) from=0 to=499n",
         f"let kept = {_lesser('v(rst)', 'v(trk)')}",
         "meas tran track_kept_v min kept from=250n to=350n",
         "let release_ns = 1e9 * release",
+        "let waiting_ns = 1e9 * waiting",
         "let first_hold_ns = 1e9 * first_hold",
 
         # GAPS
@@ -125,12 +128,16 @@ def deck(stages=clock_gen.DELAY_STAGES):
         # PD HIGH
         f"let on = {_greater(_greater('v(rst)', 'v(trk)'), 'v(hld)')}",
         f"let off = {_lesser(_lesser('v(rst_b)', 'v(trk_b)'), 'v(hld_b)')}",
+        f"let idle_on = {_greater('v(trk)', 'v(hld)')}",
+        f"let idle_off = {_lesser('v(trk_b)', 'v(hld_b)')}",
         f"meas tran pd_on_start_v max on from=0 to={PD_LOW[0] - 5}n",
         f"meas tran pd_on_end_v max on from={PD_LOW[1] + 10}n to={STOP}n",
         f"meas tran pd_off_start_v min off from=0 to={PD_LOW[0] - 5}n",
         f"meas tran pd_off_end_v min off from={PD_LOW[1] + 10}n to={STOP}n",
-        f"meas tran idle_on_v max on from={PD_LOW[0] + 1}n to=199n",
-        f"meas tran idle_off_v min off from={PD_LOW[0] + 1}n to=199n",
+        f"meas tran idle_on_v max idle_on from={PD_LOW[0] + 1}n to=199n",
+        f"meas tran idle_off_v min idle_off from={PD_LOW[0] + 1}n to=199n",
+        f"meas tran wait_rst_v min v(rst) from={PD_LOW[0] + 5}n to=350n",
+        f"meas tran wait_rst_b_v max v(rst_b) from={PD_LOW[0] + 5}n to=350n",
 
         # STATIC CURRENT AND RAILS
         f"meas tran supply_hold avg i(Vdd) from={FALL + 50}n to={FALL + 95}n",
@@ -243,14 +250,18 @@ def test_outputs_held_off_while_pd_is_high_and_until_the_release_edge(measured, 
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_rst_closes_when_pd_falls_and_stays_closed_through_the_release(measured, corner):
+    found = measured[corner]
+    assert PD_LOW[0] < found["waiting_ns"] < PD_LOW[0] + 3
+    assert found["wait_rst_v"] > 3.25 and found["wait_rst_b_v"] < 0.05
+    assert found["track_kept_v"] > 3.2
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_static_current_is_leakage(measured, corner):
     assert max(measured[corner]["static_track_na"], measured[corner]["static_hold_na"]) < 100
 
 
-@pytest.mark.xfail(strict=True, reason="gate coupling on the fast edges takes about 15 of the 83 nets 0.1 to 0.16 V "
-                                       "past a rail in steady operation; the en2 capture leaves ff2's output-stack node "
-                                       "0.19 to 0.33 V below vss for a period, and at pd entry the flip-flops' "
-                                       "set-gate stack nodes fall 0.60 to 0.68 V below vss")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_no_net_leaves_the_rails_by_more_than_0p1_v(measured, corner):
     assert measured[corner]["rail_excess_all_mv"] < 100
