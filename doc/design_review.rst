@@ -153,7 +153,7 @@ Findings after the first landing
    * - 21
      - Rz is overstressed at wake-up with its gate at vdd
      - Rz's gate comes from a replica at 2.7 V or less, and floating nodes have defined levels in power-down.
-     - Partly built: the engine sizes the replica for 2.6 V at its worst corner (2.20 V at ss_cold) and writes it into the miller_ota device list of designs/sample_hold_5msps.toml. The replica (mr1, mr2, mr3) is part of cells/miller_ota.spice and of its layout, and signoff's lvs matches its devices. An ngspice operating point at tt, ss_hot, ff_cold and ff_hot gives each replica device's current, gm and gds within the engine's tolerances (tests/test_engine_ngspice.py). With pd high, sample_hold ties vout, vg and cs_bot to vcm, and boot_switch ties its rail to vcm and the protection node to vss, which puts the boosted gate at vss and both plates of Cb at defined levels. The wake-up run from that state is not built yet.
+     - Partly built: the engine sizes the replica for 2.6 V at its worst corner (2.20 V at ss_cold) and writes it into the miller_ota device list of designs/sample_hold_5msps.toml. The replica (mr1, mr2, mr3) is part of cells/miller_ota.spice and of its layout, and signoff's lvs matches its devices. An ngspice operating point at tt, ss_hot, ff_cold and ff_hot gives each replica device's current, gm and gds within the engine's tolerances (tests/test_engine_ngspice.py). With pd high, sample_hold ties vout, vg and cs_bot to vcm, and boot_switch ties its rail to vcm and the protection node to vss, which puts the boosted gate at vss and both plates of Cb at defined levels. miller_ota ties its tail, Rz's gate and Cc's far plate to vss (mpd4 to mpd6), and signoff's drc and lvs pass on its layout with them. The wake-up run from that state is not built yet.
    * - 22
      - A 1 TΩ DC path cannot hold the hold-state operating point at 125 °C
      - A 1e12 H inductor replaces it in the loop bench.

@@ -100,6 +100,8 @@ def _slow_stage(name, a, out, diode_w=DIODE_W):
         _gate_cap(f"{name}_top_cap", top, TOP_CAP, "nmos"),
         _pmos(f"{name}_diode1", middle, middle, top, diode_w, b=top),
         _pmos(f"{name}_diode2", ramp, ramp, middle, diode_w, b=middle),
+        # with pd high nothing conducts into middle, so it is tied to vdd for the operating point
+        _pmos(f"{name}_mid_pd", middle, "pd_b", "vdd", 0.5),
         _nmos(f"{name}_clear", ramp, a, "vss", 0.5),
         _pmos(f"{name}_keep", ramp, out, "vdd", 0.5, l=4.0),
         _pmos(f"{name}_sense_p", out, ramp, "vdd", 1.0),

@@ -99,8 +99,8 @@ def power_down(supply):
 
 def dut_and_options():
     return ["* DUT AND LOAD", "Xdut vin vout vcm ibias clk pd vdd vss sample_hold", "Cload vout 0 1p", "",
-            "* the operating point with pd high fails at -40 C without noopiter and klu",
-            ".options reltol=1e-4 noopiter klu", ".control", "set num_threads=1"]
+            "* KLU solves the operating point with pd high, which Sparse 1.3 fails at -40 C and at ss, 27 C",
+            ".options reltol=1e-4 klu", ".control", "set num_threads=1"]
 
 
 def _pwl(points):

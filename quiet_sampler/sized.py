@@ -170,6 +170,7 @@ def miller_ota(sizes):
         ]
         bypass = sizing.cap_side(sizes.ccb)
         caps = [("cc", "na", "out", side, side), ("ccb", "vcb", "vss", bypass, bypass)]
+        ties = []
     else:
         compensation = [
             ("mz", "nmos", "n1", "rzg", "nz", "vss", finger, sizing.L_RZ, sizes.n_rz),
@@ -178,6 +179,8 @@ def miller_ota(sizes):
             ("mr1", "nmos", "rr", "rr", "vss", "vss", finger, l_mirror, 1),
         ]
         caps = [("cc", "nz", "out", side, side)]
+        ties = [("mpd5", "nmos", "nz", "pd", "vss", "vss", 1.0, n, 1),
+                ("mpd6", "nmos", "rzg", "pd", "vss", "vss", 1.0, n, 1)]
     mos = [
         ("m1", "pmos", "n1a", "inn", "tail", "tail", finger, sizing.L_PAIR, pair),
         ("m2", "pmos", "n1", "inp", "tail", "tail", finger, sizing.L_PAIR, pair),
@@ -193,6 +196,10 @@ def miller_ota(sizes):
         ("mpd1", "pmos", "pbias", "pdb", "vdd", "vdd", 1.0, p, 1),
         ("mpd2", "nmos", "ibias", "pd", "vss", "vss", 1.0, n, 1),
         ("mpd3", "nmos", "n1", "pd", "vss", "vss", 1.0, n, 1),
+        # The tail, Rz's gate and Cc's far plate are tied to vss with pd high. Every other device on them is off
+        # then, and the operating point fails at -40 C where only the model's leakage sets a node.
+        ("mpd4", "nmos", "tail", "pd", "vss", "vss", 1.0, n, 1),
+        *ties,
         ("minvp", "pmos", "pdb", "pd", "vdd", "vdd", 2.0, p, 1),
         ("minvn", "nmos", "pdb", "pd", "vss", "vss", 1.0, n, 1),
     ]

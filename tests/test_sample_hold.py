@@ -146,6 +146,30 @@ def test_the_power_down_current_is_leakage(runs):
     assert 0 <= runs["supply"]["powerdown_na"] < 100
 
 
+# OPERATING POINT WITH PD HIGH
+
+SS_27 = simulate.Corner("ss_27", "ss", 3.3, 27)   # the powerdown_current row's temperature at ss_hot's process
+PARKED = ("tail", "nz", "rzg")                    # miller_ota's nodes that its power-down devices tie to vss
+
+
+def operating_point():
+    """The supply bench's circuit and options with an operating point in place of its analyses."""
+    circuit = deck("supply").split(".control")[0]
+    levels = [f"let {net}_v = v(xdut.xota.{net})" for net in PARKED]
+    control = [".control", "set num_threads=1", "op", "let powerdown_na = -1e9 * i(Vdd)", *levels,
+               "print powerdown_na " + " ".join(f"{net}_v" for net in PARKED), ".endc", ".end"]
+    return circuit + "\n".join(control) + "\n"
+
+
+@pytest.mark.parametrize("corner", [CORNERS["tt"], CORNERS["ss_cold"], SS_27], ids=["tt", "ss_cold", "ss_27"])
+def test_the_operating_point_with_pd_high_converges_with_the_ota_parked(corner, tmp_path):
+    found = simulate.run(operating_point(), corner, tmp_path, ("powerdown_na", *(f"{net}_v" for net in PARKED)))
+    # ngspice's last resort is a transient from zero volts, and its figures then include charging currents
+    assert "Transient op" not in (tmp_path / "run.out").read_text()
+    assert 0 <= found["powerdown_na"] < 100
+    assert max(abs(found[f"{net}_v"]) for net in PARKED) < 0.01
+
+
 # THE PROTECTION DEVICE AGAINST THE DRAWN BOOT_SWITCH AT SS, -40 C
 
 def test_the_protection_vds_at_rest_is_the_engine_s(runs, design):
