@@ -3,7 +3,7 @@ Design review
 
 The plan of the sample-and-hold was read in two reviews. The first found thirteen faults, each fixed in the plan before any cell was drawn. The second added four cases against the benches. This table keeps each finding with its fix and the test or run that covers it. Most of those tests belong to cells and benches that are not built yet, and the table names the part in each such row. The rows of signoff/pending track the same parts.
 
-miller_ota with its layout and its ota_ac bench, the schematics of boot_switch, clock_gen and sample_hold with the hold_step and supply benches, the design-work decks (ota_op, ota_slew), the hold- and track-configuration benches and the flip-around step, the device tables, the equation module, the corner picker, the sizing engine (doc/sizing.rst), ``make verify`` with its loop probe and the compensation study (doc/compensation_study.rst) exist so far. Layouts of the three new cells do not exist yet, so their rows are judged on the schematic.
+miller_ota with its layout and its ota_ac bench, the schematics of boot_switch, clock_gen and sample_hold with the hold_step, supply and wakeup benches, the stress command, the design-work decks (ota_op, ota_slew), the hold- and track-configuration benches and the flip-around step, the device tables, the equation module, the corner picker, the sizing engine (doc/sizing.rst), ``make verify`` with its loop probe and the compensation study (doc/compensation_study.rst) exist so far. Layouts of the three new cells do not exist yet, so their rows are judged on the schematic.
 
 First review
 ------------
@@ -23,25 +23,25 @@ First review
      - A clock_gen inverter at exactly 3.3 V overshoots its rail by about 25 mV, so its NMOS sees 3.33 V with no boosting.
      - high
      - The row judges devices on nets that leave vss - 0.1 V to vdd + 0.1 V, on either plate of Cb, and the input switch. Every other device's largest pair is printed ungated.
-     - Not built yet: the stress command, clock_gen, boot_switch and sample_hold.
+     - Built on the schematic: the stress command (quiet_sampler/stress.py) judges nine devices of sample_hold at every corner and prints the others ungated. terminal_v is 3.02 to 3.17 V at tt, ss_hot, ff_cold and ss, -40 °C, while clock_gen's logic reaches up to 3.41 V on the ungated line at pd entry (runs/stress_wakeup_schematic.md). tests/test_stress.py runs a case netlist with one judged device 1 mV past 3.3 V and 1 mV under it, and nets 0.11 V and 0.09 V past vdd.
    * - 2
      - Bulk pairs of the boosted switch exceed 3.3 V
      - At vin = 2.45 V the input switch gate is at 5.45 V over a p-substrate body, so VGB is 5.45 V.
      - high, not adopted as judged
      - Bulk pairs are printed with device and time and stated in the datasheet, not judged. The process specification rates VGS at 3.3 V and the junctions at 12 V, and an on channel screens the oxide.
-     - Not built yet: the stress command and boot_switch.
+     - Built on the schematic: the stress command prints the largest bulk pair and the input switch's own, VGB of 5.28 to 5.38 V at the top of the range at the CI corners (runs/stress_wakeup_schematic.md).
    * - 3
      - No margin to 3.3 V on the boosted path
      - A protection NMOS with its gate at vdd under a 5.45 V node sees about 3.37 V at ss, -40 °C.
      - high
      - Every judged pair is sized for 3.2 V at the worst crossing. Cb charges slightly below vdd and protection gates sit below vdd where track allows.
-     - Partly built: boot_switch charges Cb from a rail 0.2 V below vdd and holds the protection NMOS's source at that rail through track, so its VDS at rest is the boosted gate less the rail. At ss, -40 °C the drawn cell gives 2.190 V against the engine's 2.189 V, and the discharge edge adds nothing to it (tests/test_sample_hold.py). Stress at that crossing is not built yet.
+     - Partly built: boot_switch charges Cb from a rail 0.2 V below vdd and holds the protection NMOS's source at that rail through track, so its VDS at rest is the boosted gate less the rail. At ss, -40 °C the drawn cell gives 2.190 V against the engine's 2.189 V, and the discharge edge adds nothing to it (tests/test_sample_hold.py). The stress command at ss, -40 °C gives 3.15 V on its judged devices (runs/stress_wakeup_schematic.md).
    * - 4
      - Input switch sees about 4 V at the start of track
      - With cs_bot still at 0.85 V and vin at 2.45 V, a 0.4 ns gate rise leaves cs_bot near 1.4 V when the gate reaches 5.45 V.
      - high
      - The gate rise is bounded so the switch conducts for at least 2·Ron·Cs before the gate tops out (slowed boost edge or pre-track gate). The engine predicts the peak VGD.
-     - Partly built: the engine bounds the gate's rise for the 2.45 V wake-up step and predicts the peak gate to cs_bot (3.17 V at ss_hot, runs/sizing_5msps.md). Stress on the step pair and the patched copy are not built yet.
+     - Partly built: the engine bounds the gate's rise for the 2.45 V wake-up step and predicts the peak gate to cs_bot (3.17 V at ss_hot, runs/sizing_5msps.md). The stress command covers the step pair and the wake-ups, where msw stays within 3.2 V at every corner and crossing (runs/stress_wakeup_schematic.md). The patched copy without the bound is not built yet.
    * - 5
      - Loop probe leaves half of the flip switch closed
      - After extraction the transmission gate is split into fingers on separate pieces of vout, so a probe on one device leaves the loop closed through the rest.
@@ -65,7 +65,7 @@ First review
      - A release 150 ns after a track edge gives 850 ns and one 151 ns after gives 1049 ns.
      - medium
      - clock_gen synchronises the release of pd to the next rising clk edge. The bench sweeps at least four phases in CI and sixteen outside and prints the worst.
-     - Partly built: clock_gen releases the clocks at the first rising clk edge after pd falls and holds track for one more period (tests/test_clock_gen.py, first hold 1.5 periods after the release edge at tt, ss_hot and ff_cold). The wakeup bench is not built yet.
+     - Partly built: clock_gen releases the clocks at the first rising clk edge after pd falls and holds track for one more period (tests/test_clock_gen.py, first hold 1.5 periods after the release edge at tt, ss_hot and ff_cold). The wakeup bench sweeps four phases and gives 601 ns at worst at every corner and crossing, at t0 = 99 ns (runs/stress_wakeup_schematic.md). tests/test_wakeup.py picks the larger of two synthetic phases in both orders.
    * - 9
      - CI does not fit its time
      - About 1,600 clock periods on extracted netlists, some 133 core-minutes, plus 30 minutes of serial work.
@@ -113,7 +113,7 @@ The four cases came from a reading of the plan. None of the parts they concern e
    * - 1
      - The stress bench never wakes the block, so the input switch never sees a step larger than 1.6 V
      - The stress command adds power-down entry and a wake-up from a long power-down, with vin at each end of the range. The gate delay or pre-track phase is sized for cs_bot starting at either rail, not 1.6 V away.
-     - Not built yet (stress, boot_switch, clock_gen); unbuilt:case:stress_wakeup.
+     - Built on the schematic: the stress command wakes the block from the operating point with pd high at each end of vin and enters power-down in a hold and in a track (runs/stress_wakeup_schematic.md).
    * - 2
      - Static track runs have no charge on Cb, so the input switch may be off and Cs drops out of the loop
      - track_loop and the track .noise run drive the boosted gate from a bench source at its settled level from a clocked run, and fail when the switch's on-resistance differs from the clocked value.
@@ -153,7 +153,7 @@ Findings after the first landing
    * - 21
      - Rz is overstressed at wake-up with its gate at vdd
      - Rz's gate comes from a replica at 2.7 V or less, and floating nodes have defined levels in power-down.
-     - Partly built: the engine sizes the replica for 2.6 V at its worst corner (2.20 V at ss_cold) and writes it into the miller_ota device list of designs/sample_hold_5msps.toml. The replica (mr1, mr2, mr3) is part of cells/miller_ota.spice and of its layout, and signoff's lvs matches its devices. An ngspice operating point at tt, ss_hot, ff_cold and ff_hot gives each replica device's current, gm and gds within the engine's tolerances (tests/test_engine_ngspice.py). With pd high, sample_hold ties vout, vg and cs_bot to vcm, and boot_switch ties its rail to vcm and the protection node to vss, which puts the boosted gate at vss and both plates of Cb at defined levels. miller_ota ties its tail, Rz's gate and Cc's far plate to vss (mpd4 to mpd6), and signoff's drc and lvs pass on its layout with them. The wake-up run from that state is not built yet.
+     - Partly built: the engine sizes the replica for 2.6 V at its worst corner (2.20 V at ss_cold) and writes it into the miller_ota device list of designs/sample_hold_5msps.toml. The replica (mr1, mr2, mr3) is part of cells/miller_ota.spice and of its layout, and signoff's lvs matches its devices. An ngspice operating point at tt, ss_hot, ff_cold and ff_hot gives each replica device's current, gm and gds within the engine's tolerances (tests/test_engine_ngspice.py). With pd high, sample_hold ties vout, vg and cs_bot to vcm, and boot_switch ties its rail to vcm and the protection node to vss, which puts the boosted gate at vss and both plates of Cb at defined levels. miller_ota ties its tail to inp and Rz's gate and Cc's far plate to vss (mpd4 to mpd6), and signoff's drc and lvs pass on its layout with them. The wakeup bench and the stress command start from that state, and the stress command prints the least and greatest level of every net inside miller_ota, -0.037 to 3.374 V over the CI corners (runs/stress_wakeup_schematic.md).
    * - 22
      - A 1 TΩ DC path cannot hold the hold-state operating point at 125 °C
      - A 1e12 H inductor replaces it in the loop bench.
@@ -213,11 +213,11 @@ Review of the S/H part
    * - 23
      - The protection NMOS under the boosted gate sees 3.9 to 4.4 V when a strong pull-down discharges the gate at vin = 2.45 V
      - boot_switch ends track in two steps. The bottom-plate pull-down first takes the gate down by nearly vin through Cb, and six inverter delays later a mirrored current of eight ibias units discharges it through the protection NMOS. The engine predicts the VDS once that current flows and the time from trk falling to the switch off, and clock_gen's gap from trk falling to the flip gate covers that time.
-     - Built on the schematic. At ss, -40 °C the drawn cell's protection VDS peaks at its rest value of 2.190 V, and the discharge edge adds nothing. The engine predicts 1.52 V once the current flows and 2.19 V at rest. The switch is off 1.77 ns after trk falls, against 1.91 ns predicted (tests/test_sample_hold.py). clock_gen's gap from trk falling to the flip gate is 4.4 to 7.4 ns over the CI corners and crossings (tests/test_clock_gen.py), against the engine's 2.36 ns at its slowest corner (ff_hot). Stress on this edge is not built yet.
+     - Built on the schematic. At ss, -40 °C the drawn cell's protection VDS peaks at its rest value of 2.190 V, and the discharge edge adds nothing. The engine predicts 1.52 V once the current flows and 2.19 V at rest. The switch is off 1.77 ns after trk falls, against 1.91 ns predicted (tests/test_sample_hold.py). clock_gen's gap from trk falling to the flip gate is 4.4 to 7.6 ns over the CI corners and crossings (tests/test_clock_gen.py), against the engine's 2.36 ns at its slowest corner (ff_hot). The stress command covers this edge at every corner and at ss, -40 °C, where mprot stays within 3.15 V (runs/stress_wakeup_schematic.md).
    * - 24
      - In the first hold after a wake-up the input switch can see about 3.3 V from gate to drain
      - The bias starts on the raw pd. clock_gen releases the clocks at the next rising clk edge and keeps them in track for one more period. cs_bot is tied to vcm in power-down.
-     - Partly built: clock_gen and the power-down ties are in sample_hold (tests/test_clock_gen.py, tests/test_sample_hold.py). The wakeup stress case and the case with vout forced to the top rail belong to the stress command, which is not built yet.
+     - Partly built: clock_gen and the power-down ties are in sample_hold (tests/test_clock_gen.py, tests/test_sample_hold.py). The stress command's wake-ups hold every judged device within 3.2 V (runs/stress_wakeup_schematic.md). tests/test_stress.py forces vout to vdd over the clk-low half period after the release, and the first hold still holds 2.45 V within 10 mV. The input switch reaches 3.57 V there when the ideal force lets go, a listed miss of that file.
 
 Found at the review after the engine repair, views and verification landed
 ---------------------------------------------------------------------------

@@ -82,8 +82,8 @@ Models behind the predictions
 - The noise is kT(Cs + Cvg)/Cs² for the charge frozen on vg. The OTA share is 2kTγ(1 + r)(1 + 1/β)/(β·Cc), where r is the noise current of the mirror (and of the buffer's sink and source) over the pair's. The factor (1 + 1/β) counts the OTA noise frozen on Cs in track as well as the noise in hold. This is the structure of design review finding 12's estimate, so the question that doc/design_review.rst left open for finding 12 is settled in its favour.
 - The pedestal comes from ngspice runs of the reset edge on the hold configuration (quiet_sampler/reset_edge.py). The bench has the reset switch and the dummy as kit devices, the design's miller_ota, Cs as cap_cmim, and the input switch and flip gate as kit devices with bench gate sources. The reset gate falls over 0.3 ns while the dummy's gate rises, the input switch opens 1.26 ns later and the flip gate closes 7.06 ns after the reset edge, clock_gen's gaps at tt. The held vout minus vin is read 200 ns later. The engine runs it at every corner with no dummy, with a one-finger dummy and with a dummy as wide as the reset switch. Counts between one finger and the full width lie on a straight line within 0.01 mV (tests/test_reset_edge.py), and the engine takes the count with the least pedestal over the corners from that line. The first finger brings an extra charge of the instance's own ends in the kit's model (0.38 mV off the line at tt). For that reason the line is not drawn through the run without a dummy. That run gives the pedestal of the reset switch alone.
 - The lumped switch model of the first engine stays as a first estimate and a hand check. It sizes the dummy only when the engine runs without ngspice. While the channel conducts, half of the channel charge goes to each side, and the overlaps couple the gate edge. It predicted almost perfect cancellation with a half-width dummy, where ngspice leaves 1.6 to 2.3 mV (finding 26). Its integration is bounded by a count of 20000 evaluations of its slope, and fails with a clear error past it.
-- The boosted path is boot_switch as drawn (quiet_sampler/block.py). Cb charges to a rail that a PMOS in triode drops about 0.2 V below vdd with three units of ibias through it, and the engine takes the rail as 3.1 V. The boosted gate's capacitance is that of the drawn devices on it: the switch, the bottom-plate switch and mxd in triode, mtop's channel, the gates of the charge PMOS and mxu, the protection NMOS off and 20 fF of wiring. The protection NMOS has its gate on the rail, and a PMOS holds its source at the rail through track, so its VDS at rest is the boosted gate less the rail.
-- The end of track runs in two steps. The bottom-plate pull-down wins against the 1 um bottom-plate switch, so the bottom plate falls to vin times their divider and the gate, still joined to Cb's top plate by mtop, falls to that level plus the boost. Six inverter delays later a mirrored current of eight ibias units discharges the gate through the protection NMOS, whose source then sits a VGS below the rail at that current and its own VSB (from the tables). The engine predicts that VDS on the discharge edge, and the time from trk falling to the switch off at the bottom of the input range: six delays of C·vdd/2 over the drive of one inverter stage, and the gate's charge from the first step's level to a threshold above the lowest input at the mirrored current. The clock gap from trk falling to the flip gate must cover that time at the slowest corner. tests/test_sample_hold.py runs the drawn boot_switch at ss, -40 °C and compares the VDS at rest, the VDS on the discharge edge and the discharge time with the engine, and tests/test_protection_stack.py compares the discharge node with an ngspice operating point of the protection device.
+- The boosted path is boot_switch as drawn (quiet_sampler/block.py). Cb charges to a rail that a PMOS in triode drops about 0.2 V below vdd with three units of ibias through it, and the engine takes the rail as 3.1 V. The boosted gate's capacitance is that of the drawn devices on it: the switch, the 1/2 um bottom-plate switch and mxd in triode, the channel of mtop (5/0.5 um), the gates of the charge PMOS and mxu, the protection NMOS off and 20 fF of wiring. The protection NMOS has its gate on the rail, and a PMOS holds its source at the rail through track, so its VDS at rest is the boosted gate less the rail. The gate's rise at the start of track is bounded by the bottom-plate switch, which lifts the bottom plate and the gate with it at its saturation current. mtop is strong, so that the gate follows Cb's top plate down at the end of track.
+- The end of track runs in two steps. The bottom-plate pull-down (2/2 um, its gate at the rail) fights the bottom-plate switch, which the gate still drives at the boost, so the bottom plate falls at a bounded slope and stops where the two currents meet (both from the tables), and the gate falls to that level plus the boost. Three inverter delays later a mirrored current of eight ibias units discharges the gate through the protection NMOS, whose source then sits a VGS below the rail at that current and its own VSB (from the tables). The engine predicts that VDS on the discharge edge, and the time from trk falling to the switch off at the bottom of the input range: three delays of C·vdd/2 over the drive of one inverter stage on the sequence's fast edge, C including the stage's cap_cmim, and the gate's charge from the first step's level to a threshold above the lowest input at the mirrored current. The clock gap from trk falling to the flip gate must cover that time at the slowest corner. tests/test_sample_hold.py runs the drawn boot_switch at ss, -40 °C and compares the VDS at rest, the VDS on the discharge edge and the discharge time with the engine, and tests/test_protection_stack.py compares the discharge node with an ngspice operating point of the protection device.
 - The peak gate to cs_bot at the start of track comes from integrating cs_bot through the switch's table current while the gate ramps linearly over the rise time.
 - The supply current is the static current of every source at its modelled current, the three units of ibias that set boot_switch's rail, and the charge of the switch gates and of Cb's top plate each period. The logic of clock_gen and boot_switch is not counted.
 - Wiring is an estimate until the layout exists: 30 fF on vg, 20 fF on the boosted gate and 20 fF on cs_bot.

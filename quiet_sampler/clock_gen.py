@@ -170,6 +170,8 @@ def cell(delay_stages=DELAY_STAGES):
         # the wide pmos of rst's split inverter holds rst_y at vdd while rst_in rises
         *_pair("rst", "rst_in", "rst", "rst_b", (1.6, 3.7, 2), (1.4, 3.2, 2), split=(1.5, 1.4, 4.9)),
         *_pair("trk", "trk_in", "trk", "trk_b", (1.0, 2.3, 1), (1.0, 2.3, 1)),
+        # boot_switch's sequence on trk_b kicks trk_y past vdd through the driver without this gate
+        _gate_cap("trk_y_cap", "trk_y", 1.5, "nmos"),
 
         # HOLD
         *[device for index in range(1, delay_stages + 1)

@@ -196,12 +196,16 @@ def miller_ota(sizes):
         ("mpd1", "pmos", "pbias", "pdb", "vdd", "vdd", 1.0, p, 1),
         ("mpd2", "nmos", "ibias", "pd", "vss", "vss", 1.0, n, 1),
         ("mpd3", "nmos", "n1", "pd", "vss", "vss", 1.0, n, 1),
-        # The tail, Rz's gate and Cc's far plate are tied to vss with pd high. Every other device on them is off
-        # then, and the operating point fails at -40 C where only the model's leakage sets a node.
-        ("mpd4", "nmos", "tail", "pd", "vss", "vss", 1.0, n, 1),
+        # The tail is tied to inp and Rz's gate and Cc's far plate to vss with pd high. Every other device on them
+        # is off then, and the operating point fails at -40 C where only the model's leakage sets a node. The tail
+        # rests at inp, where the pair is off, because its rise from vss at wake-up would lift vg through the pair's
+        # gates.
+        ("mpd4", "nmos", "tail", "pd", "inp", "vss", 1.0, n, 1),
         *ties,
         ("minvp", "pmos", "pdb", "pd", "vdd", "vdd", 2.0, p, 1),
         ("minvn", "nmos", "pdb", "pd", "vss", "vss", 1.0, n, 1),
+        # a gate on pdb takes the kick of pd's edge through the inverter, which would lift pdb past vdd
+        ("mpdc", "nmos", "vss", "pdb", "vss", "vss", 4.0, 1.0, 1),
     ]
     return mos, caps
 

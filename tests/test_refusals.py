@@ -170,9 +170,10 @@ def test_rz_refuses_a_doctored_ss_cold_rz_device_with_its_threshold_1_v_higher(m
 def test_a_doctored_tt_pmos_table_without_cgg_w_at_the_switch_length_is_refused_where_it_is_first_read(models, default):
     tt = models["tt"]
     doctored = sizing.Models(tt.corner, tt.nmos, without(tt.pmos, "cgg_w", sizing.L_SWITCH["pmos"]), tt.narrow)
-    # the boosted gate's capacitance holds the gates of boot_switch's charge PMOS and mxu, which the noise step reads
+    # the boosted gate's capacitance holds the gates of boot_switch's mtop, charge PMOS and mxu, which the noise step
+    # reads, mtop's first
     with pytest.raises(SizingError, match=refusal("noise budget", "at tt: ",
-                                                  r"cgg_w is not defined at l = 0\.5 um, vgs = 0 V")):
+                                                  r"cgg_w is not defined at l = 0\.5 um, vgs = 2\.6 V")):
         sizing.size(default, {"tt": doctored}, style="rz")
 
 

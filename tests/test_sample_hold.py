@@ -89,7 +89,7 @@ def report(**figures):
 
 @pytest.mark.parametrize("polarity", [
     pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the rising step's pedestal is -0.11 mV at tt against the engine's 0.97 mV from the reset edge at "
+        "listed miss: the rising step's pedestal is -0.13 mV at tt against the engine's 0.97 mV from the reset edge at "
         "vin = vcm; the falling step's is 0.56 mV, so the drawn block's pedestal moves by 0.67 mV with the input"))),
     "fall"])
 def test_the_pedestal_of_each_polarity_is_the_engine_s_within_half_a_millivolt(runs, design, polarity):
@@ -149,7 +149,7 @@ def test_the_power_down_current_is_leakage(runs):
 # OPERATING POINT WITH PD HIGH
 
 SS_27 = simulate.Corner("ss_27", "ss", 3.3, 27)   # the powerdown_current row's temperature at ss_hot's process
-PARKED = ("tail", "nz", "rzg")                    # miller_ota's nodes that its power-down devices tie to vss
+PARKED = {"tail": 1.65, "nz": 0.0, "rzg": 0.0}     # miller_ota's nodes that its power-down devices tie, and where
 
 
 def operating_point():
@@ -167,7 +167,7 @@ def test_the_operating_point_with_pd_high_converges_with_the_ota_parked(corner, 
     # ngspice's last resort is a transient from zero volts, and its figures then include charging currents
     assert "Transient op" not in (tmp_path / "run.out").read_text()
     assert 0 <= found["powerdown_na"] < 100
-    assert max(abs(found[f"{net}_v"]) for net in PARKED) < 0.01
+    assert max(abs(found[f"{net}_v"] - level) for net, level in PARKED.items()) < 0.01
 
 
 # THE PROTECTION DEVICE AGAINST THE DRAWN BOOT_SWITCH AT SS, -40 C

@@ -10,7 +10,7 @@ import pytest
 from quiet_sampler import cli, equations, sized, sizing, spec as specification, tables
 from quiet_sampler.design import DEFAULT_DESIGN, ROOT, DesignError, load, style_cell
 from quiet_sampler.equations import BOLTZMANN
-from quiet_sampler.sizing import SizingError
+from quiet_sampler.sizing import SizingError, bootstrap
 
 CASES = Path(__file__).parent / "cases"
 DESIGN_NAME = "sample_hold_5msps.toml"
@@ -505,3 +505,38 @@ def test_a_fast_gate_rise_overstresses_the_switch(design, models):
     top = design.spec.vin_max
     fast = sizing.track_start(design.sizes, model, design.spec, sw, 0.0, top, 0.05e-9)
     assert fast > sizing.STRESS_TARGET
+
+
+# END OF TRACK
+
+def bottom_currents(model, vin, boost, bottom, width):
+    down = model.device("nmos", sizing.PULL_DOWN[1]).lookup("id_w", sizing.CHARGE_RAIL, bottom, 0.0) * width
+    through = model.device("nmos", sizing.BOTTOM_L).lookup("id_w", boost, vin - bottom, bottom) * sizing.BOTTOM_W
+    return down, through
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_the_bottom_plate_stops_where_the_pull_down_carries_mbot_s_current(design, models, corner):
+    model, _, sw = at(design, models, corner)
+    vin = design.spec.vin_max
+    boost = sw.boost[round(vin, 6)]
+    bottom = bootstrap.bottom_plate(model, vin, boost)
+    down, through = bottom_currents(model, vin, boost, bottom, sizing.PULL_DOWN[0])
+    assert 0.01 < bottom < vin / 2
+    assert down == close(through, 1e-3)
+    assert design.figures[corner]["discharge_gate_v"] == pytest.approx(bottom + boost, abs=1e-3)
+
+
+@pytest.mark.parametrize("scale, refused", [(0.98, True), (1.02, False)])
+def test_a_pull_down_that_cannot_carry_mbot_s_current_is_refused(design, models, monkeypatch, scale, refused):
+    model, _, sw = at(design, models, "ss_hot")
+    vin = design.spec.vin_max
+    boost = sw.boost[round(vin, 6)]
+    # the width at which the pull-down just carries mbot's current with the bottom plate 10 mV below vin
+    down, through = bottom_currents(model, vin, boost, vin - 0.01, 1.0)
+    monkeypatch.setattr(bootstrap, "PULL_DOWN", (scale * through / down, sizing.PULL_DOWN[1]))
+    if refused:
+        with pytest.raises(SizingError, match="does not win against mbot"):
+            bootstrap.bottom_plate(model, vin, boost)
+    else:
+        assert bootstrap.bottom_plate(model, vin, boost) > vin / 2

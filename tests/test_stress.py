@@ -319,9 +319,9 @@ def test_the_force_takes_vout_to_the_top_rail(forced):
     assert volts["vout"][inside].min() > 3.25
 
 
-@pytest.mark.xfail(strict=True, reason="when the 1 ohm force lets go, the OTA's output stage, saturated against it, drops "
-                                       "vout and vg by 1.6 V within a nanosecond, Cs couples the fall onto cs_bot, and "
-                                       "msw sees VGS 3.51 V at tt (runs/stress_schematic.md)")
+@pytest.mark.xfail(strict=True, reason="listed miss: when the 1 ohm force lets go, the OTA's output stage, saturated "
+                                       "against it, drops vout and vg by 1.6 V within a nanosecond, Cs couples the fall "
+                                       "onto cs_bot, and msw sees VGS 3.57 V at tt (runs/stress_wakeup_schematic.md)")
 def test_the_input_switch_stays_within_3p2_v_with_vout_forced(forced):
     _, _, result = forced
     peaks = result.devices[stress.SWITCH]
@@ -334,8 +334,9 @@ def test_the_first_hold_after_the_force_holds_the_input(forced):
     assert np.interp(end_of_first_hold, time, volts["vout"]) == pytest.approx(stress.HIGH, abs=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="boot_switch's end of track takes mbot and mxd to VGS 3.99 V at tt "
-                                       "(runs/stress_schematic.md)")
+@pytest.mark.xfail(strict=True, reason="listed miss: the force's step of vout to vdd kicks rst through the reset "
+                                       "switch's gate, so rst's driver NMOS sees VDS 3.67 V at tt, and msw 3.57 V as the "
+                                       "force lets go (runs/stress_wakeup_schematic.md)")
 def test_every_judged_device_stays_within_3p3_v_with_vout_forced(forced):
     _, _, result = forced
     found, _ = stress.figures(result)

@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from quiet_sampler import benches, design, schematic_check, simulate, views
+from quiet_sampler import benches, block, design, schematic_check, simulate, views
 from quiet_sampler.schematic_check import NetlistError
 
 ROOT = design.ROOT
@@ -291,3 +291,21 @@ def test_the_track_configuration_holds_vout_and_vg_at_vcm_and_cs_bot_at_vin(tmp_
     assert found["vout_op"] == pytest.approx(1.65, abs=1e-3)
     assert found["vg_op"] == pytest.approx(found["vout_op"], abs=1e-4)
     assert found["cs_bot_op"] == pytest.approx(1.65, abs=1e-4)
+
+
+# BOOT_SWITCH'S SEQUENCE
+
+@pytest.mark.parametrize("stages", [1, 3])
+def test_an_odd_sequence_ends_on_the_discharge_nor(monkeypatch, stages):
+    monkeypatch.setattr(block, "SEQUENCE_STAGES", stages)
+    cell = block.boot_switch(benches.sized(design.DEFAULT_DESIGN)[1])
+    assert cell.device("ms1n").g == "trk_b"
+    assert cell.device("mndnb").g == cell.device("mhin").g == f"d{stages}"
+
+
+@pytest.mark.parametrize("stages", [2, 4])
+def test_an_even_sequence_is_refused(monkeypatch, stages):
+    # from trk_b an even count would leave last following trk_b, and dis would never rise in hold
+    monkeypatch.setattr(block, "SEQUENCE_STAGES", stages)
+    with pytest.raises(design.DesignError, match="odd count of stages"):
+        block.boot_switch(benches.sized(design.DEFAULT_DESIGN)[1])

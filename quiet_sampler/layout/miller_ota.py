@@ -37,7 +37,7 @@ def plan(cell):
             _shared(mos["m3"], mos["m4"]) + [fingers_of(mos["m5"])],
             [fingers_of(mos["mz"]), fingers_of(mos["mr2"]), fingers_of(mos["mr1"])],
             _shared(mos["mbn1"], mos["mbn2"])
-            + [fingers_of(mos[name]) for name in ("mpd2", "mpd3", "mpd4", "mpd5", "mpd6", "minvn")],
+            + [fingers_of(mos[name]) for name in ("mpd2", "mpd3", "mpd4", "mpd5", "mpd6", "minvn", "mpdc")],
         ]),
         ("p", "vdd", [
             [fingers_of(mos["m6"])],
@@ -49,7 +49,7 @@ def plan(cell):
 
 def _check(cell):
     needed = {"m1", "m2", "m3", "m4", "m5", "m6", "m7", "mb", "mbn1", "mbn2", "mz", "mr1", "mr2", "mr3",
-              "mpd1", "mpd2", "mpd3", "mpd4", "mpd5", "mpd6", "minvp", "minvn"}
+              "mpd1", "mpd2", "mpd3", "mpd4", "mpd5", "mpd6", "minvp", "minvn", "mpdc"}
     names = {item.name for item in cell.mos}
     if names != needed or [cap.name for cap in cell.caps] != ["cc"]:
         raise design.DesignError(f"{cell.name}: the layout plan draws {sorted(needed)} and cc, "

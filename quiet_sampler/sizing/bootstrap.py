@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass
 
-from .constants import (BOTTOM_W, CHARGE_RAIL, DISCHARGE_FINGERS, FINGER, L_SWITCH, PROTECTION_W, SEQUENCE_STAGES,
-                        STAGE_L, SizingError)
-from .devices import triode
+from .constants import (BOTTOM_L, BOTTOM_W, CHARGE_RAIL, DISCHARGE_FINGERS, L_SWITCH, PROTECTION_W, PULL_DOWN,
+                        SEQUENCE_STAGES, SLOW_STAGE, STAGE_CAP, SizingError)
+from .devices import cap_value
 
 
 # THE BOOSTED GATE AT REST
@@ -40,18 +40,15 @@ class Discharge:
 def discharge(sizes, models, spec, sw):
     """The end of track at the top of the input range, in boot_switch's two steps.
 
-    The bottom-plate pull-down, its gate at the rail, fights mbot, so the bottom plate stops at vin times their divider and the gate, still
-    joined to Cb's top plate, stops at the boost above it. The mirrored current then flows through mprot, whose source
-    sits a VGS below the rail at that current and its own VSB.
+    The bottom-plate pull-down, its gate at the rail, fights mbot, which the gate still drives at the boost above the
+    bottom plate, so the bottom plate stops where the two currents meet and the gate, still joined to Cb's top plate,
+    stops at the boost above it. The mirrored current then flows through mprot, whose source sits a VGS below the rail
+    at that current and its own VSB.
     """
     n = L_SWITCH["nmos"]
     vin = spec.vin_max
     boost = sw.boost[round(vin, 6)]
-    pull_down = triode(models, "nmos", n, FINGER, CHARGE_RAIL, 0.0)[0]
-    bottom = vin
-    for _ in range(30):
-        through = triode(models, "nmos", n, BOTTOM_W, boost, bottom)[0]
-        bottom = vin * pull_down / (pull_down + through)
+    bottom = bottom_plate(models, vin, boost)
     gate = bottom + boost
     current = DISCHARGE_FINGERS * spec.ibias
     device = models.device("nmos", n)
@@ -72,12 +69,38 @@ def discharge(sizes, models, spec, sw):
     return Discharge(gate - node, gate, node, duration)
 
 
+def bottom_plate(models, vin, boost):
+    """Where the bottom plate stops on the first step: the pull-down's current at its VDS equals mbot's."""
+    width, length = PULL_DOWN
+    pull_down, through = models.device("nmos", length), models.device("nmos", BOTTOM_L)
+
+    def excess(bottom):
+        down = pull_down.lookup("id_w", CHARGE_RAIL, bottom, 0.0) * width
+        return down - through.lookup("id_w", boost, vin - bottom, bottom) * BOTTOM_W
+
+    low, high = 0.01, vin - 0.01
+    if excess(high) < 0:
+        raise SizingError(f"at {models.name}: the bottom-plate pull-down does not win against mbot at vin = {vin:g} V")
+    if excess(low) > 0:
+        return low
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (low, middle) if excess(middle) > 0 else (middle, high)
+    return (low + high) / 2
+
+
 def stage_delay(models, spec):
-    """One inverter of boot_switch's end-of-track sequence driving the next: C*vdd/2 over the mean of both drives."""
-    nmos, pmos = models.device("nmos", STAGE_L), models.device("pmos", STAGE_L)
+    """One stage of boot_switch's end-of-track sequence on its fast edge: C*vdd/2 over the mean drive of the fast
+    NMOS and PMOS, C being half of each kind of stage's gates, both drains and the stage's cap_cmim."""
+    nmos, pmos = models.device("nmos", L_SWITCH["nmos"]), models.device("pmos", L_SWITCH["pmos"])
+    width, length = SLOW_STAGE
+    slow_n, slow_p = models.device("nmos", length), models.device("pmos", length)
     vdd = spec.vdd
-    load = nmos.lookup("cgg_w", vdd / 2, vdd / 2, 0.0) * 1.0 + pmos.lookup("cgg_w", vdd / 2, vdd / 2, 0.0) * 2.0
-    load += nmos.lookup("cdd_w", 0.0, vdd / 2, 0.0) * 1.0 + pmos.lookup("cdd_w", 0.0, vdd / 2, 0.0) * 2.0
+    gates = nmos.lookup("cgg_w", vdd / 2, vdd / 2, 0.0) * 1.0 + pmos.lookup("cgg_w", vdd / 2, vdd / 2, 0.0) * 2.0
+    gates += (slow_n.lookup("cgg_w", vdd / 2, vdd / 2, 0.0) + slow_p.lookup("cgg_w", vdd / 2, vdd / 2, 0.0)) * width
+    drains = nmos.lookup("cdd_w", 0.0, vdd / 2, 0.0) * 1.0 + pmos.lookup("cdd_w", 0.0, vdd / 2, 0.0) * 2.0
+    drains += (slow_n.lookup("cdd_w", 0.0, vdd / 2, 0.0) + slow_p.lookup("cdd_w", 0.0, vdd / 2, 0.0)) * width
+    load = (gates + drains) / 2 + cap_value(STAGE_CAP, models.cap)
     drive = (nmos.lookup("id_w", vdd, vdd / 2, 0.0) * 1.0 + pmos.lookup("id_w", vdd, vdd / 2, 0.0) * 2.0) / 2
     return load * vdd / 2 / drive
 

@@ -57,13 +57,17 @@ PROTECTION_W = FINGER
 CHARGE_PMOS_W = FINGER
 
 # boot_switch as drawn (quiet_sampler/block.py)
-BOTTOM_W = 1.0                      # um, vin to Cb's bottom plate; the bottom-plate pull-down must win against it
-TOP_L = 1.5                         # um, the PMOS from Cb's top plate to the gate, whose drive bounds the gate's rise
+BOTTOM_W = 1.0                      # um, vin to Cb's bottom plate
+BOTTOM_L = 2.0                      # um, that switch, whose drive bounds the gate's rise at the start of track
+TOP_W = FINGER                      # um, the PMOS from Cb's top plate to the gate, at the switch length
+PULL_DOWN = (2.0, 2.0)              # um, w and l of the bottom plate's pull-down at the end of track, gate at the rail
+HOLD_FINGERS = 2                    # of FINGER, the pull-down that holds the bottom plate through hold
 DISCHARGE_FINGERS = 8               # of the ibias unit, the current that discharges the gate
 RAIL_SINK_FINGERS = 3               # of the same unit, through the rail's PMOS in triode
 RAIL_L = 3.0                        # um, that PMOS, one 5 um finger: about 0.22 V across it at tt
-STAGE_L = 1.0                       # um, the inverters that order the end of track
-SEQUENCE_STAGES = 6                 # the current-limited discharge starts
+SEQUENCE_STAGES = 3                 # inverters from trk_b to the discharge's start
+STAGE_CAP = 5.0                     # um, side of the cap_cmim on each node of the sequence
+SLOW_STAGE = (1.0, 1.0)             # um, w and l of the sequence's devices that switch on at the start of track
 BUFFER_GM_RATIO = 4.0               # gm of the current buffer over the Cc admittance at the track crossover
 BUFFER_GM_ID = 12.0                 # the buffer device and its replica diode, for a small VDSAT under node n1
 BUFFER_SOURCE_LENGTHS = (2.0, 3.0, 5.0)

@@ -7,8 +7,8 @@ from scipy.integrate import solve_ivp
 
 from .. import equations
 from .bootstrap import protection_node
-from .constants import (BOTTOM_W, CHARGE_PMOS_W, CHARGE_RAIL, L_BIAS, L_SWITCH, TOP_L, PEDESTAL_EVALUATIONS, PROTECTION_W, RESET_EDGE,
-                        RESET_KIND, WIRE_CS_BOT, WIRE_GATE, WIRE_VG, SizingError)
+from .constants import (BOTTOM_L, BOTTOM_W, CHARGE_PMOS_W, CHARGE_RAIL, L_BIAS, L_SWITCH, PEDESTAL_EVALUATIONS,
+                        PROTECTION_W, RESET_EDGE, RESET_KIND, TOP_W, WIRE_CS_BOT, WIRE_GATE, WIRE_VG, SizingError)
 from .devices import off_caps, transmission_gate, triode
 from .ota import _remembered
 
@@ -66,9 +66,10 @@ def gate_capacitance(sizes, models, vgs, vin):
     """The boosted gate's capacitance in boot_switch as drawn: the switch, the bottom-plate switch and mxd on, mtop's
     channel, the gates of the charge PMOS and mxu, and the protection device off."""
     n, p = L_SWITCH["nmos"], L_SWITCH["pmos"]
-    on = sum(triode(models, "nmos", n, w, vgs, vin)[1] for w in (sizes.w_switch, BOTTOM_W))
+    on = triode(models, "nmos", n, sizes.w_switch, vgs, vin)[1]
+    on += triode(models, "nmos", BOTTOM_L, BOTTOM_W, vgs, vin)[1]
     on += triode(models, "nmos", L_BIAS, 1.0, vgs, vin)[1]
-    top = models.device("pmos", TOP_L).lookup("cgg_w", vgs, 0.01, 0.0) * 1.0
+    top = models.device("pmos", p).lookup("cgg_w", vgs, 0.01, 0.0) * TOP_W
     gates = sum(models.device("pmos", p).lookup("cgg_w", 0.0, 1.0, 0.0) * w for w in (CHARGE_PMOS_W, 1.0))
     protection = sum(off_caps(models, "nmos", n, PROTECTION_W, 1.0))
     return on + top + gates + protection + WIRE_GATE

@@ -21,6 +21,8 @@ The main job is `quiet-sampler size` (`make size`). It sizes the sample-and-hold
 
 The views also include the three clocked benches of sample_hold that signoff runs. benches/hold_step.sp starts from the operating point with pd high, releases the block, and takes a 1.6 V sample-to-sample step each way, then each polarity's final value after a 500 ns track and a 500 ns hold. Its post script (`python -m quiet_sampler.hold_step`) prints settling_ns, the worse polarity from the clk edge to the last exit from ±1.6 mV of its own final value, with residual_mv on vg and each polarity's pedestal beside. benches/supply.sp prints active_ua, the mean current into vdd and ibias over 10 periods of the fft bench's input after 2, and powerdown_na at the operating point with pd high. benches/wakeup.sp starts from the same operating point and lets pd fall at t0 with the clock running and vin at 2.45 V, once for each t0 (1 ns before and after each clk edge). Its post script (`python -m quiet_sampler.wakeup`) prints wakeup_ns, the worst phase's time from t0 to the end of the first hold from which every later held value lies within ±1.6 mV of the last, with that phase's t0 and each phase's own figure. `quiet-sampler block` runs the three at any corners or crossings, one run at a time, and prints their figures with each run's simulated and CPU time (runs/sample_hold_schematic.md). `--long-wakeup` runs wakeup at sixteen phases across the period, outside CI.
 
+signoff also runs the stress command (`python -m quiet_sampler.stress`) on sample_hold at each corner. It runs two transients from the operating point with pd high, one woken at each end of the input range. The low run holds three samples at 0.85 V and three at 2.45 V, steps back by 1.6 V, plays four periods of the fft bench's tone and enters power-down in a hold. The high run holds four samples at 2.45 V and enters power-down in a track with the gate boosted. Only the nets on MOS terminals are saved. A device is judged when one of its terminals lies on a net that leaves vss - 0.1 V to vdd + 0.1 V, on either plate of Cb, or when it is the input switch. terminal_v is the largest abs(VGS), abs(VGD) or abs(VDS) of the judged devices, printed with device, pair, time and run. Beside it, ungated, are the largest pair of the other devices, the largest bulk pair of all of them and of the input switch, and the least and greatest level of every net inside miller_ota. stress.txt in the run's folder lists every device. `quiet-sampler stress --corner NAME` runs the same command at any corner or crossing (runs/stress_wakeup_schematic.md).
+
 `make characterise` prints the operating point, open-loop AC and slew of miller_ota on the schematic at every corner and crossing.
 
 `make verify` (`quiet-sampler verify`, run by `make test`) compares the engine's predictions with ngspice on the schematic at tt, ss_hot and ff_cold: GBW from the open-loop ota_ac deck, phase margin and crossover of the hold and track loops, and the settling of the flip-around step from vcm to vcm ± 0.8 V, from the clk edge to ±1.6 mV of each polarity's own final value, with the pedestal (final value less vin) printed beside the engine's. The loops are measured on the generated benches with a Tian double-injection probe (quiet_sampler/probe.py), which gathers every device between vout and cs_bot in hold, or between vout and vg in track, onto one net and probes there. A figure more than 25% from ngspice is a miss, and settling more than 10% from it. It prints the table and the misses, and it fails when the misses and the `verify:` rows of signoff/pending differ. `make study` runs the same comparison for both compensation styles at the CI corners and the sf and fs crossings and prints them side by side (doc/compensation_study.rst).

@@ -1,5 +1,7 @@
 # sample_hold on the schematic
 
+These figures are of the block at commit 3b0a4fd. The next issue changed boot_switch, clock_gen and miller_ota to meet the terminal_voltage row, and runs/stress_wakeup_schematic.md gives the figures of the block as it is now.
+
 The block is drawn as schematics: miller_ota (with its layout), boot_switch, clock_gen and sample_hold, all generated from designs/sample_hold_5msps.toml by `quiet-sampler views` at the commit that adds this report. signoff judges settling and active_current on the schematic until sample_hold has a layout, and keeps the layout items of both rows in signoff/pending. ngspice-45 ran every figure below, on an 8-core machine, with reltol = 1e-4.
 
 ## hold_step and supply at the CI corners
