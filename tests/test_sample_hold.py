@@ -90,7 +90,7 @@ def report(**figures):
 @pytest.mark.parametrize("polarity", [
     pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=(
         "listed miss: the rising step's pedestal is -0.13 mV at tt against the engine's 0.97 mV from the reset edge at "
-        "vin = vcm; the falling step's is 0.56 mV, so the drawn block's pedestal moves by 0.67 mV with the input"))),
+        "vin = vcm; the falling step's is 0.53 mV, so the drawn block's pedestal moves by 0.66 mV with the input"))),
     "fall"])
 def test_the_pedestal_of_each_polarity_is_the_engine_s_within_half_a_millivolt(runs, design, polarity):
     found = runs["hold_step"][f"pedestal_{polarity}_mv"]
