@@ -72,11 +72,15 @@ tests/test_stress.py forces vout to vdd through a 1 ohm switch over the clk-low 
 
 ## Time
 
+The rows of hold_step, supply and wakeup come from the block runs above. The stress row comes from `/usr/bin/time quiet-sampler stress --corner tt` on the same tree, whose largest process peaked at 122 MB.
+
 | bench | simulated (us) | CPU (s), tt / ss_hot / ff_cold | CPU per simulated us (s) |
 | --- | --- | --- | --- |
 | hold_step | 2.9 | 47.2 / 46.0 / 47.1 | 15.9 to 16.3 |
 | supply | 2.5 | 41.7 / 40.3 / 41.3 | 16.1 to 16.7 |
 | wakeup | 6.6 | 99.7 / 95.3 / 98.9 | 14.4 to 15.1 |
-| stress | 4.2 | STRESS_CPU | |
+| stress | 4.2 | 99.8 at tt | 23.8, with the raw files' reading |
 
-CI
+## CI time on two cores
+
+Run: `bash .ci/run` on a clean clone of commit 2a1dbaa+1 (the commit before this report's last edits) with an empty HOME, pinned to two cores of the 8-core machine. It ended with exit 0 and SIGNOFF OPEN in 25 min 24 s, with pytest at 952 passed and 22 xfailed in 614 s. In that run the pair_half_width fault's patch no longer applied to the resized design file, and signoff counted it under its pending row. The patch was written again afterwards and checked only with `git apply --check`; its fault run on the new design has not been made.
