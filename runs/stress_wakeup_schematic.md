@@ -83,4 +83,4 @@ The rows of hold_step, supply and wakeup come from the block runs above. The str
 
 ## CI time on two cores
 
-Run: `bash .ci/run` on a clean clone of commit 2a1dbaa+1 (the commit before this report's last edits) with an empty HOME, pinned to two cores of the 8-core machine. It ended with exit 0 and SIGNOFF OPEN in 25 min 24 s, with pytest at 952 passed and 22 xfailed in 614 s. In that run the pair_half_width fault's patch no longer applied to the resized design file, and signoff counted it under its pending row. The patch was written again afterwards and checked only with `git apply --check`; its fault run on the new design has not been made.
+Run: `bash .ci/run` on a clean clone of commit cab245d with an empty HOME, pinned to two cores of the 8-core machine. It ended with exit 0 and SIGNOFF OPEN in 25 min 24 s, with pytest at 952 passed and 22 xfailed in 614 s. In that run the pair_half_width fault's patch no longer applied to the resized design file, and signoff counted it under its pending row. The patch was written again afterwards and checked only with `git apply --check`; its fault run on the new design has not been made.
