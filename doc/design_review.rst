@@ -23,7 +23,7 @@ First review
      - A clock_gen inverter at exactly 3.3 V overshoots its rail by about 25 mV, so its NMOS sees 3.33 V with no boosting.
      - high
      - The row judges devices on nets that leave vss - 0.1 V to vdd + 0.1 V, on either plate of Cb, and the input switch. Every other device's largest pair is printed ungated.
-     - Built on the schematic: the stress command (quiet_sampler/stress.py) judges nine devices of sample_hold at every corner and prints the others ungated. terminal_v is 3.02 to 3.17 V at tt, ss_hot, ff_cold and ss, -40 °C, while clock_gen's logic reaches up to 3.41 V on the ungated line at pd entry (runs/stress_wakeup_schematic.md). tests/test_stress.py runs a case netlist with one judged device 1 mV past 3.3 V and 1 mV under it, and nets 0.11 V and 0.09 V past vdd.
+     - Built on the schematic: the stress command (quiet_sampler/stress.py) judges nine devices of sample_hold at every corner and prints the others ungated. terminal_v is 3.02 to 3.17 V at tt, ss_hot, ff_cold and ss, -40 °C, while clock_gen's logic reaches up to 3.41 V on the ungated line at pd entry (runs/stress_wakeup_schematic.md). tests/test_stress.py runs a case netlist with one judged device 1 mV past 3.3 V and 1 mV under it, and nets 0.11 V and 0.09 V past vdd. It fails with miller_ota's drawn layout, where pd's edges take pdb past the rails (signoff/pending).
    * - 2
      - Bulk pairs of the boosted switch exceed 3.3 V
      - At vin = 2.45 V the input switch gate is at 5.45 V over a p-substrate body, so VGB is 5.45 V.

@@ -2,7 +2,7 @@
 
 quiet-sampler sizes a sample-and-hold for the IHP SG13G2 process from its specification, writes its SPICE views, benches and klayout.db layouts, and proves the result in ngspice and in sign-off. Every device is a 3.3 V device of the kit (sg13_hv_nmos, sg13_hv_pmos, cap_cmim).
 
-The sample-and-hold is drawn on the schematic. miller_ota is the two-stage Miller OTA that holds the sample, with Cc, the NMOS Rz and the replica that biases Rz's gate, and it has a layout. boot_switch is the bootstrapped input switch with Cb, its charge rail and its protected, current-limited discharge. clock_gen makes the reset, track and hold phases from clk and holds them off with pd high until the next rising clk edge. sample_hold is the top cell, with Cs, the reset switch and its dummy, the flip transmission gate and the power-down ties. Their sizes come from the sizing engine's design file, designs/sample_hold_5msps.toml, from which their netlists (cells/), their xschem schematics and symbols (xschem/), miller_ota's layout (quiet_sampler/layout) and the benches are generated. The three new cells have no layout yet, so signoff judges their rows on the schematic. The hand-sized first cut that came before miller_ota is described in doc/ota_first_cut.rst. signoff/pending lists every row, layout and fault that is not built or not met, with its reason.
+The sample-and-hold is drawn on the schematic. miller_ota is the two-stage Miller OTA that holds the sample, with Cc, the NMOS Rz and the replica that biases Rz's gate, and it has a layout. boot_switch is the bootstrapped input switch with Cb, its charge rail and its protected, current-limited discharge. clock_gen makes the reset, track and hold phases from clk and holds them off with pd high until the next rising clk edge. sample_hold is the top cell, with Cs, the reset switch and its dummy, the flip transmission gate and the power-down ties. Their sizes come from the sizing engine's design file, designs/sample_hold_5msps.toml, from which their netlists (cells/), their xschem schematics and symbols (xschem/), miller_ota's layout (quiet_sampler/layout) and the benches are generated. The three new cells have no layout yet, so signoff judges their rows on the schematic. terminal_voltage fails with miller_ota's drawn layout in place of its schematic, at pd's edges (signoff/pending). The hand-sized first cut that came before miller_ota is described in doc/ota_first_cut.rst. signoff/pending lists every row, layout and fault that is not built or not met, with its reason.
 
 ## Set-up and use
 
